@@ -1,0 +1,180 @@
+Design review
+=============
+
+This table tracks each finding of the design review of the plan (Design review of the
+plan, R1 to R10) and the four cases raised in issue 6 (S1 to S4), from the failing case
+to the fix and the test or run that covers it. At this landing only ux_dff_tg_1 and
+ux_clkbuf_4 are drawn, and signoff judges them for drc, abutment, lvs, pex, lef and
+original. Most covering tests therefore belong to a later step of the build order
+(uxsyncflop design plan, section Build order), called build step N below. Such a row
+says not built yet and gives the keys under which signoff/pending lists what is missing.
+
+S1 to S4 came from reading the plan and the specification. We could not simulate them
+yet, because the bench and the characteriser they concern do not exist. For each we
+record the rule that the later part has to follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cutting the slave feedback of ux_dff_hard_1 leaves a tau_slave from clock-to-Q
+       near zero or with no fit at all. A row with only a max then passes, or the run
+       is void, and neither catches the fault.
+     - high
+     - tau_slave comes from the growth of ``ln|V(S) - V(SB)|`` after CLK falls. A slave
+       that never reaches 400 mV prints the bound ``window / ln(20)``, which is above
+       the max. S1 tightens this rule.
+     - Not built yet. The slave-feedback fault, failing tau_slave_tt and tau_slave_ss
+       of ux_dff_hard_1, and a pytest on a synthetic waveform that never grows come
+       with the metastability bench (build step 5). Pending:
+       plan:fault:slave_feedback_cut, plan:part:metastability_bench.
+   * - R2
+     - Stage 2 of ux_sync2_1 samples a stage 1 that has already settled, so
+       clock-to-Q at Q does not move with the offset. The fitted tau is about zero and
+       tau_agree divides by it.
+     - high
+     - Synchronisers are probed at stage 1, on its output and its slave nodes S and
+       SB. These are named in the CDL and labelled in the top cell.
+     - Not built yet. Issue 3 (build step 2) adds a pytest that finds every probe name
+       in the extracted netlist of ux_sync2_1. The meta_ux_sync2_1 bench at both
+       corners comes with build step 5. Pending: plan:cell:ux_sync2_1,
+       plan:part:metastability_bench.
+   * - R3
+     - Offsets where the data ramp is still moving (1e-10 and 3e-11 s) and offsets
+       under the node tolerance (1e-16 s) pull the fit to 50 to 62 ps against 70 ps
+       from deep points. tau_agree then reads 12% to 39% on every flop and on the
+       reference.
+     - high
+     - The fit uses 1e-12 to 1e-15 s in half decades and the check uses
+       10^-12.75 and 10^-14.25 s. A fit whose RMS residual is above 5% of tau fails,
+       and the bisection has 40 steps.
+     - Not built yet. Pytests of the fit on synthetic curves that flatten at large
+       offsets and carry noise at small ones, and the reference bench on
+       sky130_fd_sc_hd__dfxtp_1, come with build step 5. Pending:
+       plan:part:metastability_bench, plan:spec:tau_agree_hd_dfxtp_1.
+   * - R4
+     - Characterisation was estimated about five times too low. Bisecting 3 x 3 setup
+       and hold tables point by point in 12 steps costs 432 transients (about 13
+       minutes) for each cell and corner, or about 180 CPU minutes for seven
+       sequential cells at two corners.
+     - high
+     - A job is one table. Loads and constraint points are copies of the cell in one
+       deck, brackets start from the neighbouring result, and characterisation runs at
+       reltol 1e-4 over 3 ns. The budget is kept in transients and CPU minutes.
+     - Not built yet. Issue 4 (build step 3) writes the CI time on 8 cores and on 2
+       pinned cores, with the transient count of each job, in doc/design.rst.
+       Pending: plan:part:liberty.
+   * - R5
+     - Four area limits were rounded down below their own caps (22 sites is
+       27.5264 um² against a max of 27.526), so ux_dff_hard_1, ux_sync2_1,
+       ux_clkbuf_4 and ux_sync3_1 would fail at their cap.
+     - medium
+     - Area limits are rounded up to 0.001 um².
+     - The rows area_ux_dff_tg_1 (22.522 um²) and area_ux_clkbuf_4 (8.759 um²) in
+       ``signoff run``. The other eight area rows are not built yet and come with
+       their cells in issue 3 and build step 6. Pending: plan:spec:area_* rows.
+   * - R6
+     - At 48 sites ux_syncr2_1 has less room than the kit spends on reset. dfrtp_1 is
+       4 sites wider than dfxtp_1, so two stages need 42 + 8 = 50 sites.
+     - medium
+     - The cap is 52 sites (65.063 um²).
+     - Not built yet. The row area_ux_syncr2_1 comes with the cell in build step 6.
+       Pending: plan:cell:ux_syncr2_1, plan:spec:area_ux_syncr2_1.
+   * - R7
+     - Magic regrows hvtp across gaps under 0.37 um. A hole in the hvtp hint between
+       hvt neighbours 0.27 um apart closes again, so an hvtp fault planted as a
+       generator patch would survive, and the svt island of ux_dff_hard_1 could read
+       back as hvt.
+     - medium
+     - The hvtp fault damages the built GDS instead. The generators refuse an svt
+       island whose two spacings and span add up to less than 0.74 um
+       (HVTP_HOLE_MIN_SPAN and check_hvtp_hole in uxsf/template.py).
+     - Not built yet. Issue 3 (build step 2) brings the pytest of an island at
+       0.73 um (refused) and at 0.74 um (accepted), and the hvtp fault, which must
+       fail lvs. Pending: plan:fault:hvtp_removed, plan:cell:ux_dff_hard_1.
+   * - R8
+     - An lvt nfet placed where the kit places its nfets (diffusion from y = 0.235)
+       gets lvtn from y = 0.055. Two such cells mirrored across VGND are 0.11 um apart
+       against lvtn.2 of 0.38 um, which fails abutment and the routed block.
+     - medium
+     - lvt nfets sit between y = 0.37 and 0.89 and at least 0.37 um from the side
+       edges (LVT_BAND_Y, LVT_SIDE_CLEARANCE and check_lvt_gate in
+       uxsf/template.py).
+     - tests/test_template.py refuses an lvt gate 0.01 um outside the band. The
+       abutment check on a cell with lvt devices is not built yet and comes with
+       ux_dff_hard_1 in issue 3, and the routed block with build step 4. Pending:
+       plan:cell:ux_dff_hard_1, plan:part:gray_ptr.
+   * - R9
+     - ORFS removes buffers during timing-driven placement and may swap cells during
+       repair, so ux_buf_2, ux_clkbuf_4 and others would drop out of the block and
+       the routed check would fail.
+     - medium
+     - A PRE_FLOORPLAN_TCL sets dont_touch on every ``ux_`` instance, and the block's make
+       step fails unless 6_final.odb holds every row cell.
+     - Not built yet. The block's make step and the routed check come with build
+       step 4. Pending: plan:part:gray_ptr.
+   * - R10
+     - Slow and fast entries in CORNERS make ORFS read SLOW_LIB_FILES and
+       FAST_LIB_FILES, which the sky130hd platform does not define, and the library
+       has no fast Liberty.
+     - medium
+     - The block runs at the typical corner only. signoff judges its DRC and LVS, not
+       its timing.
+     - Not built yet. The block build in CI comes with build step 4. Pending:
+       plan:part:gray_ptr.
+   * - S1
+     - With the slave feedback of ux_dff_hard_1 cut, S follows a hung master while the
+       slave inverter, which balances elsewhere, drives SB away from it. ``|S - SB|``
+       can then already exceed 400 mV when CLK falls. The only growth from 20 to 400 mV was the crossing while the slave
+       was transparent (about 20 ps), so the bench prints about 7 ps and the 25 ps
+       row passes. An intact slave is measured on the same wrong event.
+     - high
+     - Rule for the bench: bisect the offset a second time to the slave's own balance,
+       and fit tau_slave only on growth that starts below 20 mV after CLK has fallen,
+       with the slave isolated. A run with no such growth fails its tau_slave rows.
+       It must do so by printing a value above the max rather than by aborting,
+       because an aborted run catches no fault.
+     - Not built yet, nothing simulated. Comes with the metastability bench (build
+       step 5), with the slave-feedback fault as its test. Pending: plan:review:S1,
+       plan:fault:slave_feedback_cut.
+   * - S2
+     - Where both stages of ux_sync2_1 hang on one clock net, the schematic name picks
+       one RC subnode and the bench compares it with itself (0 ps), while stage 2 can
+       be 5 ps late through 10 um of li1. Separate leaf inverters still give one point
+       on each net and miss the wire to the gates.
+     - high
+     - Rule for the bench: measure at the extracted gate terminals of each stage's
+       clocked devices, on both clock phases and both edges, and print the greatest
+       difference between stages. The bench fails if two stages resolve to the same
+       node.
+     - Not built yet, nothing simulated. Comes with the metastability bench (build
+       step 5), on the clock nodes that issue 3 labels. Pending: plan:review:S2.
+   * - S3
+     - A synchroniser written as one ff group (next_state D, clocked on CLK) has the
+       pins and function of ux_dff_tg_1. A user's optimiser may then swap a 42-site
+       ux_sync2_1 for an 18-site flop and lose a stage, or map a plain register to a
+       synchroniser and add a cycle. Our dont_touch script protects only our own
+       block.
+     - high
+     - Rule for the Liberty: describe the state of every synchroniser stage, so that
+       no tool finds a synchroniser equal to a single flop, and mark the synchronisers
+       dont_use and dont_touch.
+     - Not built yet, nothing simulated. Comes with characterisation and Liberty in
+       issue 4 (build step 3). Pending: plan:review:S3, plan:part:liberty.
+   * - S4
+     - Q of ux_sync2_1 moves only on the second edge. D arriving 1 ps on the capturing
+       side of balance leaves stage 1 settling about 200 ps late, far past 10% but
+       before edge 2, so Q shows no push-out and the bisection publishes the balance
+       point as setup. A same-clock path can then meet timing while it drives stage 1
+       metastable on every transfer.
+     - medium
+     - Rule for characterisation: for synchronisers, setup and hold are bisected on
+       the 10% push-out of stage 1's output on the edge that samples D.
+     - Not built yet, nothing simulated. Comes with characterisation in issue 4
+       (build step 3). Pending: plan:review:S4, plan:part:liberty.

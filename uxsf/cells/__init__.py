@@ -1,0 +1,7 @@
+"""Cell generators, by cell name."""
+
+from uxsf.cells import clkbuf
+
+GENERATORS = {
+    "ux_clkbuf_4": clkbuf.generate,
+}

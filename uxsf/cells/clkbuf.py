@@ -1,0 +1,56 @@
+"""ux_clkbuf_4: two inverters, drive 4 on the output, sized for equal rise and fall."""
+
+from uxsf import layout
+from uxsf.layout import Row
+
+SITES = 7
+N_ROW = (0.235, 0.655)
+P_ROW = (1.485, 2.485)
+OFFSET = 0.15
+
+
+def generate(name="ux_clkbuf_4"):
+    cell = layout.new_cell(name, SITES)
+    x = lambda value: round(value + OFFSET, 3)
+
+    # columns: contacts c0..c5, gates g0 (A) and g1..g4 (output stage)
+    contact_x = [x(v) for v in (0.28, 0.80, 1.27, 1.73, 2.19, 2.65)]
+    gate_x = [x(v) for v in (0.51, 1.04, 1.50, 1.96, 2.42)]
+    nrow = Row(cell, "n", *N_ROW)
+    prow = Row(cell, "p", *P_ROW)
+    for row, device in ((nrow, "scnmos"), (prow, "scpmoshvt")):
+        row.diffusion(contact_x[0] - 0.145, contact_x[-1] + 0.145)
+        for gx in gate_x:
+            row.device(gx, device)
+    for gx in gate_x:
+        layout.gate_poly(cell, gx, N_ROW[0] - 0.13, P_ROW[1] + 0.13)
+
+    # rails
+    for cx in (contact_x[1], contact_x[3], contact_x[5]):
+        nrow.contacts(cx, li_to=0.0)
+    prow.contacts(contact_x[1], li_to=2.72)
+    prow.contacts(contact_x[3], y0=1.72, li_to=2.72)
+    prow.contacts(contact_x[5], li_to=2.72)
+
+    # stage one output and the outputs, straight through the middle
+    for cx in (contact_x[0], contact_x[2], contact_x[4]):
+        nrow.contacts(cx)
+        prow.contacts(cx, wide=True)
+        layout.li(cell, cx - 0.085, 0.5, cx + 0.085, 1.6)
+
+    # A on the first gate, offset towards the rail column
+    layout.poly_contact(cell, gate_x[0] + 0.11, 1.095, li_along="y")
+    layout.pin(cell, "A", gate_x[0] + 0.11, 1.095, "input")
+
+    # output gates tied by a poly bar, reached from stage one on met1
+    bar_y = 0.935
+    layout.poly(cell, gate_x[1] - 0.075, bar_y - 0.075, gate_x[4] + 0.075, bar_y + 0.075)
+    layout.poly_contact(cell, contact_x[3], bar_y, li_along="x")
+    layout.mcon(cell, contact_x[0], 0.56)
+    layout.mcon(cell, contact_x[3], bar_y, met1_along="y")
+    layout.met1_path(cell, [(contact_x[0], 0.56), (contact_x[3], 0.56), (contact_x[3], bar_y)])
+
+    # X joins both output columns
+    layout.li(cell, contact_x[2] - 0.085, 1.19, contact_x[4] + 0.085, 1.36)
+    layout.pin(cell, "X", contact_x[2], 1.27, "output")
+    return cell
