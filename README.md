@@ -1,0 +1,92 @@
+# uxsyncflop
+
+uxsyncflop is a SKY130 standard-cell library of clock-domain-crossing flip-flops and
+synchronisers. The cells sit in a sky130_fd_sc_hd row (unithd site, 2.72 um high) next to
+the kit's own cells. Every cell is generated from Python as Magic `.mag` text, checked by
+Magic in batch, streamed to GDS and signed off by `signoff`.
+
+| Cell | Function | Status |
+|---|---|---|
+| ux_dff_tg_1 | Q <= D, transmission-gate master-slave | built |
+| ux_clkbuf_4 | X = A, balanced clock buffer, drive 4 | built |
+| ux_dff_hard_1 | Q <= D, hardened slave loop | planned |
+| ux_sync2_1 | Q <= D two edges later | planned |
+| ux_dff_c2mos_1 | Q <= D, C2MOS master-slave | planned |
+| ux_dff_hard_2 | Q <= D, hardened, drive 2 | planned |
+| ux_sync3_1 | Q <= D three edges later | planned |
+| ux_syncr2_1 | two-stage synchroniser with asynchronous RESET_B | planned |
+| ux_inv_1 | Y = !A | planned |
+| ux_buf_2 | X = A, drive 2 | planned |
+
+Every flop captures on the rising edge of CLK. Pin names follow sky130_fd_sc_hd.
+
+## Set-up
+
+On a fresh machine, from the top of the repository:
+
+```
+make
+make test
+```
+
+`make` creates the Python venv in `.venv` with the pinned packages, then builds every
+cell into `build/mag`, `build/gds` and `build/lef` and runs Magic's full DRC on each.
+`make test` runs pytest and then `signoff run signoff/uxsyncflop.toml`, whose output is
+also written to `build/signoff.log`.
+
+`make views` copies the rebuilt LEF into `lef/`, which is committed. Sign-off compares
+the committed views with the rebuilt ones, so run it after a layout change and commit
+the result. `make clean` removes `build/`.
+
+## Tools
+
+The build and sign-off need these on PATH, with the PDK under `PDK_ROOT` (default
+`/opt/pdk`):
+
+- Magic 8.3
+- Netgen
+- ngspice
+- KLayout
+- OpenROAD with OpenSTA
+- Yosys
+- the sky130A PDK
+- `signoff`, the machine's sign-off command
+
+The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` (exit 0) means that everything that failed is listed in `signoff/pending`,
+and those open items remain. `SIGNOFF FAIL` exits 1 and `SIGNOFF ERROR` exits 2.
+
+## Python packages
+
+Python 3.11, with these versions from `requirements.txt`:
+
+| Package | Version |
+|---|---|
+| numpy | 2.4.6 |
+| scipy | 1.17.1 |
+| gdstk | 1.0.2 |
+| klayout | 0.30.12 |
+| pytest | 9.2.0 |
+| liberty-parser | 0.0.29 |
+| jinja2 | 3.1.6 |
+
+The Makefile creates the venv with `python3`. Set `PYTHON3` to use another interpreter.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| uxsf/template.py | row template, layer table and device rules |
+| uxsf/mag.py | `.mag` writer |
+| uxsf/magic.py | Magic batch driver (DRC, GDS, extraction, LEF) |
+| uxsf/layout/ | placement primitives: devices, islands, gates, contacts, routes |
+| uxsf/cells/ | one generator a topology |
+| cells/ | CDL schematics, written by hand |
+| lef/ | committed LEF views |
+| verilog/ | committed Verilog models |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest suite, its input cases, fixtures and fault patches |
+| doc/ | design notes and review |
+
+GDS, `.mag` files, extraction output and waveforms stay in `build/` and are never
+committed.
