@@ -13,6 +13,9 @@ TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 TAP_WIDTH = 0.46
 DONE = "UXSF-DONE"
 FAILED = "UXSF-FAILED"
+# Magic reads a broken .mag as an empty new cell and goes on, so its load messages fail the run
+LOAD_ERRORS = ("format error", "First line in file must be", "Unrecognized layer",
+               "Error in loading technology", "Creating new cell")
 DRC_LINE = re.compile(r"^(?P<why>[^\t]+)\t(?P<box>-?\d+(?:\.\d+)? -?\d+(?:\.\d+)? -?\d+(?:\.\d+)? -?\d+(?:\.\d+)?)$")
 
 
@@ -68,6 +71,9 @@ def run(body, workdir, magic="magic"):
     failed = [line for line in log.splitlines() if line.startswith(FAILED)]
     if failed:
         raise MagicError(f"{failed[0]} (in {workdir})")
+    broken = [line for line in log.splitlines() if any(error in line for error in LOAD_ERRORS)]
+    if broken:
+        raise MagicError(f"magic could not read a layout: {broken[0].strip()} (in {workdir})")
     if DONE not in log.splitlines():
         raise MagicError(f"magic stopped before the end of its script in {workdir}")
     return log
@@ -98,7 +104,10 @@ def _load(mag_path):
         raise MagicError(f"no layout at {mag_path}")
     return (f"addpath {mag_path.parent}\n"
             f"addpath {kit_mag_dir()}\n"
-            f"load {mag_path.stem} -dereference\n")
+            f"load {mag_path.stem} -dereference\n"
+            "if {[catch {property FIXED_BBOX} outline] || $outline eq \"\"} {\n"
+            f"    error \"{mag_path.stem} has no FIXED_BBOX outline\"\n"
+            "}\n")
 
 
 def drc_in_row(mag_path, width, workdir, magic="magic"):

@@ -1,0 +1,33 @@
+import re
+
+import pytest
+
+from uxsf.build import build_cell
+
+CELLS = {
+    "ux_clkbuf_4": ("3.220", {"A", "X", "VGND", "VNB", "VPB", "VPWR"}),
+    "ux_dff_tg_1": ("8.280", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
+}
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cell_builds_clean(tmp_path, name):
+    width, pins = CELLS[name]
+    built, errors = build_cell(name, build=tmp_path)
+    assert built == name
+    assert errors == [], [f"{e.why} at {e.box}" for e in errors]
+
+    gds = tmp_path / "gds" / f"{name}.gds"
+    assert gds.stat().st_size > 0
+    text = (tmp_path / "lef" / f"{name}.lef").read_text()
+
+    size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", text, re.MULTILINE)
+    assert size.groups() == (width, "2.720")
+    assert re.search(r"^\s*SITE unithd ;", text, re.MULTILINE)
+    assert set(re.findall(r"^\s*PIN (\S+)", text, re.MULTILINE)) == pins
+
+
+def test_flop_labels_its_inner_nodes():
+    from uxsf.cells import GENERATORS
+    cell = GENERATORS["ux_dff_tg_1"]()
+    assert {name for name, _, _ in cell.labels} == {"M", "MB", "S", "SB", "CKB", "CKP"}
