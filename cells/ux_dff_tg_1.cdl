@@ -16,7 +16,7 @@ XMN6 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP6 MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave, transparent while CLK is high
 XMN7 MB CKP S VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP7 MB CKB S VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP7 MB CKB S VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
 XMN8 S CKB N2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN9 N2 SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP8 S CKP P2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -25,5 +25,5 @@ XMN10 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP10 SB S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output
 XMN11 Q S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP11 Q S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP11 Q S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 .ENDS ux_dff_tg_1

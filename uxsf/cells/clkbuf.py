@@ -5,6 +5,7 @@ from uxsf.layout import Row
 
 SITES = 7
 N_ROW = (0.235, 0.655)
+N_OUT_TOP = 0.835
 P_ROW = (1.485, 2.485)
 OFFSET = 0.15
 
@@ -18,32 +19,41 @@ def generate(name="ux_clkbuf_4"):
     gate_x = [x(v) for v in (0.51, 1.04, 1.50, 1.96, 2.42)]
     nrow = Row(cell, "n", *N_ROW)
     prow = Row(cell, "p", *P_ROW)
-    for row, device in ((nrow, "scnmos"), (prow, "scpmoshvt")):
-        row.diffusion(contact_x[0] - 0.145, contact_x[-1] + 0.145)
-        for gx in gate_x:
-            row.device(gx, device)
+    prow.diffusion(contact_x[0] - 0.145, contact_x[-1] + 0.145)
+    for gx in gate_x:
+        prow.device(gx, "scpmoshvt")
+
+    # the output nfets are wider than the first stage's, to match the hvt pull-ups
+    nrow.diffusion(contact_x[0] - 0.145, contact_x[-1] + 0.145)
+    nrow.diffusion(gate_x[1] - 0.325, contact_x[-1] + 0.145, y1=N_OUT_TOP)
+    nrow.device(gate_x[0], "scnmos")
+    for gx in gate_x[1:]:
+        nrow.device(gx, "scnmos", y1=N_OUT_TOP)
     for gx in gate_x:
         layout.gate_poly(cell, gx, N_ROW[0] - 0.13, P_ROW[1] + 0.13)
 
     # rails
-    for cx in (contact_x[1], contact_x[3], contact_x[5]):
-        nrow.contacts(cx, li_to=0.0)
-    prow.contacts(contact_x[1], li_to=2.72)
+    nrow.contacts(contact_x[1], li_to=0.0)
+    for cx in (contact_x[3], contact_x[5]):
+        nrow.contacts(cx, y1=N_OUT_TOP, li_to=0.0)
+    prow.contacts(contact_x[1], y0=1.72, li_to=2.72)
     prow.contacts(contact_x[3], y0=1.72, li_to=2.72)
     prow.contacts(contact_x[5], li_to=2.72)
 
     # stage one output and the outputs, straight through the middle
+    nrow.contacts(contact_x[0])
+    for cx in (contact_x[2], contact_x[4]):
+        nrow.contacts(cx, y1=N_OUT_TOP, wide=True)
     for cx in (contact_x[0], contact_x[2], contact_x[4]):
-        nrow.contacts(cx)
         prow.contacts(cx, wide=True)
         layout.li(cell, cx - 0.085, 0.5, cx + 0.085, 1.6)
 
     # A on the first gate, offset towards the rail column
-    layout.poly_contact(cell, gate_x[0] + 0.11, 1.095, li_along="y")
-    layout.pin(cell, "A", gate_x[0] + 0.11, 1.095, "input")
+    layout.poly_contact(cell, gate_x[0] + 0.11, 1.16, li_along="y")
+    layout.pin(cell, "A", gate_x[0] + 0.11, 1.16, "input")
 
     # output gates tied by a poly bar, reached from stage one on met1
-    bar_y = 0.935
+    bar_y = 1.16
     layout.poly(cell, gate_x[1] - 0.075, bar_y - 0.075, gate_x[4] + 0.075, bar_y + 0.075)
     layout.poly_contact(cell, contact_x[3], bar_y, li_along="x")
     layout.mcon(cell, contact_x[0], 0.56)
@@ -51,6 +61,6 @@ def generate(name="ux_clkbuf_4"):
     layout.met1_path(cell, [(contact_x[0], 0.56), (contact_x[3], 0.56), (contact_x[3], bar_y)])
 
     # X joins both output columns
-    layout.li(cell, contact_x[2] - 0.085, 1.19, contact_x[4] + 0.085, 1.36)
-    layout.pin(cell, "X", contact_x[2], 1.27, "output")
+    layout.li(cell, contact_x[2] - 0.085, 1.415, contact_x[4] + 0.085, 1.595)
+    layout.pin(cell, "X", contact_x[2], 1.505, "output")
     return cell

@@ -17,6 +17,7 @@ MID_Y = 1.36
 CKP_Y = 1.74
 JOG_Y = (0.73, 0.88)
 CROSS_Y = 1.26
+JOIN_Y = (1.46, 1.61)
 INNER_Y = 1.30
 
 # Contact and gate columns, left to right, as offsets from the previous column
@@ -29,8 +30,11 @@ OUTPUT = [("c0", 0.52), ("c1", 0.30), ("c2", 0.34)]
 WIDTHS = {
     "clock": {"n": 0.42, "p": 0.64},
     "latch": {"n": 0.42, "p": 0.42},
-    "output": {"n": 0.65, "p": 1.0},
+    "output": {"n": 0.65, "p": 0.84},
 }
+
+# The slave's input pfet (b8) is widened so that Q falls as fast as it rises.
+SLAVE_PASS_P = 0.80
 
 
 def columns():
@@ -61,7 +65,12 @@ def generate(name="ux_dff_tg_1", pullup="scpmoshvt"):
         for row, device in ((nrow, "scnmos"), (prow, pullup)):
             row.diffusion(col[first] - 0.125, col[last] + 0.125)
             for gate in gates:
-                row.device(col[gate], device)
+                if row is prow and gate == "b8":
+                    wide_low = P_HIGH - SLAVE_PASS_P
+                    row.diffusion(col[gate] - 0.325, col[gate] + 0.325, y0=wide_low)
+                    row.device(col[gate], device, y0=wide_low)
+                else:
+                    row.device(col[gate], device)
 
     nclock, pclock = rows["clock"]
     nlatch, platch = rows["latch"]
@@ -90,7 +99,7 @@ def generate(name="ux_dff_tg_1", pullup="scpmoshvt"):
         x = col[key]
         nrow.contacts(x, wide=nrow.y1 - nrow.y0 > 0.5)
         prow.contacts(x, wide=prow.y1 - prow.y0 > 0.5)
-        layout.li(cell, x - 0.085, nrow.y1 - 0.1, x + 0.085, prow.y0 + 0.1)
+        layout.li(cell, x - 0.085, (nrow.y0 + nrow.y1) / 2, x + 0.085, (prow.y0 + prow.y1) / 2)
 
     # clock inverters
     layout.poly_contact(cell, col["a1"], 1.40)
@@ -117,8 +126,8 @@ def generate(name="ux_dff_tg_1", pullup="scpmoshvt"):
         # crossed gate: n half joins the straight gate's p half over the contact column
         layout.gate_poly(cell, xx, nlatch.y0 - 0.13, n_top)
         layout.poly(cell, min(xx, xc) - 0.075, JOG_Y[0], max(xx, xc) + 0.075, JOG_Y[1])
-        layout.gate_poly(cell, xc, JOG_Y[0], CKP_Y + 0.075)
-        layout.poly(cell, min(xs, xc) - 0.075, CKP_Y - 0.075, max(xs, xc) + 0.075, CKP_Y + 0.075)
+        layout.gate_poly(cell, xc, JOG_Y[0], JOIN_Y[1])
+        layout.poly(cell, min(xs, xc) - 0.075, JOIN_Y[0], max(xs, xc) + 0.075, JOIN_Y[1])
 
         # crossed gate: p half down to a contact at mid height, li down to CKB
         layout.gate_poly(cell, xx, CROSS_Y, platch.y1 + 0.13)
