@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 # bash for pipefail, so a failing signoff is not hidden by tee
 SHELL := /bin/bash
 
-.PHONY: all venv views test clean
+.PHONY: all venv views test clean quicklook
 
 all: $(VENV)/.installed
 	$(PYTHON) -m uxsf.build -j $(NPROC)
@@ -31,3 +31,19 @@ test: all
 
 clean:
 	rm -rf build
+
+# rise and fall balance of the built cells, one ngspice run a deck and corner
+QUICKLOOK_CORNERS := tt:1.8:25 ss:1.6:100
+quicklook: all
+	mkdir -p build/quicklook
+	for deck in benches/quicklook/*.sp; do \
+	    signoff extract signoff/uxsyncflop.toml $$(basename $$deck .sp | cut -d_ -f2-) > /dev/null || exit 1; \
+	    for corner in $(QUICKLOOK_CORNERS); do \
+	        IFS=: read process vdd temp <<< "$$corner"; \
+	        out=build/quicklook/$$(basename $$deck .sp)_$$process.sp; \
+	        sed -e "s#@PDK_ROOT@#$(PDK_ROOT)#" -e "s#@ROOT@#$(CURDIR)#" -e "s#@PROCESS@#$$process#" -e "s#@VDD@#$$vdd#" \
+	            -e "s#@TEMP@#$$temp#" $$deck > $$out; \
+	        OMP_NUM_THREADS=1 ngspice -b $$out 2>&1 | grep -E "^(tcq|tpd)_" | sed "s#^#$$process $$(basename $$deck .sp): #" \
+	            || exit 1; \
+	    done; \
+	done

@@ -76,9 +76,13 @@ record the rule that the later part has to follow.
        ux_clkbuf_4 and ux_sync3_1 would fail at their cap.
      - medium
      - Area limits are rounded up to 0.001 um².
-     - The rows area_ux_dff_tg_1 (22.522 um²) and area_ux_clkbuf_4 (8.759 um²) in
-       ``signoff run``. The other eight area rows are not built yet and come with
-       their cells in issue 3 and build step 6. Pending: plan:spec:area_* rows.
+     - tests/test_area.py holds the LEF outline of every built cell to its area row,
+       with a case exactly at the 18-site cap (22.5216 um² against 22.522) and one a
+       site over. In ``signoff run`` the rows area_ux_dff_tg_1 and area_ux_clkbuf_4
+       stay open with a 'tool:' reason, because spec measures the bounding box of all
+       drawn layers (nwell overhang and rails included) instead of the outline. The
+       other eight area rows come with their cells in issue 3 and build step 6.
+       Pending: uxsyncflop:spec:area_*, plan:spec:area_*.
    * - R6
      - At 48 sites ux_syncr2_1 has less room than the kit spends on reset. dfrtp_1 is
        4 sites wider than dfxtp_1, so two stages need 42 + 8 = 50 sites.

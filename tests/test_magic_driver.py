@@ -151,3 +151,8 @@ def test_li_spacing_case_has_one_narrow_gap():
 def test_li_spacing_clean_twin(tmp_path):
     cell = li_pair("li_clean", 0.17)
     assert magic.drc_in_row(write_cell(cell, tmp_path), cell.width, tmp_path / "drc") == []
+
+
+def test_kit_inverter_in_a_tapped_row_is_clean(tmp_path):
+    inverter = magic.kit_mag_dir() / "sky130_fd_sc_hd__inv_1.mag"
+    assert magic.drc_in_row(inverter, 1.38, tmp_path / "drc") == []

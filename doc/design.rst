@@ -1,0 +1,223 @@
+uxsyncflop design
+=================
+
+uxsyncflop cells drop into a sky130_fd_sc_hd row next to the kit's own cells. Each cell
+is written by a Python generator as Magic ``.mag`` text, checked by Magic in batch,
+streamed to GDS and judged by ``signoff run signoff/uxsyncflop.toml``. This page
+describes the cells as they are built now: ux_dff_tg_1 and ux_clkbuf_4.
+
+Row template
+------------
+
+Every number of the row lives in ``uxsf/template.py``, and the generators read it from
+there. The values match the kit's cells, so our cells abut them in every flip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - site
+     - unithd, 0.46 x 2.72 um
+   * - rails
+     - met1 0.48 um wide and li1 0.17 um wide on y = 0 and y = 2.72, with an mcon in
+       every site at x = 0.145 + 0.46 n
+   * - nwell
+     - x from -0.19 to W + 0.19, y from 1.305 to 2.91
+   * - implants
+     - nsdm y -0.19 to 1.015, psdm y 1.355 to 2.91, hvtp y 1.25 to 2.72, all full
+       width, given to Magic as MASKHINTS_NSDM, MASKHINTS_PSDM and MASKHINTS_HVTP
+   * - pwell
+     - drawn from y = 0.105 to 1.015 to carry the VNB label
+   * - lvt band
+     - lvt nfet gates between y = 0.37 and 0.89 and at least 0.37 um from a side
+       edge (``check_lvt_gate``)
+   * - hvtp hole
+     - spacing, island span and far spacing add up to 0.74 um or more
+       (``check_hvtp_hole``)
+   * - pins
+     - li1, labelled as ports in the top cell and numbered in name order, as in the
+       CDL
+
+Magic writes nsdm, psdm, hvtp, npc and areaid.sc itself when it streams GDS, so the
+``.mag`` holds only the drawn layers, the mask hints and FIXED_BBOX. The standard-cell
+device types (scnmos, scpmoshvt) bring areaid.sc and the relaxed standard-cell rules.
+
+How a cell is generated
+-----------------------
+
+A generator places columns along the row. A contact column has licon cuts in the n and
+p diffusions and li1 over them. A gate column has poly from the n diffusion to the p
+diffusion, or two separate halves where the n and p gates are on different nets.
+``uxsf/layout`` provides the pieces:
+
+* ``new_cell`` draws rails, wells, implant hints and the supply ports.
+* ``Row`` draws a diffusion strip, its devices and contact columns. A wide column
+  takes its li1 enclosure at the sides so the li1 ends flush with the cuts and clears
+  the li1 rail by 0.17 um.
+* ``poly_contact``, ``mcon``, ``li_path`` and ``met1_path`` join the nets.
+
+``uxsf/mag.py`` writes the result plane by plane. Contacts cut holes in the li1 and met1
+around them and devices cut the diffusion and poly, because Magic keeps each as its own
+tile type and would otherwise repaint them.
+
+``python -m uxsf.build`` (called by ``make``) runs one Magic process a cell, each in its
+own folder under ``build/run``. The driver loads the cell, places it between two of the
+kit's ``sky130_fd_sc_hd__tapvpwrvgnd_1`` cells, flattens the row and runs
+``drc(full)``. It fails on a Tcl error, a non-zero exit, a missing end marker, a load
+message that shows Magic read a broken file as an empty cell, a missing FIXED_BBOX, a
+DRC line it cannot read and any DRC error. It then writes ``build/gds/CELL.gds`` and
+``build/lef/CELL.lef``. The committed LEF in ``lef/`` is copied from there by
+``make views`` and must equal the rebuilt one.
+
+Characterisation and LVS use the netlist that ``signoff extract`` writes from the GDS.
+The CDL files in ``cells/`` are written by hand and list devices by their full kit
+names.
+
+ux_clkbuf_4
+-----------
+
+Two inverters, the second with four fingers, in 7 sites (3.22 um). The output nfets
+are wider than the first stage's so that the hvt pull-ups and the nfets give nearly the
+same delay at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Net
+     - W (um)
+     - Model
+   * - MN0, MP0
+     - A to AB
+     - 0.42, 1.0
+     - nfet_01v8, pfet_01v8_hvt
+   * - MN1, MP1 (m = 4)
+     - AB to X
+     - 0.60, 1.0
+     - nfet_01v8, pfet_01v8_hvt
+
+The four output gates are tied by a horizontal poly bar in the channel. AB reaches the
+bar from the first stage's contact column on met1, and the two X columns are joined by
+li1 above the bar. A sits on li1 between the first gate and the rail column.
+
+ux_dff_tg_1
+-----------
+
+A static transmission-gate master-slave flop in 18 sites (8.28 um), rising edge. CLK
+is inverted to CKB and again to CKP inside the cell. The master is transparent while
+CLK is low and the slave while CLK is high. Each latch holds its state with a clocked
+inverter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices (W in um, nfet / hvt pfet)
+   * - clock inverters CLK to CKB, CKB to CKP
+     - 0.42 / 0.64 each
+   * - master pass gate D to M
+     - 0.42 / 0.42, n gate CKB, p gate CKP
+   * - master inverter M to MB
+     - 0.42 / 0.42
+   * - master feedback MB to M
+     - stacks of 0.42, clocked by CKP (n) and CKB (p)
+   * - slave pass gate MB to S
+     - 0.42 / 0.80, n gate CKP, p gate CKB
+   * - slave inverter S to SB
+     - 0.42 / 0.42
+   * - slave feedback SB to S
+     - stacks of 0.42, clocked by CKB (n) and CKP (p)
+   * - output S to Q
+     - 0.65 / 0.84
+
+The layout is three diffusion chains side by side: the clock inverters, the two
+latches, and the output inverter. Between the diffusions the channel carries three met1
+tracks: CKB at y = 0.93, M and S at y = 1.36, and CKP at y = 1.74. Each latch has one
+straight split gate, whose n half sits on CKB and p half on CKP, and one crossed split
+gate. The crossed gate's n half is joined in poly to the straight gate's p half over the
+latch's contact column (M or S), and its p half drops to a contact at y = 1.26 that
+reaches CKB on li1. MB and SB run back to their feedback gates on li1 at y = 1.74 under
+the CKP track. The inner nodes M, MB, S, SB, CKB and CKP carry labels, so they keep
+their names in the extracted netlist for the later benches.
+
+Rise and fall balance
+---------------------
+
+The slave pass pfet was widened from 0.42 to 0.80 um and the output pfet narrowed from
+1.0 to 0.84 um after a first look showed clock-to-Q falling 17% slower than rising at
+tt. ux_clkbuf_4 started with 0.42 um output nfets and a fall 14% slower than the rise.
+The decks in ``benches/quicklook`` measure the balance on the extracted netlist with
+50% thresholds. They are a quick look for the generators and not the specification's
+benches, which come with the metastability bench (build step 5).
+
+The figures below were printed by ``make quicklook`` on commit 267044d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.8 V, 25 C
+     - ss, 1.6 V, 100 C
+   * - ux_dff_tg_1 tcq rise / fall, 5 fF, 83 ps clock edge
+     - 312.6 / 313.9 ps (0.4%)
+     - 504.4 / 513.4 ps (1.8%)
+   * - ux_clkbuf_4 tpd rise / fall, 20 fF, 75 ps input edge
+     - 156.2 / 163.8 ps (4.8%)
+     - 243.0 / 232.2 ps (4.5%)
+
+Note that the buffer's mismatch changes sign between the corners. The hvt pull-up
+loses more strength than the nfet from tt to ss, so no single p to n ratio is balanced
+at both. The output nfet width of 0.60 um puts the two corners on either side of zero.
+A wider nfet (0.65 um) gave 2.5% at tt but 7.0% at ss. The specification's 5% row
+can still fail under the spec bench's own load and edge, and it stays pending until
+that bench runs.
+
+Sign-off at this landing
+------------------------
+
+``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic and rebuilt
+for both cells. Liberty, arcs, routed and the specification rows are open and listed in
+``signoff/pending`` with the build step that brings each. The area rows of the two
+built cells are open with a 'tool:' reason: spec takes ``CELL.area_um2`` as the
+bounding box of every drawn layer, which includes the nwell overhang and the rails, so
+ux_dff_tg_1 reads 27.712 um² against its 22.522 um² row, while lvs reports the
+placement outline of 22.522 um². ``tests/test_area.py`` holds the LEF outline of each
+built cell to its row in the meantime.
+
+Parts not built yet
+-------------------
+
+Four cases from a second reading of the plan set rules for parts that do not exist
+yet. The bench and the characteriser must follow them when they are written. The cases
+are S1 to S4 in ``doc/design_review.rst`` and rows plan:review:S1 to S4 in
+``signoff/pending``.
+
+* The slave tau is fitted only on growth of ``|V(S) - V(SB)|`` that starts below 20 mV
+  with the slave isolated after CLK has fallen, from an offset bisected to the slave's
+  own balance. A run with no such growth prints a value above the row's max.
+* Synchroniser skew is taken at the extracted gate terminals of each stage's clocked
+  devices, for both clock phases and both edges, as the greatest difference between
+  stages. The bench fails if two stages resolve to one node.
+* Liberty describes the state of every synchroniser stage, so that no tool finds a
+  synchroniser equal to a single flop, and the synchronisers carry dont_use and
+  dont_touch.
+* For synchronisers, setup and hold are found on the 10% push-out of stage 1's output,
+  on the edge that samples D.
+
+CI time
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - make (venv, build)
+     - make test (pytest, signoff run)
+     - whole .ci/run
+   * - fresh clone of 267044d, empty HOME
+     - 8
+     - 55 s
+     - 33 s
+     - 93 s

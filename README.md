@@ -34,7 +34,8 @@ cell into `build/mag`, `build/gds` and `build/lef` and runs Magic's full DRC on 
 `make test` runs pytest and then `signoff run signoff/uxsyncflop.toml`, whose output is
 also written to `build/signoff.log`.
 
-`make views` copies the rebuilt LEF into `lef/`, which is committed. Sign-off compares
+`make quicklook` prints the rise and fall balance of the built cells at tt and ss from
+the decks in `benches/quicklook`. `make views` copies the rebuilt LEF into `lef/`, which is committed. Sign-off compares
 the committed views with the rebuilt ones, so run it after a layout change and commit
 the result. `make clean` removes `build/`.
 
