@@ -130,6 +130,7 @@ def test_li_spacing_case_reports_li3_only(tmp_path):
 
     assert errors
     assert all("(li.3)" in error.why for error in errors), [e.why for e in errors]
+    assert len(magic.group_errors(errors)) == 1
 
     # every box sits on the pair, which the row moves right by one tap
     shift = template.to_units(magic.TAP_WIDTH)
@@ -156,3 +157,22 @@ def test_li_spacing_clean_twin(tmp_path):
 def test_kit_inverter_in_a_tapped_row_is_clean(tmp_path):
     inverter = magic.kit_mag_dir() / "sky130_fd_sc_hd__inv_1.mag"
     assert magic.drc_in_row(inverter, 1.38, tmp_path / "drc") == []
+
+
+def test_two_planted_gaps_apart_are_two_errors(tmp_path):
+    cell = layout.new_cell("li_twice", 6)
+    for x in (0.30, 1.80):
+        layout.li(cell, x, 1.10, x + 0.25, 1.60)
+        layout.li(cell, x + 0.37, 1.10, x + 0.62, 1.60)
+    errors = magic.drc_in_row(write_cell(cell, tmp_path), cell.width, tmp_path / "drc")
+    grouped = magic.group_errors(errors)
+    assert len(grouped) == 2
+    assert all("(li.3)" in error.why for error in grouped)
+
+
+def test_group_errors_keeps_rules_apart():
+    markers = [magic.DrcError("rule a", (0, 0, 10, 10)), magic.DrcError("rule b", (0, 0, 10, 10)),
+               magic.DrcError("rule a", (20, 0, 30, 10)), magic.DrcError("rule a", (500, 0, 510, 10))]
+    grouped = magic.group_errors(markers)
+    assert sorted((e.why, e.box) for e in grouped) == [
+        ("rule a", (0, 0, 30, 10)), ("rule a", (500, 0, 510, 10)), ("rule b", (0, 0, 10, 10))]

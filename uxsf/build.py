@@ -41,9 +41,11 @@ def main(argv=None):
         for name, errors in pool.map(build_cell, names):
             if errors:
                 failed = True
-                print(f"{name}: {len(errors)} DRC errors")
-                for error in errors:
-                    print(f"  {error.why} at {error.box}")
+                grouped = magic.group_errors(errors)
+                print(f"{name}: {len(grouped)} DRC errors ({len(errors)} markers)")
+                for error in grouped:
+                    where = " ".join(f"{v * 0.005:.3f}" for v in error.box)
+                    print(f"  {error.why} at {where} um in the tapped row")
             else:
                 print(f"{name}: DRC clean, GDS and LEF written")
     return 1 if failed else 0

@@ -91,6 +91,30 @@ def parse_drc(text):
     return errors
 
 
+def group_errors(errors, reach_um=0.4):
+    """Join the markers of one rule that lie closer than reach_um into one error.
+
+    Magic marks a spacing error on both sides of the gap, so one planted error comes
+    back as two or more boxes.
+    """
+    reach = reach_um / template.MAG_UNIT_UM
+    groups = []
+    for error in errors:
+        box = list(error.box)
+        joined = [g for g in groups if g[0] == error.why and _near(g[1], box, reach)]
+        for group in joined:
+            groups.remove(group)
+            box = [min(box[0], group[1][0]), min(box[1], group[1][1]),
+                   max(box[2], group[1][2]), max(box[3], group[1][3])]
+        groups.append((error.why, box))
+    return [DrcError(why, tuple(box)) for why, box in groups]
+
+
+def _near(a, b, reach):
+    return (a[0] - reach <= b[2] and b[0] <= a[2] + reach and
+            a[1] - reach <= b[3] and b[1] <= a[3] + reach)
+
+
 def _require(path):
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
