@@ -45,7 +45,7 @@ def columns():
     return table
 
 
-def generate(name="ux_dff_tg_1", pullup="scpmoshvt"):
+def generate(name="ux_dff_tg_1"):
     cell = layout.new_cell(name, SITES)
     raw = columns()
     span = raw["c2"] - raw["a0"] + 2 * 0.125
@@ -62,7 +62,7 @@ def generate(name="ux_dff_tg_1", pullup="scpmoshvt"):
         nrow = Row(cell, "n", N_LOW, n_top)
         prow = Row(cell, "p", p_low, P_HIGH)
         rows[chain] = (nrow, prow)
-        for row, device in ((nrow, "scnmos"), (prow, pullup)):
+        for row, device in ((nrow, "scnmos"), (prow, "scpmoshvt")):
             row.diffusion(col[first] - 0.125, col[last] + 0.125)
             for gate in gates:
                 if row is prow and gate == "b8":
@@ -113,7 +113,6 @@ def generate(name="ux_dff_tg_1", pullup="scpmoshvt"):
     for straight, contact, crossed in (("b1", "b2", "b3"), ("b10", "b9", "b8")):
         xs, xc, xx = col[straight], col[contact], col[crossed]
         n_top = nlatch.y1 + 0.13
-        p_low = platch.y0 - 0.13
 
         # straight gate: n half on CKB, p half on CKP
         layout.gate_poly(cell, xs, nlatch.y0 - 0.13, CKB_Y)

@@ -162,10 +162,6 @@ def mcon(cell, x, y, met1_along="x"):
         met1(cell, x - HALF_CUT - side, y - HALF_CUT - end, x + HALF_CUT + side, y + HALF_CUT + end)
 
 
-def li_path(cell, points, width=R["li_width"]):
-    _path(li, cell, points, width)
-
-
 def met1_path(cell, points, width=R["met1_width"]):
     _path(met1, cell, points, width)
 
