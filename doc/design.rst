@@ -208,16 +208,23 @@ are S1 to S4 in ``doc/design_review.rst`` and rows plan:review:S1 to S4 in
 CI time
 -------
 
+Both runs are ``.ci/run`` on a fresh clone of commit d9d728f with an empty HOME, one
+after the other on an 8-core machine. The pinned run was started as
+``taskset -c 0,1 bash .ci/run``. Most of ``make`` is the pip install of the venv, which
+includes building the liberty-parser wheel.
+
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Cores
+   * - Cores
      - make (venv, build)
      - make test (pytest, signoff run)
      - whole .ci/run
-   * - fresh clone of 267044d, empty HOME
-     - 8
-     - 55 s
-     - 33 s
-     - 93 s
+   * - 8
+     - 56 s
+     - 37 s
+     - 99 s
+   * - 2 (pinned)
+     - 62 s
+     - 44 s
+     - 112 s
