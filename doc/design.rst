@@ -145,13 +145,14 @@ Rise and fall balance
 ---------------------
 
 The slave pass pfet was widened from 0.42 to 0.80 um and the output pfet narrowed from
-1.0 to 0.84 um after a first look showed clock-to-Q falling 17% slower than rising at
-tt. ux_clkbuf_4 started with 0.42 um output nfets and a fall 14% slower than the rise.
+1.0 to 0.84 um after the first layout (commit 170f6e6) showed clock-to-Q falling 17%
+slower than rising at tt on the deck below. ux_clkbuf_4 started with 0.42 um output
+nfets (commit 207c777) and a fall 14% slower than the rise.
 The decks in ``benches/quicklook`` measure the balance on the extracted netlist with
 50% thresholds. They are a quick look for the generators and not the specification's
 benches, which come with the metastability bench (build step 5).
 
-The figures below were printed by ``make quicklook`` on commit 267044d.
+The figures below were printed by ``make quicklook`` on commit c6d4a08.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +170,8 @@ The figures below were printed by ``make quicklook`` on commit 267044d.
 Note that the buffer's mismatch changes sign between the corners. The hvt pull-up
 loses more strength than the nfet from tt to ss, so no single p to n ratio is balanced
 at both. The output nfet width of 0.60 um puts the two corners on either side of zero.
-A wider nfet (0.65 um) gave 2.5% at tt but 7.0% at ss. The specification's 5% row
+A trial layout with 0.65 um nfets, never committed, gave 2.5% at tt but 7.0% at ss
+on the same deck. The specification's 5% row
 can still fail under the spec bench's own load and edge, and it stays pending until
 that bench runs.
 
