@@ -96,12 +96,13 @@ record the rule that the later part has to follow.
        generator patch would survive, and the svt island of ux_dff_hard_1 could read
        back as hvt.
      - medium
-     - The hvtp fault damages the built GDS instead. The generators refuse an svt
+     - The hvtp fault damages the built GDS instead. The template refuses an svt
        island whose two spacings and span add up to less than 0.74 um
        (HVTP_HOLE_MIN_SPAN and check_hvtp_hole in uxsf/template.py).
-     - Not built yet. Issue 3 (build step 2) brings the pytest of an island at
-       0.73 um (refused) and at 0.74 um (accepted), and the hvtp fault, which must
-       fail lvs. Pending: plan:fault:hvtp_removed, plan:cell:ux_dff_hard_1.
+     - tests/test_template.py refuses spans adding up to 0.73 um and accepts 0.74 um.
+       No generator has an svt island yet, so the check is first called by
+       ux_dff_hard_1 in issue 3, which also brings the hvtp fault that must fail lvs.
+       Pending: plan:fault:hvtp_removed, plan:cell:ux_dff_hard_1.
    * - R8
      - An lvt nfet placed where the kit places its nfets (diffusion from y = 0.235)
        gets lvtn from y = 0.055. Two such cells mirrored across VGND are 0.11 um apart

@@ -176,3 +176,17 @@ def test_group_errors_keeps_rules_apart():
     grouped = magic.group_errors(markers)
     assert sorted((e.why, e.box) for e in grouped) == [
         ("rule a", (0, 0, 30, 10)), ("rule a", (500, 0, 510, 10)), ("rule b", (0, 0, 10, 10))]
+
+
+def test_group_errors_joins_groups_that_a_later_box_bridges():
+    markers = [magic.DrcError("rule a", (0, 0, 10, 10)), magic.DrcError("rule a", (200, 0, 210, 10)),
+               magic.DrcError("rule a", (60, 0, 150, 10))]
+    grouped = magic.group_errors(markers)
+    assert [(e.why, e.box) for e in grouped] == [("rule a", (0, 0, 210, 10))]
+
+
+def test_extract_writes_the_buffer_netlist(tmp_path):
+    path = write_cell(GENERATORS["ux_clkbuf_4"](), tmp_path)
+    netlist = magic.extract(path, tmp_path / "ux_clkbuf_4.spice", tmp_path / "extract")
+    devices = [line for line in netlist.read_text().splitlines() if line.startswith("X")]
+    assert len(devices) == 10

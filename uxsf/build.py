@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from uxsf import magic
+from uxsf import magic, template
 from uxsf.cells import GENERATORS
 from uxsf.mag import render
 
@@ -44,7 +44,7 @@ def main(argv=None):
                 grouped = magic.group_errors(errors)
                 print(f"{name}: {len(grouped)} DRC errors ({len(errors)} markers)")
                 for error in grouped:
-                    where = " ".join(f"{v * 0.005:.3f}" for v in error.box)
+                    where = " ".join(f"{v * template.MAG_UNIT_UM:.3f}" for v in error.box)
                     print(f"  {error.why} at {where} um in the tapped row")
             else:
                 print(f"{name}: DRC clean, GDS and LEF written")

@@ -98,15 +98,21 @@ def group_errors(errors, reach_um=0.4):
     back as two or more boxes.
     """
     reach = reach_um / template.MAG_UNIT_UM
-    groups = []
-    for error in errors:
-        box = list(error.box)
-        joined = [g for g in groups if g[0] == error.why and _near(g[1], box, reach)]
-        for group in joined:
-            groups.remove(group)
-            box = [min(box[0], group[1][0]), min(box[1], group[1][1]),
-                   max(box[2], group[1][2]), max(box[3], group[1][3])]
-        groups.append((error.why, box))
+    groups = [(error.why, list(error.box)) for error in errors]
+    merged = True
+    while merged:
+        merged = False
+        for i, (why, box) in enumerate(groups):
+            for j in range(i + 1, len(groups)):
+                other_why, other = groups[j]
+                if other_why == why and _near(box, other, reach):
+                    groups[i] = (why, [min(box[0], other[0]), min(box[1], other[1]),
+                                       max(box[2], other[2]), max(box[3], other[3])])
+                    del groups[j]
+                    merged = True
+                    break
+            if merged:
+                break
     return [DrcError(why, tuple(box)) for why, box in groups]
 
 
