@@ -43,7 +43,8 @@ quicklook: all
 	        out=build/quicklook/$$(basename $$deck .sp)_$$process.sp; \
 	        sed -e "s#@PDK_ROOT@#$(PDK_ROOT)#" -e "s#@ROOT@#$(CURDIR)#" -e "s#@PROCESS@#$$process#" -e "s#@VDD@#$$vdd#" \
 	            -e "s#@TEMP@#$$temp#" $$deck > $$out; \
-	        OMP_NUM_THREADS=1 ngspice -b $$out 2>&1 | grep -E "^(tcq|tpd)_" | sed "s#^#$$process $$(basename $$deck .sp): #" \
+	        (cd build/quicklook && OMP_NUM_THREADS=1 ngspice -b $$(basename $$out)) 2>&1 | grep -E "^(tcq|tpd)_" \
+	            | sed "s#^#$$process $$(basename $$deck .sp): #" \
 	            || exit 1; \
 	    done; \
 	done

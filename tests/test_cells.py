@@ -7,6 +7,7 @@ from uxsf.build import build_cell
 CELLS = {
     "ux_clkbuf_4": ("3.220", {"A", "X", "VGND", "VNB", "VPB", "VPWR"}),
     "ux_dff_tg_1": ("8.280", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
+    "ux_dff_hard_1": ("9.200", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
 }
 
 
@@ -27,7 +28,8 @@ def test_cell_builds_clean(tmp_path, name):
     assert set(re.findall(r"^\s*PIN (\S+)", text, re.MULTILINE)) == pins
 
 
-def test_flop_labels_its_inner_nodes():
+@pytest.mark.parametrize("name", ["ux_dff_tg_1", "ux_dff_hard_1"])
+def test_flop_labels_its_inner_nodes(name):
     from uxsf.cells import GENERATORS
-    cell = GENERATORS["ux_dff_tg_1"]()
-    assert {name for name, _, _ in cell.labels} == {"M", "MB", "S", "SB", "CKB", "CKP"}
+    cell = GENERATORS[name]()
+    assert {label for label, _, _ in cell.labels} == {"M", "MB", "S", "SB", "CKB", "CKP"}

@@ -1,8 +1,9 @@
 """Cell generators, by cell name."""
 
-from uxsf.cells import clkbuf, dff_tg
+from uxsf.cells import clkbuf, flop
 
 GENERATORS = {
     "ux_clkbuf_4": clkbuf.generate,
-    "ux_dff_tg_1": dff_tg.generate,
+    "ux_dff_tg_1": flop.generate_tg,
+    "ux_dff_hard_1": flop.generate_hard,
 }

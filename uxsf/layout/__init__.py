@@ -57,6 +57,11 @@ def new_cell(name, sites, hvtp_holes=()):
     return cell
 
 
+def cut_hvtp(cell, holes):
+    """Redraw the hvtp hint edge to edge with holes over svt loop devices."""
+    cell.properties["MASKHINTS_HVTP"] = mask_hints(_hvtp_pieces(cell.width, holes))
+
+
 def _hvtp_pieces(width, holes):
     low, high = template.HVTP_Y
     pieces, x = [], 0.0

@@ -1,0 +1,341 @@
+"""Master-slave flop pieces: the local clock pair, the latch core and the output inverter.
+
+A core is drawn at a given x and can be mirrored, so one flop and a synchroniser of two
+flops share the same code. The clock tracks run on met1 with CKB at y = 0.93 and CKP at
+y = 1.74, M and S share the track at y = 1.36, and the crossed clock gates of each latch
+are joined in poly over the M and S contact columns. In a hard core the slave's two
+inverters sit in an island of their own, lvt nfets and svt pfets under a hole in hvtp.
+"""
+
+import math
+
+from uxsf import layout, template
+from uxsf.layout import Row
+
+N_LOW = 0.235
+P_HIGH = 2.485
+CKB_Y = 0.93
+MID_Y = 1.36
+CKP_Y = 1.74
+JOG_Y = (0.73, 0.88)
+CROSS_Y = 1.26
+JOIN_Y = (1.46, 1.61)
+INNER_Y = 1.30
+LABEL_Y = 1.15
+END = 0.125
+
+# Contact and gate columns, left to right, as steps from the previous column
+CLOCK = [("a0", 0.0), ("a1", 0.34), ("a2", 0.23), ("a3", 0.23), ("a4", 0.34)]
+CLOCK_TO_CORE = 0.52
+LATCH = [("b0", 0.0), ("b1", 0.34), ("b2", 0.42), ("b3", 0.42), ("b4", 0.42), ("b5", 0.23),
+         ("b6", 0.23), ("b7", 0.34), ("b8", 0.34), ("b9", 0.42), ("b10", 0.42)]
+SLAVE_LOOP = [("b11", 0.42), ("b12", 0.23), ("b13", 0.31), ("b14", 0.34)]
+# a hard core ends the latch diffusion at n2 and starts the loop island at i0
+HARD_LOOP = [("n2", 0.23), ("i0", 0.52), ("b11", 0.23), ("b12", 0.23), ("b13", 0.31), ("b14", 0.34)]
+OUTPUT = [("c0", 0.52), ("c1", 0.30), ("c2", 0.34)]
+
+WIDTHS = {
+    "clock": {"n": 0.42, "p": 0.64},
+    "latch": {"n": 0.42, "p": 0.42},
+    "output": {"n": 0.65, "p": 0.84},
+}
+
+# The slave's input pfet (b8) is widened so that Q falls as fast as it rises.
+SLAVE_PASS_P = 0.80
+
+# Hard slave loop: lvt nfets in the lvt band, svt pfets
+LOOP_N = template.LVT_BAND_Y
+LOOP_P_WIDTH = 0.84
+# the loop's VPWR column keeps its cut above the SB wire at CKP_Y
+LOOP_RAIL_P_FROM = 1.99
+# licon.9 with psdm.5a
+POLYCONT_PDIFF = 0.235
+
+# Generated lvtn (gate plus 0.18) must keep 0.38 um from the hvtp hint, which starts at
+# y = 1.25, so the hint's hole reaches this far past the lvt gates on each side.
+LVTN_GROW = 0.18
+LVTN_HVTP_SPACE = 0.38
+HVTP_GROW = 0.18
+
+
+class Mirrored:
+    """Draws into a cell with x mirrored about an axis."""
+
+    def __init__(self, cell, axis):
+        self.cell, self.axis = cell, axis
+        self.width = cell.width
+
+    def _box(self, x0, y0, x1, y1):
+        return (2 * self.axis - x1, y0, 2 * self.axis - x0, y1)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.rect(layer, *self._box(x0, y0, x1, y1))
+
+    def label(self, name, layer, box):
+        self.cell.label(name, layer, self._box(*box))
+
+    def port(self, name, layer, box, *args, **kwargs):
+        self.cell.port(name, layer, self._box(*box), *args, **kwargs)
+
+    def x(self, value):
+        return round(2 * self.axis - value, 3)
+
+
+def columns(steps, start):
+    x, table = start, {}
+    for name, step in steps:
+        x = round(x + step, 3)
+        table[name] = x
+    return table
+
+
+def span(steps):
+    """Distance from the first column to the last, plus the diffusion ends."""
+    return round(sum(step for _, step in steps[1:]) + 2 * END, 3)
+
+
+def clock_span():
+    return span(CLOCK)
+
+
+def core_steps(slave):
+    return LATCH + (HARD_LOOP if slave == "hard" else SLAVE_LOOP) + OUTPUT
+
+
+def core_span(slave):
+    return span(core_steps(slave))
+
+
+def hvtp_hole(gate_left, gate_right, gate_top):
+    """x range of the hvtp hint hole around lvt gates, on the 5 nm grid."""
+    rise = template.HVTP_Y[0] - (gate_top + LVTN_GROW)
+    reach = math.sqrt(max(LVTN_HVTP_SPACE ** 2 - rise ** 2, 0.0)) if rise < LVTN_HVTP_SPACE else 0.0
+    margin = math.ceil((LVTN_GROW + reach) / template.MAG_UNIT_UM - 1e-6) * template.MAG_UNIT_UM
+    return round(gate_left - margin, 3), round(gate_right + margin, 3)
+
+
+def clock_pair(cell, x0, names):
+    """CLK to CKB to CKP, one finger each; returns the columns."""
+    col = columns(CLOCK, x0 - CLOCK[0][1])
+    nrow = Row(cell, "n", N_LOW, N_LOW + WIDTHS["clock"]["n"])
+    prow = Row(cell, "p", P_HIGH - WIDTHS["clock"]["p"], P_HIGH)
+    for row, device in ((nrow, "scnmos"), (prow, "scpmoshvt")):
+        row.diffusion(col["a0"] - END, col["a4"] + END)
+        for gate in ("a1", "a3"):
+            row.device(col[gate], device)
+    for gate in ("a1", "a3"):
+        layout.gate_poly(cell, col[gate], nrow.y0 - 0.13, prow.y1 + 0.13)
+
+    nrow.contacts(col["a2"], li_to=0.0)
+    prow.contacts(col["a2"], li_to=2.72)
+    for key in ("a0", "a4"):
+        _through(cell, nrow, prow, col[key])
+
+    layout.poly_contact(cell, col["a1"], 1.40)
+    layout.pin(cell, "CLK", col["a1"], 1.40, "input")
+    layout.poly_contact(cell, col["a3"], 0.95)
+    layout.mcon(cell, col["a0"], CKB_Y)
+    layout.mcon(cell, col["a3"], CKB_Y)
+    layout.mcon(cell, col["a4"], CKP_Y)
+    layout.node(cell, names["CKB"], col["a0"], LABEL_Y)
+    layout.node(cell, names["CKP"], col["a4"], LABEL_Y)
+    return col
+
+
+def _through(cell, nrow, prow, x):
+    """A signal column: n and p contacts joined by li1 through the channel."""
+    nrow.contacts(x, wide=nrow.y1 - nrow.y0 > 0.5)
+    prow.contacts(x, wide=prow.y1 - prow.y0 > 0.5)
+    layout.li(cell, x - 0.085, (nrow.y0 + nrow.y1) / 2, x + 0.085, (prow.y0 + prow.y1) / 2)
+
+
+def core(cell, x0, slave, names):
+    """Latch pair and output inverter with b0 at x0; returns the columns and any hvtp hole.
+
+    names maps the nets D, M, MB, S, SB and Q to the names written into the cell. A name
+    that is None gets no label; D and Q are labelled as pins when names["pins"] is true.
+    """
+    hard = slave == "hard"
+    col = columns(core_steps(slave), x0)
+
+    # latch rows
+    nlatch = Row(cell, "n", N_LOW, N_LOW + WIDTHS["latch"]["n"])
+    platch = Row(cell, "p", P_HIGH - WIDTHS["latch"]["p"], P_HIGH)
+    latch_end = "n2" if hard else "b14"
+    latch_gates = ["b1", "b3", "b4", "b6", "b8", "b10"] + ([] if hard else ["b11", "b13"])
+    for row, device in ((nlatch, "scnmos"), (platch, "scpmoshvt")):
+        row.diffusion(col["b0"] - END, col[latch_end] + END)
+        for gate in latch_gates:
+            if row is platch and gate == "b8":
+                wide_low = P_HIGH - SLAVE_PASS_P
+                row.diffusion(col[gate] - 0.325, col[gate] + 0.325, y0=wide_low)
+                row.device(col[gate], device, y0=wide_low)
+            else:
+                row.device(col[gate], device)
+
+    # slave loop rows: the latch rows, or an island of their own
+    hole = None
+    if hard:
+        nloop = Row(cell, "n", *LOOP_N)
+        ploop = Row(cell, "p", P_HIGH - LOOP_P_WIDTH, P_HIGH)
+        for row, device in ((nloop, "nmoslvt"), (ploop, "scpmos")):
+            row.diffusion(col["i0"] - END, col["b14"] + END)
+            for gate in ("b11", "b13"):
+                row.device(col[gate], device)
+        for gate in ("b11", "b13"):
+            _check_lvt(cell, col[gate], nloop)
+        hole = hvtp_hole(col["b11"] - 0.075, col["b13"] + 0.075, nloop.y1)
+    else:
+        nloop, ploop = nlatch, platch
+
+    # output rows
+    nout = Row(cell, "n", N_LOW, N_LOW + WIDTHS["output"]["n"])
+    pout = Row(cell, "p", P_HIGH - WIDTHS["output"]["p"], P_HIGH)
+    for row, device in ((nout, "scnmos"), (pout, "scpmoshvt")):
+        row.diffusion(col["c0"] - END, col["c2"] + END)
+        row.device(col["c1"], device)
+
+    # full gates, n to p
+    for gate, nrow, prow in (("b4", nlatch, platch), ("b6", nlatch, platch), ("b11", nloop, ploop),
+                             ("b13", nloop, ploop), ("c1", nout, pout)):
+        layout.gate_poly(cell, col[gate], nrow.y0 - 0.13, prow.y1 + 0.13)
+
+    # rails
+    nlatch.contacts(col["b5"], li_to=0.0)
+    platch.contacts(col["b5"], li_to=2.72)
+    nloop.contacts(col["b12"], li_to=0.0)
+    ploop.contacts(col["b12"], y0=LOOP_RAIL_P_FROM if hard else None, li_to=2.72)
+
+    # the output rail column keeps one n cut, clear of the S contact at c1
+    nout.contacts(col["c0"], y1=0.6, li_to=0.0)
+    pout.contacts(col["c0"], li_to=2.72)
+
+    # signal columns joined n to p through the channel
+    for nrow, prow, key in ((nlatch, platch, "b0"), (nlatch, platch, "b2"), (nlatch, platch, "b7"),
+                            (nlatch, platch, "b9"), (nloop, ploop, "b14"), (nout, pout, "c2")):
+        _through(cell, nrow, prow, col[key])
+
+    # feedback stack to the loop island: N2 and P2 on li1 from the latch's last column
+    if hard:
+        for own, island, bar in ((nlatch, nloop, "low"), (platch, ploop, "high")):
+            cuts = own.contacts(col["n2"], wide=True)
+            island.contacts(col["i0"], y0=LOOP_RAIL_P_FROM if island is ploop else None)
+            y0, y1 = cuts[0] - 0.085, cuts[-1] + 0.085
+            layout.li(cell, col["n2"] - 0.165, y0, col["i0"] + 0.085, y1)
+
+    # master and slave clock gates: one straight split gate and one crossed
+    for straight, contact, crossed in (("b1", "b2", "b3"), ("b10", "b9", "b8")):
+        xs, xc, xx = col[straight], col[contact], col[crossed]
+        n_top = nlatch.y1 + 0.13
+
+        # straight gate: n half on CKB, p half on CKP
+        layout.gate_poly(cell, xs, nlatch.y0 - 0.13, CKB_Y)
+        layout.poly_contact(cell, xs, CKB_Y)
+        layout.mcon(cell, xs, CKB_Y)
+        layout.gate_poly(cell, xs, CKP_Y, platch.y1 + 0.13)
+        layout.poly_contact(cell, xs, CKP_Y)
+        layout.mcon(cell, xs, CKP_Y)
+
+        # crossed gate: n half joins the straight gate's p half over the contact column
+        layout.gate_poly(cell, xx, nlatch.y0 - 0.13, n_top)
+        layout.poly(cell, min(xx, xc) - 0.075, JOG_Y[0], max(xx, xc) + 0.075, JOG_Y[1])
+        layout.gate_poly(cell, xc, JOG_Y[0], JOIN_Y[1])
+        layout.poly(cell, min(xs, xc) - 0.075, JOIN_Y[0], max(xs, xc) + 0.075, JOIN_Y[1])
+
+        # crossed gate: p half down to a contact at mid height, li down to CKB
+        layout.gate_poly(cell, xx, CROSS_Y, platch.y1 + 0.13)
+        layout.poly_contact(cell, xx, CROSS_Y)
+        layout.li(cell, xx - 0.085, CKB_Y - 0.085, xx + 0.085, CROSS_Y + 0.085)
+        layout.mcon(cell, xx, CKB_Y)
+
+    # M: contact column b2 to the master inverter gate b6
+    layout.poly_contact(cell, col["b6"], INNER_Y)
+    layout.mcon(cell, col["b2"], MID_Y)
+    layout.mcon(cell, col["b6"], MID_Y)
+    layout.met1_path(cell, [(col["b2"], MID_Y), (col["b6"], MID_Y)])
+
+    # MB: contact column b7 to the feedback gate b4, on li above M
+    layout.poly_contact(cell, col["b4"], CKP_Y)
+    layout.li(cell, col["b4"] - 0.085, CKP_Y - 0.085, col["b7"] + 0.085, CKP_Y + 0.085)
+
+    # S: contact column b9 to the slave inverter b13 and the output inverter c1
+    layout.poly_contact(cell, col["b13"], INNER_Y)
+    layout.poly_contact(cell, col["c1"], 1.165)
+    layout.mcon(cell, col["b9"], MID_Y)
+    layout.mcon(cell, col["b13"], MID_Y)
+    layout.mcon(cell, col["c1"], 1.165, met1_along="y")
+    layout.met1_path(cell, [(col["b9"], MID_Y), (col["c1"], MID_Y)])
+    layout.met1_path(cell, [(col["c1"], MID_Y), (col["c1"], 1.165)], width=0.23)
+
+    # SB: contact column b14 to the slave feedback gate b11, pad moved off b10's pads and
+    # kept 0.235 um below a wide loop pfet
+    sb_y = min(MID_Y, layout.snap(ploop.y0 - POLYCONT_PDIFF - 0.085))
+    layout.poly_contact(cell, col["b11"] + 0.06, sb_y)
+    layout.li(cell, col["b11"] + 0.06 - 0.085, sb_y, col["b11"] + 0.06 + 0.085, CKP_Y + 0.085)
+    layout.li(cell, col["b11"] - 0.025, CKP_Y - 0.085, col["b14"] + 0.085, CKP_Y + 0.085)
+
+    # pins and probe nodes
+    if names.get("pins"):
+        layout.pin(cell, names["D"], col["b0"], MID_Y, "input")
+        layout.pin(cell, names["Q"], col["c2"], MID_Y, "output")
+    else:
+        for net, key in (("D", "b0"), ("Q", "c2")):
+            if names.get(net):
+                layout.node(cell, names[net], col[key], MID_Y)
+    for net, key in (("M", "b2"), ("MB", "b7"), ("S", "b9"), ("SB", "b14")):
+        if names.get(net):
+            layout.node(cell, names[net], col[key], LABEL_Y)
+    return col, hole
+
+
+def _check_lvt(cell, x, row):
+    """Refuse an lvt gate outside the band, in the cell's own x (mirrored cores too)."""
+    target = cell.cell if isinstance(cell, Mirrored) else cell
+    left, right = sorted(_absolute(cell, v) for v in (x - 0.075, x + 0.075))
+    template.check_lvt_gate(left, row.y0, right, row.y1, target.width)
+
+
+def _absolute(cell, x):
+    return cell.x(x) if isinstance(cell, Mirrored) else x
+
+
+def check_hole(cell, col, hole):
+    """Refuse a hard core whose hvt neighbours close its hvtp hole or reach into it."""
+    left, right = hole
+    inner_left, inner_right = col["b11"] - 0.075, col["b13"] + 0.075
+    neighbour_left, neighbour_right = col["b10"] + 0.075, col["c1"] - 0.075
+    template.check_hvtp_hole(inner_left - neighbour_left, inner_right - inner_left,
+                             neighbour_right - inner_right)
+    if neighbour_left + HVTP_GROW > left + 1e-9 or neighbour_right - HVTP_GROW < right - 1e-9:
+        raise template.TemplateError(
+            f"hvt gates at {neighbour_left:.3f} and {neighbour_right:.3f} reach into the hvtp hole "
+            f"{left:.3f} to {right:.3f}")
+
+
+def clock_tracks(cell, ckb_from, ckb_to, ckp_from, ckp_to):
+    layout.met1_path(cell, [(ckb_from, CKB_Y), (ckb_to, CKB_Y)])
+    layout.met1_path(cell, [(ckp_from, CKP_Y), (ckp_to, CKP_Y)])
+
+
+def single(name, sites, slave):
+    """One flop: the clock pair on the left, the core on its right, centred in the cell."""
+    cell = layout.new_cell(name, sites)
+    total = clock_span() - 2 * END + CLOCK_TO_CORE + core_span(slave)
+    start = round((cell.width - total) / 2 + END, 2)
+    names = {"CKB": "CKB", "CKP": "CKP"}
+    clock = clock_pair(cell, start, names)
+    nets = {"pins": True, "D": "D", "Q": "Q", "M": "M", "MB": "MB", "S": "S", "SB": "SB"}
+    col, hole = core(cell, round(clock["a4"] + CLOCK_TO_CORE, 3), slave, nets)
+    clock_tracks(cell, clock["a0"], col["b10"], clock["a4"], col["b10"])
+    if hole:
+        check_hole(cell, col, hole)
+        layout.cut_hvtp(cell, [hole])
+    return cell
+
+
+def generate_tg(name="ux_dff_tg_1"):
+    return single(name, 18, "tg")
+
+
+def generate_hard(name="ux_dff_hard_1"):
+    return single(name, 20, "hard")
