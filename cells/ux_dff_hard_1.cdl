@@ -20,10 +20,10 @@ XMP7 MB CKB S VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
 XMN8 S CKB N2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP8 S CKP P2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave loop, lvt nfets and svt pfets
-XMN9 N2 SB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
-XMP9 P2 SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMN10 SB S VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
-XMP10 SB S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMN9 N2 SB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 m=2
+XMP9 P2 SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 m=2
+XMN10 SB S VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 m=2
+XMP10 SB S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 m=2
 * output
 XMN11 Q S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP11 Q S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15

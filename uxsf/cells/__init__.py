@@ -1,9 +1,10 @@
 """Cell generators, by cell name."""
 
-from uxsf.cells import clkbuf, flop
+from uxsf.cells import clkbuf, flop, sync
 
 GENERATORS = {
     "ux_clkbuf_4": clkbuf.generate,
     "ux_dff_tg_1": flop.generate_tg,
     "ux_dff_hard_1": flop.generate_hard,
+    "ux_sync2_1": sync.generate,
 }

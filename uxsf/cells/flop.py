@@ -1,10 +1,11 @@
 """Master-slave flop pieces: the local clock pair, the latch core and the output inverter.
 
-A core is drawn at a given x and can be mirrored, so one flop and a synchroniser of two
-flops share the same code. The clock tracks run on met1 with CKB at y = 0.93 and CKP at
-y = 1.74, M and S share the track at y = 1.36, and the crossed clock gates of each latch
-are joined in poly over the M and S contact columns. In a hard core the slave's two
-inverters sit in an island of their own, lvt nfets and svt pfets under a hole in hvtp.
+The clock tracks run on met1 with CKB at y = 0.93 and CKP at y = 1.74, M and S share the
+track at y = 1.36 in the latch, and the crossed clock gates of each latch are joined in
+poly over the M and S contact columns. A tg core keeps its slave loop in the latch
+diffusion. A hard core moves the loop into an island of two-finger lvt nfets and svt
+pfets under a hole in hvtp, with SB on a li1 bus through the island's channel and S,
+N2 and P2 on met1.
 """
 
 import math
@@ -29,9 +30,10 @@ CLOCK = [("a0", 0.0), ("a1", 0.34), ("a2", 0.23), ("a3", 0.23), ("a4", 0.34)]
 CLOCK_TO_CORE = 0.52
 LATCH = [("b0", 0.0), ("b1", 0.34), ("b2", 0.42), ("b3", 0.42), ("b4", 0.42), ("b5", 0.23),
          ("b6", 0.23), ("b7", 0.34), ("b8", 0.34), ("b9", 0.42), ("b10", 0.42)]
-SLAVE_LOOP = [("b11", 0.42), ("b12", 0.23), ("b13", 0.31), ("b14", 0.34)]
-# a hard core ends the latch diffusion at n2 and starts the loop island at i0
-HARD_LOOP = [("n2", 0.23), ("i0", 0.52), ("b11", 0.23), ("b12", 0.23), ("b13", 0.31), ("b14", 0.34)]
+TG_LOOP = [("b11", 0.42), ("b12", 0.23), ("b13", 0.31), ("b14", 0.34)]
+# hard loop: SB contact, S gate, rail, SB gate, N2/P2, SB gate, rail, S gate, SB contact
+HARD_LOOP = [("n2", 0.23), ("p0", 0.52), ("p1", 0.23), ("p2", 0.23), ("p3", 0.42), ("p4", 0.23),
+             ("p5", 0.23), ("p6", 0.42), ("p7", 0.23), ("p8", 0.23)]
 OUTPUT = [("c0", 0.52), ("c1", 0.30), ("c2", 0.34)]
 
 WIDTHS = {
@@ -43,42 +45,26 @@ WIDTHS = {
 # The slave's input pfet (b8) is widened so that Q falls as fast as it rises.
 SLAVE_PASS_P = 0.80
 
-# Hard slave loop: lvt nfets in the lvt band, svt pfets
+# Hard loop island: lvt nfets in the lvt band, svt pfets low in the p region
 LOOP_N = template.LVT_BAND_Y
-LOOP_P_WIDTH = 0.84
-# the loop's VPWR column keeps its cut above the SB wire at CKP_Y
-LOOP_RAIL_P_FROM = 1.99
-# licon.9 with psdm.5a
-POLYCONT_PDIFF = 0.235
+LOOP_P = (1.56, 2.16)
+LOOP_POLY_Y = 1.165
+SB_BUS_Y = (1.42, 1.59)
+# p cuts of the island start above the SB bus
+LOOP_P_CUTS_FROM = 1.84
+S_LOW_Y = 1.165
+N2_Y = 0.50
+P2_Y = 2.20
 
 # Generated lvtn (gate plus 0.18) must keep 0.38 um from the hvtp hint, which starts at
 # y = 1.25, so the hint's hole reaches this far past the lvt gates on each side.
 LVTN_GROW = 0.18
 LVTN_HVTP_SPACE = 0.38
 HVTP_GROW = 0.18
-
-
-class Mirrored:
-    """Draws into a cell with x mirrored about an axis."""
-
-    def __init__(self, cell, axis):
-        self.cell, self.axis = cell, axis
-        self.width = cell.width
-
-    def _box(self, x0, y0, x1, y1):
-        return (2 * self.axis - x1, y0, 2 * self.axis - x0, y1)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.cell.rect(layer, *self._box(x0, y0, x1, y1))
-
-    def label(self, name, layer, box):
-        self.cell.label(name, layer, self._box(*box))
-
-    def port(self, name, layer, box, *args, **kwargs):
-        self.cell.port(name, layer, self._box(*box), *args, **kwargs)
-
-    def x(self, value):
-        return round(2 * self.axis - value, 3)
+# The hole stops an hvtp width below the cell top, so it never meets a hole of the row
+# mirrored above at an offset. An svt gate keeps 0.18 um from it (hvtp.4).
+HVTP_STRIP = 0.38
+HVTP_GATE_SPACE = 0.18
 
 
 def columns(steps, start):
@@ -94,12 +80,8 @@ def span(steps):
     return round(sum(step for _, step in steps[1:]) + 2 * END, 3)
 
 
-def clock_span():
-    return span(CLOCK)
-
-
 def core_steps(slave):
-    return LATCH + (HARD_LOOP if slave == "hard" else SLAVE_LOOP) + OUTPUT
+    return LATCH + (HARD_LOOP if slave == "hard" else TG_LOOP) + OUTPUT
 
 
 def core_span(slave):
@@ -109,14 +91,14 @@ def core_span(slave):
 def hvtp_hole(gate_left, gate_right, gate_top):
     """x range of the hvtp hint hole around lvt gates, on the 5 nm grid."""
     rise = template.HVTP_Y[0] - (gate_top + LVTN_GROW)
-    reach = math.sqrt(max(LVTN_HVTP_SPACE ** 2 - rise ** 2, 0.0)) if rise < LVTN_HVTP_SPACE else 0.0
+    reach = math.sqrt(LVTN_HVTP_SPACE ** 2 - rise ** 2) if rise < LVTN_HVTP_SPACE else 0.0
     margin = math.ceil((LVTN_GROW + reach) / template.MAG_UNIT_UM - 1e-6) * template.MAG_UNIT_UM
     return round(gate_left - margin, 3), round(gate_right + margin, 3)
 
 
-def clock_pair(cell, x0, names):
+def clock_pair(cell, x0):
     """CLK to CKB to CKP, one finger each; returns the columns."""
-    col = columns(CLOCK, x0 - CLOCK[0][1])
+    col = columns(CLOCK, x0)
     nrow = Row(cell, "n", N_LOW, N_LOW + WIDTHS["clock"]["n"])
     prow = Row(cell, "p", P_HIGH - WIDTHS["clock"]["p"], P_HIGH)
     for row, device in ((nrow, "scnmos"), (prow, "scpmoshvt")):
@@ -129,7 +111,7 @@ def clock_pair(cell, x0, names):
     nrow.contacts(col["a2"], li_to=0.0)
     prow.contacts(col["a2"], li_to=2.72)
     for key in ("a0", "a4"):
-        _through(cell, nrow, prow, col[key])
+        signal_column(cell, nrow, prow, col[key])
 
     layout.poly_contact(cell, col["a1"], 1.40)
     layout.pin(cell, "CLK", col["a1"], 1.40, "input")
@@ -137,12 +119,12 @@ def clock_pair(cell, x0, names):
     layout.mcon(cell, col["a0"], CKB_Y)
     layout.mcon(cell, col["a3"], CKB_Y)
     layout.mcon(cell, col["a4"], CKP_Y)
-    layout.node(cell, names["CKB"], col["a0"], LABEL_Y)
-    layout.node(cell, names["CKP"], col["a4"], LABEL_Y)
+    layout.node(cell, "CKB", col["a0"], LABEL_Y)
+    layout.node(cell, "CKP", col["a4"], LABEL_Y)
     return col
 
 
-def _through(cell, nrow, prow, x):
+def signal_column(cell, nrow, prow, x):
     """A signal column: n and p contacts joined by li1 through the channel."""
     nrow.contacts(x, wide=nrow.y1 - nrow.y0 > 0.5)
     prow.contacts(x, wide=prow.y1 - prow.y0 > 0.5)
@@ -155,38 +137,21 @@ def core(cell, x0, slave, names):
     names maps the nets D, M, MB, S, SB and Q to the names written into the cell. A name
     that is None gets no label; D and Q are labelled as pins when names["pins"] is true.
     """
-    hard = slave == "hard"
     col = columns(core_steps(slave), x0)
 
     # latch rows
     nlatch = Row(cell, "n", N_LOW, N_LOW + WIDTHS["latch"]["n"])
     platch = Row(cell, "p", P_HIGH - WIDTHS["latch"]["p"], P_HIGH)
-    latch_end = "n2" if hard else "b14"
-    latch_gates = ["b1", "b3", "b4", "b6", "b8", "b10"] + ([] if hard else ["b11", "b13"])
+    latch_end = "n2" if slave == "hard" else "b14"
     for row, device in ((nlatch, "scnmos"), (platch, "scpmoshvt")):
         row.diffusion(col["b0"] - END, col[latch_end] + END)
-        for gate in latch_gates:
+        for gate in ("b1", "b3", "b4", "b6", "b8", "b10"):
             if row is platch and gate == "b8":
                 wide_low = P_HIGH - SLAVE_PASS_P
                 row.diffusion(col[gate] - 0.325, col[gate] + 0.325, y0=wide_low)
                 row.device(col[gate], device, y0=wide_low)
             else:
                 row.device(col[gate], device)
-
-    # slave loop rows: the latch rows, or an island of their own
-    hole = None
-    if hard:
-        nloop = Row(cell, "n", *LOOP_N)
-        ploop = Row(cell, "p", P_HIGH - LOOP_P_WIDTH, P_HIGH)
-        for row, device in ((nloop, "nmoslvt"), (ploop, "scpmos")):
-            row.diffusion(col["i0"] - END, col["b14"] + END)
-            for gate in ("b11", "b13"):
-                row.device(col[gate], device)
-        for gate in ("b11", "b13"):
-            _check_lvt(cell, col[gate], nloop)
-        hole = hvtp_hole(col["b11"] - 0.075, col["b13"] + 0.075, nloop.y1)
-    else:
-        nloop, ploop = nlatch, platch
 
     # output rows
     nout = Row(cell, "n", N_LOW, N_LOW + WIDTHS["output"]["n"])
@@ -196,32 +161,19 @@ def core(cell, x0, slave, names):
         row.device(col["c1"], device)
 
     # full gates, n to p
-    for gate, nrow, prow in (("b4", nlatch, platch), ("b6", nlatch, platch), ("b11", nloop, ploop),
-                             ("b13", nloop, ploop), ("c1", nout, pout)):
+    for gate, nrow, prow in (("b4", nlatch, platch), ("b6", nlatch, platch), ("c1", nout, pout)):
         layout.gate_poly(cell, col[gate], nrow.y0 - 0.13, prow.y1 + 0.13)
 
-    # rails
+    # rails, the output's keeping one n cut clear of the S contact at c1
     nlatch.contacts(col["b5"], li_to=0.0)
     platch.contacts(col["b5"], li_to=2.72)
-    nloop.contacts(col["b12"], li_to=0.0)
-    ploop.contacts(col["b12"], y0=LOOP_RAIL_P_FROM if hard else None, li_to=2.72)
-
-    # the output rail column keeps one n cut, clear of the S contact at c1
     nout.contacts(col["c0"], y1=0.6, li_to=0.0)
     pout.contacts(col["c0"], li_to=2.72)
 
     # signal columns joined n to p through the channel
     for nrow, prow, key in ((nlatch, platch, "b0"), (nlatch, platch, "b2"), (nlatch, platch, "b7"),
-                            (nlatch, platch, "b9"), (nloop, ploop, "b14"), (nout, pout, "c2")):
-        _through(cell, nrow, prow, col[key])
-
-    # feedback stack to the loop island: N2 and P2 on li1 from the latch's last column
-    if hard:
-        for own, island, bar in ((nlatch, nloop, "low"), (platch, ploop, "high")):
-            cuts = own.contacts(col["n2"], wide=True)
-            island.contacts(col["i0"], y0=LOOP_RAIL_P_FROM if island is ploop else None)
-            y0, y1 = cuts[0] - 0.085, cuts[-1] + 0.085
-            layout.li(cell, col["n2"] - 0.165, y0, col["i0"] + 0.085, y1)
+                            (nlatch, platch, "b9"), (nout, pout, "c2")):
+        signal_column(cell, nrow, prow, col[key])
 
     # master and slave clock gates: one straight split gate and one crossed
     for straight, contact, crossed in (("b1", "b2", "b3"), ("b10", "b9", "b8")):
@@ -258,21 +210,15 @@ def core(cell, x0, slave, names):
     layout.poly_contact(cell, col["b4"], CKP_Y)
     layout.li(cell, col["b4"] - 0.085, CKP_Y - 0.085, col["b7"] + 0.085, CKP_Y + 0.085)
 
-    # S: contact column b9 to the slave inverter b13 and the output inverter c1
-    layout.poly_contact(cell, col["b13"], INNER_Y)
+    # S into the output inverter, then the slave loop
     layout.poly_contact(cell, col["c1"], 1.165)
     layout.mcon(cell, col["b9"], MID_Y)
-    layout.mcon(cell, col["b13"], MID_Y)
-    layout.mcon(cell, col["c1"], 1.165, met1_along="y")
-    layout.met1_path(cell, [(col["b9"], MID_Y), (col["c1"], MID_Y)])
-    layout.met1_path(cell, [(col["c1"], MID_Y), (col["c1"], 1.165)], width=0.23)
-
-    # SB: contact column b14 to the slave feedback gate b11, pad moved off b10's pads and
-    # kept 0.235 um below a wide loop pfet
-    sb_y = min(MID_Y, layout.snap(ploop.y0 - POLYCONT_PDIFF - 0.085))
-    layout.poly_contact(cell, col["b11"] + 0.06, sb_y)
-    layout.li(cell, col["b11"] + 0.06 - 0.085, sb_y, col["b11"] + 0.06 + 0.085, CKP_Y + 0.085)
-    layout.li(cell, col["b11"] - 0.025, CKP_Y - 0.085, col["b14"] + 0.085, CKP_Y + 0.085)
+    if slave == "hard":
+        hole = _hard_loop(cell, col, nlatch, platch)
+        sb_key = "p0"
+    else:
+        _tg_loop(cell, col, nlatch, platch)
+        hole, sb_key = None, "b14"
 
     # pins and probe nodes
     if names.get("pins"):
@@ -282,27 +228,96 @@ def core(cell, x0, slave, names):
         for net, key in (("D", "b0"), ("Q", "c2")):
             if names.get(net):
                 layout.node(cell, names[net], col[key], MID_Y)
-    for net, key in (("M", "b2"), ("MB", "b7"), ("S", "b9"), ("SB", "b14")):
+    for net, key in (("M", "b2"), ("MB", "b7"), ("S", "b9"), ("SB", sb_key)):
         if names.get(net):
             layout.node(cell, names[net], col[key], LABEL_Y)
     return col, hole
 
 
-def _check_lvt(cell, x, row):
-    """Refuse an lvt gate outside the band, in the cell's own x (mirrored cores too)."""
-    target = cell.cell if isinstance(cell, Mirrored) else cell
-    left, right = sorted(_absolute(cell, v) for v in (x - 0.075, x + 0.075))
-    template.check_lvt_gate(left, row.y0, right, row.y1, target.width)
+def _tg_loop(cell, col, nlatch, platch):
+    """Slave loop in the latch diffusion, hvt like the rest."""
+    for row, device in ((nlatch, "scnmos"), (platch, "scpmoshvt")):
+        for gate in ("b11", "b13"):
+            row.device(col[gate], device)
+    for gate in ("b11", "b13"):
+        layout.gate_poly(cell, col[gate], nlatch.y0 - 0.13, platch.y1 + 0.13)
+    nlatch.contacts(col["b12"], li_to=0.0)
+    platch.contacts(col["b12"], li_to=2.72)
+    signal_column(cell, nlatch, platch, col["b14"])
+
+    # S: b9 to the slave inverter b13 and the output inverter c1 on met1
+    layout.poly_contact(cell, col["b13"], INNER_Y)
+    layout.mcon(cell, col["b13"], MID_Y)
+    layout.mcon(cell, col["c1"], 1.165, met1_along="y")
+    layout.met1_path(cell, [(col["b9"], MID_Y), (col["c1"], MID_Y)])
+    layout.met1_path(cell, [(col["c1"], MID_Y), (col["c1"], 1.165)], width=0.23)
+
+    # SB: contact column b14 to the feedback gate b11, pad moved off b10's pads
+    layout.poly_contact(cell, col["b11"] + 0.06, MID_Y)
+    layout.li(cell, col["b11"] + 0.06 - 0.085, MID_Y, col["b11"] + 0.06 + 0.085, CKP_Y + 0.085)
+    layout.li(cell, col["b11"] - 0.025, CKP_Y - 0.085, col["b14"] + 0.085, CKP_Y + 0.085)
 
 
-def _absolute(cell, x):
-    return cell.x(x) if isinstance(cell, Mirrored) else x
+def _hard_loop(cell, col, nlatch, platch):
+    """Slave loop island of lvt nfets and svt pfets; returns its hvtp hole as a box."""
+    s_gates, sb_gates = ("p1", "p7"), ("p3", "p5")
+    nloop = Row(cell, "n", *LOOP_N)
+    ploop = Row(cell, "p", *LOOP_P)
+    for row, device in ((nloop, "nmoslvt"), (ploop, "scpmos")):
+        row.diffusion(col["p0"] - END, col["p8"] + END)
+        for gate in s_gates + sb_gates:
+            row.device(col[gate], device)
+    for gate in s_gates + sb_gates:
+        layout.gate_poly(cell, col[gate], nloop.y0 - 0.13, ploop.y1 + 0.13)
+        template.check_lvt_gate(col[gate] - 0.075, nloop.y0, col[gate] + 0.075, nloop.y1, cell.width)
+
+    # rails, N2 and P2 with the p cuts above the SB bus
+    for key in ("p2", "p6"):
+        nloop.contacts(col[key], li_to=0.0)
+        ploop.contacts(col[key], y0=LOOP_P_CUTS_FROM, li_to=2.72)
+    nloop.contacts(col["p4"], li_to=N2_Y - 0.085)
+    ploop.contacts(col["p4"], y0=LOOP_P_CUTS_FROM, li_to=P2_Y + 0.085)
+
+    # SB: both end columns and the SB gates' contact over p4 on one li bus
+    for key in ("p0", "p8"):
+        nloop.contacts(col[key])
+        ploop.contacts(col[key])
+        layout.li(cell, col[key] - 0.085, LOOP_N[1] - 0.2, col[key] + 0.085, LOOP_P[0] + 0.2)
+    layout.li(cell, col["p0"] - 0.085, SB_BUS_Y[0], col["p8"] + 0.085, SB_BUS_Y[1])
+    layout.poly(cell, col["p3"], LOOP_POLY_Y - 0.165, col["p5"], LOOP_POLY_Y + 0.165)
+    layout.poly_contact(cell, col["p4"], LOOP_POLY_Y, li_along="x", poly_along="y")
+    layout.li(cell, col["p4"] - 0.085, LOOP_POLY_Y, col["p4"] + 0.085, SB_BUS_Y[1])
+
+    # S: gate contacts over the rail columns, on met1 from b9 through the island to c1
+    for gate, pad in (("p1", "p2"), ("p7", "p6")):
+        layout.poly(cell, min(col[gate], col[pad]), LOOP_POLY_Y - 0.165, max(col[gate], col[pad]),
+                    LOOP_POLY_Y + 0.165)
+        layout.poly_contact(cell, col[pad], LOOP_POLY_Y, li_along="x", poly_along="y")
+        layout.mcon(cell, col[pad], S_LOW_Y)
+    layout.mcon(cell, col["c1"], S_LOW_Y)
+    drop = round(col["b10"] + 0.36, 3)
+    layout.met1_path(cell, [(col["b9"], MID_Y), (drop, MID_Y), (drop, S_LOW_Y), (col["c1"], S_LOW_Y)])
+
+    # feedback stack to the island: N2 on met1 low, P2 on met1 high
+    for own, y in ((nlatch, N2_Y), (platch, P2_Y)):
+        cuts = own.contacts(col["n2"], wide=True)
+        layout.li(cell, col["n2"] - 0.085, min(cuts[0] - 0.085, y - 0.085),
+                  col["n2"] + 0.085, max(cuts[-1] + 0.085, y + 0.085))
+        layout.mcon(cell, col["n2"], y)
+        layout.mcon(cell, col["p4"], y)
+        layout.met1_path(cell, [(col["n2"], y), (col["p4"], y)])
+
+    # hvtp hole: around the lvt gates, closed an hvtp width below the top
+    left, right = hvtp_hole(col["p1"] - 0.075, col["p7"] + 0.075, nloop.y1)
+    top = round(ploop.y1 + HVTP_GATE_SPACE, 3)
+    _check_hole(col, (left, right), top)
+    return (left, template.HVTP_Y[0], right, top)
 
 
-def check_hole(cell, col, hole):
-    """Refuse a hard core whose hvt neighbours close its hvtp hole or reach into it."""
+def _check_hole(col, hole, top):
+    """Refuse a hole that hvt neighbours close or reach into, or that runs too near the top."""
     left, right = hole
-    inner_left, inner_right = col["b11"] - 0.075, col["b13"] + 0.075
+    inner_left, inner_right = col["p1"] - 0.075, col["p7"] + 0.075
     neighbour_left, neighbour_right = col["b10"] + 0.075, col["c1"] - 0.075
     template.check_hvtp_hole(inner_left - neighbour_left, inner_right - inner_left,
                              neighbour_right - inner_right)
@@ -310,25 +325,26 @@ def check_hole(cell, col, hole):
         raise template.TemplateError(
             f"hvt gates at {neighbour_left:.3f} and {neighbour_right:.3f} reach into the hvtp hole "
             f"{left:.3f} to {right:.3f}")
+    if top > template.HVTP_Y[1] - HVTP_STRIP + 1e-9:
+        raise template.TemplateError(f"hvtp hole up to y = {top:.3f} leaves less than {HVTP_STRIP} um above it")
 
 
-def clock_tracks(cell, ckb_from, ckb_to, ckp_from, ckp_to):
-    layout.met1_path(cell, [(ckb_from, CKB_Y), (ckb_to, CKB_Y)])
-    layout.met1_path(cell, [(ckp_from, CKP_Y), (ckp_to, CKP_Y)])
+def clock_tracks(cell, ckb_points, ckp_points):
+    layout.met1_path(cell, ckb_points)
+    layout.met1_path(cell, ckp_points)
 
 
 def single(name, sites, slave):
     """One flop: the clock pair on the left, the core on its right, centred in the cell."""
     cell = layout.new_cell(name, sites)
-    total = clock_span() - 2 * END + CLOCK_TO_CORE + core_span(slave)
+    total = span(CLOCK) - 2 * END + CLOCK_TO_CORE + core_span(slave)
     start = round((cell.width - total) / 2 + END, 2)
-    names = {"CKB": "CKB", "CKP": "CKP"}
-    clock = clock_pair(cell, start, names)
+    clock = clock_pair(cell, start)
     nets = {"pins": True, "D": "D", "Q": "Q", "M": "M", "MB": "MB", "S": "S", "SB": "SB"}
     col, hole = core(cell, round(clock["a4"] + CLOCK_TO_CORE, 3), slave, nets)
-    clock_tracks(cell, clock["a0"], col["b10"], clock["a4"], col["b10"])
+    clock_tracks(cell, [(clock["a0"], CKB_Y), (col["b10"], CKB_Y)],
+                 [(clock["a4"], CKP_Y), (col["b10"], CKP_Y)])
     if hole:
-        check_hole(cell, col, hole)
         layout.cut_hvtp(cell, [hole])
     return cell
 
@@ -338,4 +354,4 @@ def generate_tg(name="ux_dff_tg_1"):
 
 
 def generate_hard(name="ux_dff_hard_1"):
-    return single(name, 20, "hard")
+    return single(name, 22, "hard")

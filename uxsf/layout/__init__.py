@@ -2,6 +2,8 @@
 
 import math
 
+import klayout.db as kdb
+
 from uxsf import template
 from uxsf.mag import Cell, mask_hints
 
@@ -20,7 +22,7 @@ class LayoutError(ValueError):
     pass
 
 
-def new_cell(name, sites, hvtp_holes=()):
+def new_cell(name, sites):
     """A row cell with rails, wells, implant hints and the supply ports."""
     width = round(sites * template.SITE_WIDTH, 3)
     cell = Cell(name, width)
@@ -50,28 +52,27 @@ def new_cell(name, sites, hvtp_holes=()):
     cell.port("VPWR", "met1", (0.0, height - half_m1, width, height + half_m1), "bidirectional",
               "power", "abutment")
 
-    # implants edge to edge, with holes in hvtp over svt loop devices
+    # implants edge to edge, hvtp holes come later from cut_hvtp
     cell.properties["MASKHINTS_NSDM"] = mask_hints([(0.0, template.NSDM_Y[0], width, template.NSDM_Y[1])])
     cell.properties["MASKHINTS_PSDM"] = mask_hints([(0.0, template.PSDM_Y[0], width, template.PSDM_Y[1])])
-    cell.properties["MASKHINTS_HVTP"] = mask_hints(_hvtp_pieces(width, hvtp_holes))
+    cell.properties["MASKHINTS_HVTP"] = mask_hints([(0.0, template.HVTP_Y[0], width, template.HVTP_Y[1])])
     return cell
 
 
 def cut_hvtp(cell, holes):
-    """Redraw the hvtp hint edge to edge with holes over svt loop devices."""
-    cell.properties["MASKHINTS_HVTP"] = mask_hints(_hvtp_pieces(cell.width, holes))
-
-
-def _hvtp_pieces(width, holes):
+    """Redraw the hvtp hint edge to edge with holes (boxes) over svt loop devices."""
+    to = template.to_units
     low, high = template.HVTP_Y
-    pieces, x = [], 0.0
-    for left, right in sorted(holes):
-        if left > x:
-            pieces.append((x, low, left, high))
-        x = right
-    if x < width:
-        pieces.append((x, low, width, high))
-    return pieces
+    region = kdb.Region(kdb.Box(0, to(low), to(cell.width), to(high)))
+    for box in holes:
+        region -= kdb.Region(kdb.Box(*(to(v) for v in box)))
+    pieces = []
+    for polygon in region.merged().decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
+        if polygon.area() != polygon.bbox().area():
+            raise LayoutError(f"hvtp piece {polygon} is not a rectangle")
+        box = polygon.bbox()
+        pieces.append(tuple(v * template.MAG_UNIT_UM for v in (box.left, box.bottom, box.right, box.top)))
+    cell.properties["MASKHINTS_HVTP"] = mask_hints(sorted(pieces))
 
 
 def contacts_along(y0, y1, enclosure=R["licon_diff_enclosure_end"]):
@@ -134,18 +135,20 @@ def gate_poly(cell, x, y0, y1, length=0.15):
     poly(cell, x - length / 2, y0, x + length / 2, y1)
 
 
-def poly_contact(cell, x, y, li_along="y"):
-    """A polycont at (x, y) with its poly pad and a li1 pad that extends along li_along."""
+def poly_contact(cell, x, y, li_along="y", poly_along=None):
+    """A polycont at (x, y) with a poly pad and a li1 pad, each longer along its own axis."""
+    poly_along = poly_along or li_along
     cell.rect("polycont", snap(x - HALF_CUT), snap(y - HALF_CUT), snap(x + HALF_CUT), snap(y + HALF_CUT))
     side, end = R["polycont_poly_enclosure"], R["polycont_poly_enclosure_end"]
-    if li_along == "y":
+    if poly_along == "y":
         poly(cell, x - HALF_CUT - side, y - HALF_CUT - end, x + HALF_CUT + side, y + HALF_CUT + end)
-        li(cell, x - HALF_CUT, y - HALF_CUT - R["li_licon_enclosure_end"],
-           x + HALF_CUT, y + HALF_CUT + R["li_licon_enclosure_end"])
     else:
         poly(cell, x - HALF_CUT - end, y - HALF_CUT - side, x + HALF_CUT + end, y + HALF_CUT + side)
-        li(cell, x - HALF_CUT - R["li_licon_enclosure_end"], y - HALF_CUT,
-           x + HALF_CUT + R["li_licon_enclosure_end"], y + HALF_CUT)
+    reach = R["li_licon_enclosure_end"]
+    if li_along == "y":
+        li(cell, x - HALF_CUT, y - HALF_CUT - reach, x + HALF_CUT, y + HALF_CUT + reach)
+    else:
+        li(cell, x - HALF_CUT - reach, y - HALF_CUT, x + HALF_CUT + reach, y + HALF_CUT)
 
 
 def li(cell, x0, y0, x1, y1):
