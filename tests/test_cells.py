@@ -7,7 +7,8 @@ from uxsf.build import build_cell
 CELLS = {
     "ux_clkbuf_4": ("3.220", {"A", "X", "VGND", "VNB", "VPB", "VPWR"}),
     "ux_dff_tg_1": ("8.280", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
-    "ux_dff_hard_1": ("9.200", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
+    "ux_dff_hard_1": ("10.120", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
+    "ux_sync2_1": ("19.320", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
 }
 
 
@@ -33,3 +34,10 @@ def test_flop_labels_its_inner_nodes(name):
     from uxsf.cells import GENERATORS
     cell = GENERATORS[name]()
     assert {label for label, _, _ in cell.labels} == {"M", "MB", "S", "SB", "CKB", "CKP"}
+
+
+def test_synchroniser_labels_both_stages():
+    from uxsf.cells import GENERATORS
+    cell = GENERATORS["ux_sync2_1"]()
+    stages = {f"{net}{stage}" for net in ("M", "MB", "S", "SB") for stage in (1, 2)}
+    assert {label for label, _, _ in cell.labels} == stages | {"Q1", "CKB", "CKP"}

@@ -310,11 +310,11 @@ def _hard_loop(cell, col, nlatch, platch):
     # hvtp hole: around the lvt gates, closed an hvtp width below the top
     left, right = hvtp_hole(col["p1"] - 0.075, col["p7"] + 0.075, nloop.y1)
     top = round(ploop.y1 + HVTP_GATE_SPACE, 3)
-    _check_hole(col, (left, right), top)
+    check_hole(col, (left, right), top)
     return (left, template.HVTP_Y[0], right, top)
 
 
-def _check_hole(col, hole, top):
+def check_hole(col, hole, top):
     """Refuse a hole that hvt neighbours close or reach into, or that runs too near the top."""
     left, right = hole
     inner_left, inner_right = col["p1"] - 0.075, col["p7"] + 0.075

@@ -1,0 +1,55 @@
+import pytest
+
+from uxsf.cells import flop
+from uxsf.template import TemplateError
+
+# columns of a hard core around its loop island, in um
+COLUMNS = {"b10": 0.0, "p1": 0.98, "p7": 2.42, "c1": 3.47}
+HOLE = flop.hvtp_hole(0.905, 2.495, 0.89)
+
+
+def test_hard_flop_builds_with_its_own_band():
+    cell = flop.generate_hard()
+    assert "MASKHINTS_HVTP" in cell.properties
+
+
+@pytest.mark.parametrize("band", [(0.36, 0.88), (0.38, 0.90)], ids=["below", "above"])
+def test_lvt_gate_10nm_out_of_band_refused(monkeypatch, band):
+    monkeypatch.setattr(flop, "LOOP_N", band)
+    with pytest.raises(TemplateError, match="band"):
+        flop.generate_hard()
+
+
+def test_hole_reaches_the_lvt_spacing():
+    # lvtn ends 0.18 below the hvtp hint, so the hint stays 0.335 away sideways, 0.515 from the gate
+    assert HOLE == pytest.approx((0.905 - 0.515, 2.495 + 0.515))
+
+
+def test_hvt_neighbours_at_their_limit_accepted():
+    columns = dict(COLUMNS, b10=HOLE[0] - 0.255, c1=HOLE[1] + 0.255)
+    flop.check_hole(columns, HOLE, 2.34)
+
+
+@pytest.mark.parametrize("side", ["b10", "c1"])
+def test_hvt_neighbour_5nm_into_hole_refused(side):
+    columns = dict(COLUMNS, b10=HOLE[0] - 0.255, c1=HOLE[1] + 0.255)
+    columns[side] += 0.005 if side == "b10" else -0.005
+    with pytest.raises(TemplateError, match="reach into"):
+        flop.check_hole(columns, HOLE, 2.34)
+
+
+def test_hole_top_5nm_past_the_strip_refused():
+    with pytest.raises(TemplateError, match="above it"):
+        flop.check_hole(COLUMNS, HOLE, 2.345)
+
+
+@pytest.mark.parametrize("step, refused", [(0.385, False), (0.38, True)])
+def test_island_5nm_nearer_its_neighbour_refused(monkeypatch, step, refused):
+    # at 0.385 the hvt gate at b10, grown by 0.18, just meets the hole
+    steps = [(name, step if name == "p0" else value) for name, value in flop.HARD_LOOP]
+    monkeypatch.setattr(flop, "HARD_LOOP", steps)
+    if refused:
+        with pytest.raises(TemplateError, match="reach into"):
+            flop.generate_hard()
+    else:
+        flop.generate_hard()
