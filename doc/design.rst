@@ -4,7 +4,8 @@ uxsyncflop design
 uxsyncflop cells drop into a sky130_fd_sc_hd row next to the kit's own cells. Each cell
 is written by a Python generator as Magic ``.mag`` text, checked by Magic in batch,
 streamed to GDS and judged by ``signoff run signoff/uxsyncflop.toml``. This page
-describes the cells as they are built now: ux_dff_tg_1 and ux_clkbuf_4.
+describes the cells as they are built now: ux_dff_tg_1, ux_clkbuf_4, ux_dff_hard_1 and
+ux_sync2_1.
 
 Row template
 ------------
@@ -55,7 +56,13 @@ diffusion, or two separate halves where the n and p gates are on different nets.
 * ``Row`` draws a diffusion strip, its devices and contact columns. A wide column
   takes its li1 enclosure at the sides so the li1 ends flush with the cuts and clears
   the li1 rail by 0.17 um.
-* ``poly_contact``, ``mcon``, ``li_path`` and ``met1_path`` join the nets.
+* ``poly_contact``, ``mcon``, ``li`` and ``met1_path`` join the nets.
+* ``cut_hvtp`` redraws the hvtp hint with holes over svt loop devices.
+
+The flops share ``uxsf/cells/flop.py``. It draws the local clock pair and a core (the
+master and slave latches and the output inverter) at a given x, so ux_dff_tg_1 and
+ux_dff_hard_1 differ only in the slave loop that the core is given, and ux_sync2_1
+places two hard cores around a shared clock pair (``uxsf/cells/sync.py``).
 
 ``uxsf/mag.py`` writes the result plane by plane. Contacts cut holes in the li1 and met1
 around them and devices cut the diffusion and poly, because Magic keeps each as its own
@@ -141,6 +148,94 @@ reaches CKB on li1. MB and SB run back to their feedback gates on li1 at y = 1.7
 the CKP track. The inner nodes M, MB, S, SB, CKB and CKP carry labels, so they keep
 their names in the extracted netlist for the later benches.
 
+ux_dff_hard_1
+-------------
+
+ux_dff_tg_1 with a hardened slave loop, in 22 sites (10.12 um). The clock pair, the
+master, the slave pass gate, the clocked feedback devices and the output inverter keep
+the sizes and device types of ux_dff_tg_1. Only the slave's cross-coupled pair changes:
+its nfets are nfet_01v8_lvt and its pfets pfet_01v8, each with two fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Net
+     - W (um) x fingers
+     - Model
+   * - MN10, MP10
+     - S to SB (slave inverter)
+     - 0.52 x 2, 0.60 x 2
+     - nfet_01v8_lvt, pfet_01v8
+   * - MN9, MP9
+     - SB to N2 and P2 (feedback, in series with the clocked MN8 and MP8)
+     - 0.52 x 2, 0.60 x 2
+     - nfet_01v8_lvt, pfet_01v8
+
+We took two fingers because a schematic estimate with one finger a device did not
+reach the 25 ps slave row at tt, while two fingers did, with little margin. A third
+finger bought nothing in the same estimate, because the output inverter's gate, the
+pass pfet's drain and the wiring dominate the capacitance of S. The metastability bench
+(build step 5) measures the row on the extracted netlist.
+
+The loop sits in an island of its own between the latch and the output inverter. Its
+columns, left to right, are SB, S gate, rail, SB gate, N2 and P2, SB gate, rail, S gate
+and SB, so the two fingers of each device share a rail column and the feedback devices
+share the N2 and P2 column in the middle. The island follows three placement rules,
+and ``flop.check_hole`` and ``template.check_lvt_gate`` refuse a layout that breaks one:
+
+* The lvt nfets lie in the lvt band (y from 0.37 to 0.89), so they are 0.52 um wide.
+* The hvtp hint has a hole from 0.515 um left of the first lvt gate to 0.515 um right
+  of the last one. Magic grows lvtn 0.18 um around the lvt gates, and lvtn must keep
+  0.38 um from hvtp (lvtn.9), which starts at y = 1.25, only 0.18 um above lvtn. The
+  hvt gates on either side, grown by 0.18 um, stay outside the hole, so Magic never
+  closes it.
+* The hole stops at y = 2.34, 0.38 um below the cell top, so an hvtp strip of full
+  width remains above it. A hole that ran to the top met the hole of a cell mirrored
+  above it at an offset and left necks and gaps under 0.38 um (hvtp.1 and hvtp.2 in
+  signoff's abutment check). The svt pfets therefore end 0.18 um below the hole, at
+  y = 2.16, and run from y = 1.56.
+
+With the pfets low in the p region the island's channel is only 0.67 um high, so the
+wiring differs from ux_dff_tg_1. The S and SB gates take their contacts at y = 1.165,
+the S gates over the rail columns and the SB gates over the N2 and P2 column. A li1 bus
+at y = 1.505 joins both SB columns with the SB gate contact. S runs on met1 at
+y = 1.165 from a drop just right of b10 through the island to the output inverter, and
+N2 and P2 reach the island on met1 at y = 0.50 and y = 2.20.
+
+ux_sync2_1
+----------
+
+Two hard cores share one clock pair, in 42 sites (19.32 um). The order is stage 1, the
+clock pair, stage 2, so stage 1's output Q1 crosses only the clock pair to reach stage
+2's D on met1 at y = 2.20. The clock pair drives both stages, so each inverter has two
+fingers (0.42 um nfets, 0.64 um hvt pfets). CLK drives both first fingers through a poly
+bar, and CKB reaches the second pair's gates through met1. CKB and CKP run on met1 from
+stage 1's b1 to stage 2's b10. CKB drops to y = 0.84 between stage 1's b10 and the clock
+pair, to pass under stage 1's S wire and over its N2 wire.
+
+The cell is extracted with RC parasitics (``parasitics = "rc"`` in
+signoff/uxsyncflop.toml), so the clock wires' resistance counts in the skew between
+the stages. The bench probes these labelled nodes, which keep their names in the
+extraction (``tests/test_netlist.py`` reads them back):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Meaning
+   * - Q1
+     - stage 1's output, stage 2's D
+   * - S1, SB1
+     - stage 1's slave storage nodes
+   * - M1, MB1, M2, MB2, S2, SB2
+     - the other latch nodes of both stages
+   * - CKB, CKP
+     - the shared internal clocks
+
+In the RC netlist every clocked gate ends on its own piece of CKB or CKP
+(``ckb__*``, ``ckp__*``), which is where the skew between the stages is taken.
+
 Rise and fall balance
 ---------------------
 
@@ -178,14 +273,29 @@ that bench runs.
 Sign-off at this landing
 ------------------------
 
-``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic and rebuilt
-for both cells. Liberty, arcs, routed and the specification rows are open and listed in
-``signoff/pending`` with the build step that brings each. The area rows of the two
-built cells are open with a 'tool:' reason: spec takes ``CELL.area_um2`` as the
-bounding box of every drawn layer, which includes the nwell overhang and the rails, so
-ux_dff_tg_1 reads 27.712 um² against its 22.522 um² row, while lvs reports the
-placement outline of 22.522 um². ``tests/test_area.py`` holds the LEF outline of each
-built cell to its row in the meantime.
+``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt
+and faults for the four cells. Liberty, arcs, routed and the specification rows are
+open and listed in ``signoff/pending`` with the build step that brings each. The area
+rows of the built cells are open with a 'tool:' reason: spec takes
+``CELL.area_um2`` as the bounding box of every drawn layer, which includes the nwell
+overhang and the rails, so ux_dff_tg_1 reads 27.712 um² against its 22.522 um² row,
+while lvs reports the placement outline of 22.522 um². ``tests/test_area.py`` holds the
+LEF outline of each built cell to its row in the meantime.
+
+Two layout faults are planted in copies by signoff's faults check, and both fail lvs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted by
+     - Caught by
+   * - hvtp removed over the output pfet of ux_dff_tg_1
+     - ``tests/faults/hvtp_removed.py`` on the built GDS
+     - lvs:ux_dff_tg_1, one pfet_01v8 where the schematic has pfet_01v8_hvt
+   * - D and CLK swapped in ux_sync2_1
+     - ``tests/faults/d_clk_swapped.patch`` on the generator
+     - lvs:ux_sync2_1, D on the clock pair's gates and CLK on stage 1's data column
 
 Parts not built yet
 -------------------

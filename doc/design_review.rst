@@ -3,9 +3,9 @@ Design review
 
 This table tracks each finding of the design review of the plan (Design review of the
 plan, R1 to R10) and the four cases raised in issue 6 (S1 to S4), from the failing case
-to the fix and the test or run that covers it. At this landing only ux_dff_tg_1 and
-ux_clkbuf_4 are drawn, and signoff judges them for drc, abutment, lvs, pex, lef and
-original. Most covering tests therefore belong to a later step of the build order
+to the fix and the test or run that covers it. At this landing ux_dff_tg_1,
+ux_clkbuf_4, ux_dff_hard_1 and ux_sync2_1 are drawn, and signoff judges them for drc,
+abutment, lvs, pex, lef, original and logic. Most covering tests therefore belong to a later step of the build order
 (uxsyncflop design plan, section Build order), called build step N below. Such a row
 says not built yet and gives the keys under which signoff/pending lists what is missing.
 
@@ -41,10 +41,10 @@ record the rule that the later part has to follow.
      - high
      - Synchronisers are probed at stage 1, on its output and its slave nodes S and
        SB. These are named in the CDL and labelled in the top cell.
-     - Not built yet. Issue 3 (build step 2) adds a pytest that finds every probe name
-       in the extracted netlist of ux_sync2_1. The meta_ux_sync2_1 bench at both
-       corners comes with build step 5. Pending: plan:cell:ux_sync2_1,
-       plan:part:metastability_bench.
+     - ``tests/test_netlist.py`` extracts ux_sync2_1 with ``signoff extract`` and finds
+       every labelled node (Q1, S1, SB1, CKB, CKP and the other latch nodes) in the RC
+       netlist. The meta_ux_sync2_1 bench at both corners is not built yet and comes
+       with build step 5. Pending: plan:part:metastability_bench.
    * - R3
      - Offsets where the data ramp is still moving (1e-10 and 3e-11 s) and offsets
        under the node tolerance (1e-16 s) pull the fit to 50 to 62 ps against 70 ps
@@ -100,9 +100,14 @@ record the rule that the later part has to follow.
        island whose two spacings and span add up to less than 0.74 um
        (HVTP_HOLE_MIN_SPAN and check_hvtp_hole in uxsf/template.py).
      - tests/test_template.py refuses spans adding up to 0.73 um and accepts 0.74 um.
-       No generator has an svt island yet, so the check is first called by
-       ux_dff_hard_1 in issue 3, which also brings the hvtp fault that must fail lvs.
-       Pending: plan:fault:hvtp_removed, plan:cell:ux_dff_hard_1.
+       The hard core calls the check, and ``flop.check_hole`` also keeps the hvt
+       neighbours, grown by 0.18 um, out of the hole (tests/test_generators.py: at the
+       limit accepted, 5 nm nearer refused). The [[fault]] hvtp_removed damages the
+       built GDS of a ux_dff_tg_1 copy and is caught by lvs:ux_dff_tg_1 in
+       ``signoff run``. Drawing ux_dff_hard_1 showed one more case: a hole running to
+       the cell top meets the hole of a cell mirrored above at an offset, and signoff's
+       abutment check failed hvtp.1 and hvtp.2. The hole now stops 0.38 um below the
+       top (tests/test_generators.py refuses 5 nm more).
    * - R8
      - An lvt nfet placed where the kit places its nfets (diffusion from y = 0.235)
        gets lvtn from y = 0.055. Two such cells mirrored across VGND are 0.11 um apart
@@ -111,10 +116,11 @@ record the rule that the later part has to follow.
      - lvt nfets sit between y = 0.37 and 0.89 and at least 0.37 um from the side
        edges (LVT_BAND_Y, LVT_SIDE_CLEARANCE and check_lvt_gate in
        uxsf/template.py).
-     - tests/test_template.py refuses an lvt gate 0.01 um outside the band. The
-       abutment check on a cell with lvt devices is not built yet and comes with
-       ux_dff_hard_1 in issue 3, and the routed block with build step 4. Pending:
-       plan:cell:ux_dff_hard_1, plan:part:gray_ptr.
+     - tests/test_template.py refuses an lvt gate 0.01 um outside the band, and
+       tests/test_generators.py sees ux_dff_hard_1's generator refuse a band moved
+       0.01 um either way. signoff's abutment check passes with ux_dff_hard_1 and
+       ux_sync2_1 in every pair and flip, the kit's cells included. The routed block is
+       not built yet and comes with build step 4. Pending: plan:part:gray_ptr.
    * - R9
      - ORFS removes buffers during timing-driven placement and may swap cells during
        repair, so ux_buf_2, ux_clkbuf_4 and others would drop out of the block and
@@ -158,8 +164,9 @@ record the rule that the later part has to follow.
        clocked devices, on both clock phases and both edges, and print the greatest
        difference between stages. The bench fails if two stages resolve to the same
        node.
-     - Not built yet, nothing simulated. Comes with the metastability bench (build
-       step 5), on the clock nodes that issue 3 labels. Pending: plan:review:S2.
+     - Not built yet, nothing simulated. ux_sync2_1 is extracted with RC parasitics,
+       and every clocked gate ends on its own piece of CKB or CKP there, but the bench
+       that reads them comes with build step 5. Pending: plan:review:S2.
    * - S3
      - A synchroniser written as one ff group (next_state D, clocked on CLK) has the
        pins and function of ux_dff_tg_1. A user's optimiser may then swap a 42-site

@@ -9,8 +9,8 @@ Magic in batch, streamed to GDS and signed off by `signoff`.
 |---|---|---|
 | ux_dff_tg_1 | Q <= D, transmission-gate master-slave | built |
 | ux_clkbuf_4 | X = A, balanced clock buffer, drive 4 | built |
-| ux_dff_hard_1 | Q <= D, hardened slave loop | planned |
-| ux_sync2_1 | Q <= D two edges later | planned |
+| ux_dff_hard_1 | Q <= D, hardened slave loop | built |
+| ux_sync2_1 | Q <= D two edges later | built |
 | ux_dff_c2mos_1 | Q <= D, C2MOS master-slave | planned |
 | ux_dff_hard_2 | Q <= D, hardened, drive 2 | planned |
 | ux_sync3_1 | Q <= D three edges later | planned |
@@ -81,7 +81,7 @@ The Makefile creates the venv with `python3`. Set `PYTHON3` to use another inter
 | uxsf/mag.py | `.mag` writer |
 | uxsf/magic.py | Magic batch driver (DRC, GDS, extraction, LEF) |
 | uxsf/layout/ | placement primitives: devices, islands, gates, contacts, routes |
-| uxsf/cells/ | one generator a topology |
+| uxsf/cells/ | generators: the flop pieces (clock pair, core, slave loops), the synchroniser, the buffer |
 | cells/ | CDL schematics, written by hand |
 | lef/ | committed LEF views |
 | verilog/ | committed Verilog models |
