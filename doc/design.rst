@@ -247,7 +247,8 @@ The decks in ``benches/quicklook`` measure the balance on the extracted netlist 
 50% thresholds. They are a quick look for the generators and not the specification's
 benches, which come with the metastability bench (build step 5).
 
-The figures below were printed by ``make quicklook`` on commit c6d4a08.
+The ux_dff_tg_1 and ux_clkbuf_4 figures below were printed by ``make quicklook`` on
+commit c6d4a08, and the ux_dff_hard_1 figures by the same target on commit 6e2d76a.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +262,9 @@ The figures below were printed by ``make quicklook`` on commit c6d4a08.
    * - ux_clkbuf_4 tpd rise / fall, 20 fF, 75 ps input edge
      - 156.2 / 163.8 ps (4.8%)
      - 243.0 / 232.2 ps (4.5%)
+   * - ux_dff_hard_1 tcq rise / fall, 5 fF, 83 ps clock edge
+     - 342.9 / 395.5 ps (14.3%)
+     - 560.9 / 655.3 ps (15.5%)
 
 Note that the buffer's mismatch changes sign between the corners. The hvt pull-up
 loses more strength than the nfet from tt to ss, so no single p to n ratio is balanced
@@ -269,6 +273,34 @@ A trial layout with 0.65 um nfets, never committed, gave 2.5% at tt but 7.0% at 
 on the same deck. The specification's 5% row
 can still fail under the spec bench's own load and edge, and it stays pending until
 that bench runs.
+
+ux_dff_hard_1 is out of balance because its slave loop loads S with 2.24 um of gate
+where ux_dff_tg_1 has 0.84 um, and S rises through the master's 0.42 um hvt pfet and the
+pass gate. Q therefore falls late. The hard cell keeps every device outside the pair as
+in ux_dff_tg_1, so no other device was resized to win the balance back. That is left to
+the redesign against the specification's bench (build step 5), together with the slave
+tau below.
+
+Slave tau of the hard cells
+---------------------------
+
+The slave tau rows are measured by the metastability bench, which is not built yet.
+While drawing, we estimated them on copies of the extracted netlists with a script
+that is not kept in the repository. It holds CLK low, starts S from the slave's own
+balance point plus and minus 0.1 mV, and fits ln|V(S)a - V(S)b| between 20 and 400 mV.
+Both hard cells met the ss row in that estimate, ux_sync2_1 by about 5%, and both missed
+the tt row of 25 ps, ux_dff_hard_1 by about 13% and stage 1 of ux_sync2_1 by about 27%.
+
+The same estimate shows where the capacitance of S comes from. The extracted wiring is
+about 2.0 fF (1.5 fF in ux_dff_tg_1), the output inverter's gates about 1.6 fF, and the
+loop's own gates with the clocked feedback drains most of the rest. Narrowing the
+slave pass pfet moved tau by under 1%, halving the output inverter by about 5%, and a
+third finger in the pair bought nothing in the sizing estimate. In ux_sync2_1, CKB and
+CKP run over stage 1's island next to S1 and add about 1 fF of coupling, which is why
+its stage 1 is slower than ux_dff_hard_1. The tt row therefore needs changes outside the
+cross-coupled pair, such as wider clocked feedback devices or a lighter output stage,
+and a clock route that keeps off stage 1's island. Those changes belong to the redesign
+against the bench, and the rows stay in ``signoff/pending`` until then.
 
 Sign-off at this landing
 ------------------------
