@@ -101,12 +101,7 @@ def clock_pair(cell, x0):
     col = columns(CLOCK, x0)
     nrow = Row(cell, "n", N_LOW, N_LOW + WIDTHS["clock"]["n"])
     prow = Row(cell, "p", P_HIGH - WIDTHS["clock"]["p"], P_HIGH)
-    for row, device in ((nrow, "scnmos"), (prow, "scpmoshvt")):
-        row.diffusion(col["a0"] - END, col["a4"] + END)
-        for gate in ("a1", "a3"):
-            row.device(col[gate], device)
-    for gate in ("a1", "a3"):
-        layout.gate_poly(cell, col[gate], nrow.y0 - 0.13, prow.y1 + 0.13)
+    device_rows(cell, nrow, prow, col["a0"], col["a4"], [col["a1"], col["a3"]])
 
     nrow.contacts(col["a2"], li_to=0.0)
     prow.contacts(col["a2"], li_to=2.72)
@@ -122,6 +117,21 @@ def clock_pair(cell, x0):
     layout.node(cell, "CKB", col["a0"], LABEL_Y)
     layout.node(cell, "CKP", col["a4"], LABEL_Y)
     return col
+
+
+def device_rows(cell, nrow, prow, left, right, gates, devices=("scnmos", "scpmoshvt")):
+    """Diffusion from the left column to the right one in both rows, full gates at gates."""
+    for row, device in zip((nrow, prow), devices):
+        row.diffusion(left - END, right + END)
+        for x in gates:
+            row.device(x, device)
+    for x in gates:
+        layout.gate_poly(cell, x, nrow.y0 - 0.13, prow.y1 + 0.13)
+
+
+def fill_to_pad(cell, gate_x, pad_x, y):
+    """Poly from a gate to a contact pad beside it, so no notch is left between them."""
+    layout.poly(cell, min(gate_x, pad_x), y - 0.165, max(gate_x, pad_x), y + 0.165)
 
 
 def signal_column(cell, nrow, prow, x):
@@ -156,13 +166,11 @@ def core(cell, x0, slave, names):
     # output rows
     nout = Row(cell, "n", N_LOW, N_LOW + WIDTHS["output"]["n"])
     pout = Row(cell, "p", P_HIGH - WIDTHS["output"]["p"], P_HIGH)
-    for row, device in ((nout, "scnmos"), (pout, "scpmoshvt")):
-        row.diffusion(col["c0"] - END, col["c2"] + END)
-        row.device(col["c1"], device)
+    device_rows(cell, nout, pout, col["c0"], col["c2"], [col["c1"]])
 
     # full gates, n to p
-    for gate, nrow, prow in (("b4", nlatch, platch), ("b6", nlatch, platch), ("c1", nout, pout)):
-        layout.gate_poly(cell, col[gate], nrow.y0 - 0.13, prow.y1 + 0.13)
+    for gate in ("b4", "b6"):
+        layout.gate_poly(cell, col[gate], nlatch.y0 - 0.13, platch.y1 + 0.13)
 
     # rails, the output's keeping one n cut clear of the S contact at c1
     nlatch.contacts(col["b5"], li_to=0.0)
@@ -263,12 +271,9 @@ def _hard_loop(cell, col, nlatch, platch):
     s_gates, sb_gates = ("p1", "p7"), ("p3", "p5")
     nloop = Row(cell, "n", *LOOP_N)
     ploop = Row(cell, "p", *LOOP_P)
-    for row, device in ((nloop, "nmoslvt"), (ploop, "scpmos")):
-        row.diffusion(col["p0"] - END, col["p8"] + END)
-        for gate in s_gates + sb_gates:
-            row.device(col[gate], device)
+    device_rows(cell, nloop, ploop, col["p0"], col["p8"], [col[gate] for gate in s_gates + sb_gates],
+                devices=("nmoslvt", "scpmos"))
     for gate in s_gates + sb_gates:
-        layout.gate_poly(cell, col[gate], nloop.y0 - 0.13, ploop.y1 + 0.13)
         template.check_lvt_gate(col[gate] - 0.075, nloop.y0, col[gate] + 0.075, nloop.y1, cell.width)
 
     # rails, N2 and P2 with the p cuts above the SB bus
@@ -284,17 +289,17 @@ def _hard_loop(cell, col, nlatch, platch):
         ploop.contacts(col[key])
         layout.li(cell, col[key] - 0.085, LOOP_N[1] - 0.2, col[key] + 0.085, LOOP_P[0] + 0.2)
     layout.li(cell, col["p0"] - 0.085, SB_BUS_Y[0], col["p8"] + 0.085, SB_BUS_Y[1])
-    layout.poly(cell, col["p3"], LOOP_POLY_Y - 0.165, col["p5"], LOOP_POLY_Y + 0.165)
+    fill_to_pad(cell, col["p3"], col["p5"], LOOP_POLY_Y)
     layout.poly_contact(cell, col["p4"], LOOP_POLY_Y, li_along="x", poly_along="y")
     layout.li(cell, col["p4"] - 0.085, LOOP_POLY_Y, col["p4"] + 0.085, SB_BUS_Y[1])
 
     # S: gate contacts over the rail columns, on met1 from b9 through the island to c1
     for gate, pad in (("p1", "p2"), ("p7", "p6")):
-        layout.poly(cell, min(col[gate], col[pad]), LOOP_POLY_Y - 0.165, max(col[gate], col[pad]),
-                    LOOP_POLY_Y + 0.165)
+        fill_to_pad(cell, col[gate], col[pad], LOOP_POLY_Y)
         layout.poly_contact(cell, col[pad], LOOP_POLY_Y, li_along="x", poly_along="y")
         layout.mcon(cell, col[pad], S_LOW_Y)
     layout.mcon(cell, col["c1"], S_LOW_Y)
+    # the drop to the island's track keeps met1 space from b10's CKB and CKP pads
     drop = round(col["b10"] + 0.36, 3)
     layout.met1_path(cell, [(col["b9"], MID_Y), (drop, MID_Y), (drop, S_LOW_Y), (col["c1"], S_LOW_Y)])
 

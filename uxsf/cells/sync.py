@@ -26,13 +26,8 @@ def clock_pair(cell, x0):
     col = flop.columns(CLOCK, x0)
     nrow = Row(cell, "n", N_LOW, N_LOW + CLOCK_N)
     prow = Row(cell, "p", P_HIGH - CLOCK_P, P_HIGH)
-    gates = ("g1", "g2", "g3", "g4")
-    for row, device in ((nrow, "scnmos"), (prow, "scpmoshvt")):
-        row.diffusion(col["r0"] - END, col["r2"] + END)
-        for gate in gates:
-            row.device(col[gate], device)
-    for gate in gates:
-        layout.gate_poly(cell, col[gate], nrow.y0 - 0.13, prow.y1 + 0.13)
+    gates = [col[gate] for gate in ("g1", "g2", "g3", "g4")]
+    flop.device_rows(cell, nrow, prow, col["r0"], col["r2"], gates)
 
     # rails and the two outputs
     for key in ("r0", "r1", "r2"):
@@ -44,24 +39,19 @@ def clock_pair(cell, x0):
     # CLK: both first-stage fingers on a poly bar, contact over the left rail column
     layout.poly(cell, col["r0"] - 0.075, CLK_Y - 0.075, col["g2"] + 0.075, CLK_Y + 0.075)
     layout.poly_contact(cell, col["r0"], CLK_Y)
-    _fill_to_gate(cell, col["r0"], col["g1"], CLK_Y)
+    flop.fill_to_pad(cell, col["g1"], col["r0"], CLK_Y)
     layout.pin(cell, "CLK", col["r0"], CLK_Y, "input")
 
     # CKB to the second-stage fingers through met1, contact over the right rail column
     layout.poly(cell, col["g3"] - 0.075, CKB_GATE_Y - 0.075, col["r2"] + 0.075, CKB_GATE_Y + 0.075)
     layout.poly_contact(cell, col["r2"], CKB_GATE_Y)
-    _fill_to_gate(cell, col["r2"], col["g4"], CKB_GATE_Y)
+    flop.fill_to_pad(cell, col["g4"], col["r2"], CKB_GATE_Y)
     layout.mcon(cell, col["r2"], CKB_Y)
     layout.mcon(cell, col["k0"], CKB_Y)
     layout.mcon(cell, col["k1"], CKP_Y)
     layout.node(cell, "CKB", col["k0"], LABEL_Y)
     layout.node(cell, "CKP", col["k1"], LABEL_Y)
     return col
-
-
-def _fill_to_gate(cell, pad_x, gate_x, y):
-    """Poly between a contact pad and the next gate, to leave no notch between them."""
-    layout.poly(cell, min(pad_x, gate_x), y - 0.165, max(pad_x, gate_x), y + 0.165)
 
 
 def generate(name="ux_sync2_1"):
