@@ -64,3 +64,15 @@ def test_missing_gds_fails(tmp_path):
     done = run_script(tmp_path / "gds" / "ux_dff_tg_1.gds")
     assert done.returncode != 0
     assert "ux_dff_tg_1.gds" in done.stderr
+
+
+@pytest.mark.parametrize("path", sorted((Path(__file__).parent / "faults").iterdir()), ids=lambda p: p.name)
+def test_fault_says_it_is_a_test_bug(path):
+    assert "deliberate test bug" in path.read_text().splitlines()[0]
+
+
+def test_d_clk_patch_still_applies():
+    patch = Path(__file__).parent / "faults" / "d_clk_swapped.patch"
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(patch)],
+                          cwd=Path(__file__).parents[1], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
