@@ -352,10 +352,12 @@ are S1 to S4 in ``doc/design_review.rst`` and rows plan:review:S1 to S4 in
 CI time
 -------
 
-Both runs are ``.ci/run`` on a fresh clone of commit d9d728f with an empty HOME, one
+Both runs are ``.ci/run`` on a fresh clone of commit 6b04f64 with an empty HOME, one
 after the other on an 8-core machine. The pinned run was started as
 ``taskset -c 0,1 bash .ci/run``. Most of ``make`` is the pip install of the venv, which
-includes building the liberty-parser wheel.
+includes building the liberty-parser wheel. Of ``make test``, signoff's faults check
+rebuilds a copy for each of the two faults, and its abutment check places every pair
+and flip of the four cells with the kit's.
 
 .. list-table::
    :header-rows: 1
@@ -365,10 +367,10 @@ includes building the liberty-parser wheel.
      - make test (pytest, signoff run)
      - whole .ci/run
    * - 8
-     - 56 s
-     - 37 s
-     - 99 s
+     - 52 s
+     - 61 s
+     - 118 s
    * - 2 (pinned)
-     - 62 s
-     - 44 s
-     - 112 s
+     - 58 s
+     - 102 s
+     - 164 s
