@@ -355,9 +355,9 @@ CI time
 Both runs are ``.ci/run`` on a fresh clone of commit 6b04f64 with an empty HOME, one
 after the other on an 8-core machine. The pinned run was started as
 ``taskset -c 0,1 bash .ci/run``. Most of ``make`` is the pip install of the venv, which
-includes building the liberty-parser wheel. Of ``make test``, signoff's faults check
-rebuilds a copy for each of the two faults, and its abutment check places every pair
-and flip of the four cells with the kit's.
+includes building the liberty-parser wheel. In the ``signoff run`` of the pinned run,
+logic took 54 s, abutment 33 s, drc 17 s and faults 11 s, and the checks run side by
+side (21 s, 20 s, 11 s and 7 s on 8 cores).
 
 .. list-table::
    :header-rows: 1
