@@ -1,6 +1,6 @@
 import pytest
 
-from shapes import layer_regions, same_area
+from shapes import layer_regions, region, same_area
 from uxsf.mag import Cell, MagError, parse, render
 
 DRAWN = {
@@ -103,3 +103,14 @@ def test_rect_refuses_unknown_type(cell):
 def test_rect_refuses_empty_box(cell, box):
     with pytest.raises(MagError):
         cell.rect("locali", *box)
+
+
+def test_hvtp_hint_keeps_everything_but_the_hole():
+    from uxsf import layout
+    cell = layout.new_cell("hole_probe", 8)
+    layout.cut_hvtp(cell, [(1.0, 1.25, 2.5, 2.34)])
+    values = [int(v) for v in cell.properties["MASKHINTS_HVTP"].split()]
+    hint = region([tuple(values[i:i + 4]) for i in range(0, len(values), 4)])
+    full = region([(0, 250, 736, 544)])
+    hole = region([(200, 250, 500, 468)])
+    assert same_area(hint, full - hole)

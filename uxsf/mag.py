@@ -88,7 +88,7 @@ def _planes(cell):
     return claimed
 
 
-def _rects(region):
+def rectangles(region):
     boxes = []
     for polygon in region.merged().decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
         box = polygon.bbox()
@@ -106,7 +106,7 @@ def render(cell, timestamp=0):
         if region is None or region.is_empty():
             continue
         lines.append(f"<< {layer} >>")
-        lines.extend("rect {} {} {} {}".format(*box) for box in _rects(region))
+        lines.extend("rect {} {} {} {}".format(*box) for box in rectangles(region))
 
     lines.append("<< labels >>")
     order = cell.port_order()

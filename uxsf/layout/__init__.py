@@ -5,7 +5,7 @@ import math
 import klayout.db as kdb
 
 from uxsf import template
-from uxsf.mag import Cell, mask_hints
+from uxsf.mag import Cell, mask_hints, rectangles
 
 R = template.RULES
 CUT = R["licon"]
@@ -66,13 +66,8 @@ def cut_hvtp(cell, holes):
     region = kdb.Region(kdb.Box(0, to(low), to(cell.width), to(high)))
     for box in holes:
         region -= kdb.Region(kdb.Box(*(to(v) for v in box)))
-    pieces = []
-    for polygon in region.merged().decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
-        if polygon.area() != polygon.bbox().area():
-            raise LayoutError(f"hvtp piece {polygon} is not a rectangle")
-        box = polygon.bbox()
-        pieces.append(tuple(v * template.MAG_UNIT_UM for v in (box.left, box.bottom, box.right, box.top)))
-    cell.properties["MASKHINTS_HVTP"] = mask_hints(sorted(pieces))
+    pieces = [tuple(v * template.MAG_UNIT_UM for v in box) for box in rectangles(region)]
+    cell.properties["MASKHINTS_HVTP"] = mask_hints(pieces)
 
 
 def contacts_along(y0, y1, enclosure=R["licon_diff_enclosure_end"]):
