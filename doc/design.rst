@@ -172,8 +172,8 @@ its nfets are nfet_01v8_lvt and its pfets pfet_01v8, each with two fingers.
      - 0.52 x 2, 0.60 x 2
      - nfet_01v8_lvt, pfet_01v8
 
-We took two fingers because a schematic estimate with one finger a device did not
-reach the 25 ps slave row at tt, while two fingers did, with little margin. A third
+We took two fingers because, with one finger each, a schematic estimate did not reach
+the 25 ps slave row at tt, while two fingers did, with little margin. A third lvt
 finger bought nothing in the same estimate, because the output inverter's gate, the
 pass pfet's drain and the wiring dominate the capacitance of S. The metastability bench
 (build step 5) measures the row on the extracted netlist.
@@ -295,7 +295,7 @@ The same estimate shows where the capacitance of S comes from. The extracted wir
 about 2.0 fF (1.5 fF in ux_dff_tg_1), the output inverter's gates about 1.6 fF, and the
 loop's own gates with the clocked feedback drains most of the rest. Narrowing the
 slave pass pfet moved tau by under 1%, halving the output inverter by about 5%, and a
-third finger in the pair bought nothing in the sizing estimate. In ux_sync2_1, CKB and
+third lvt finger bought nothing in the sizing estimate. In ux_sync2_1, CKB and
 CKP run over stage 1's island next to S1 and add about 1 fF of coupling, which is why
 its stage 1 is slower than ux_dff_hard_1. The tt row therefore needs changes outside the
 cross-coupled pair, such as wider clocked feedback devices or a lighter output stage,
