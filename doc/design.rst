@@ -236,6 +236,43 @@ extraction (``tests/test_netlist.py`` reads them back):
 In the RC netlist every clocked gate ends on its own piece of CKB or CKP
 (``ckb__*``, ``ckp__*``), which is where the skew between the stages is taken.
 
+Area beside the kit
+-------------------
+
+The kit's cells are the yardstick. Their widths below are the SIZE lines of
+sky130_fd_sc_hd.lef in the PDK, and ours are the committed LEF. Delay and energy come
+with characterisation (build step 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Our cell
+     - Sites
+     - Kit cell
+     - Sites
+   * - ux_dff_tg_1
+     - 18
+     - sky130_fd_sc_hd__dfxtp_1
+     - 16
+   * - ux_dff_hard_1
+     - 22
+     - sky130_fd_sc_hd__dfxtp_1
+     - 16
+   * - ux_sync2_1
+     - 42
+     - two sky130_fd_sc_hd__dfxtp_1
+     - 32
+   * - ux_clkbuf_4
+     - 7
+     - sky130_fd_sc_hd__clkbuf_4
+     - 6
+
+ux_dff_tg_1 is two sites wider than dfxtp_1 because its three met1 tracks and the
+crossed gates need wider contact pitches. ux_dff_hard_1 adds four sites for the loop
+island, most of them for the hvtp hole around the lvt gates. ux_sync2_1 costs ten
+sites more than two kit flops, but it has one clock pair where two flops would have
+two, and its stages are hardened.
+
 Rise and fall balance
 ---------------------
 
