@@ -267,11 +267,10 @@ with characterisation (build step 3).
      - sky130_fd_sc_hd__clkbuf_4
      - 6
 
-ux_dff_tg_1 is two sites wider than dfxtp_1 because its three met1 tracks and the
-crossed gates need wider contact pitches. ux_dff_hard_1 adds four sites for the loop
-island, most of them for the hvtp hole around the lvt gates. ux_sync2_1 costs ten
-sites more than two kit flops, but it has one clock pair where two flops would have
-two, and its stages are hardened.
+The core of ux_dff_hard_1 is 1.67 um longer than that of ux_dff_tg_1. Its loop island
+has four gates where the tg loop has two, and the hvtp hole keeps the hvt gates on
+either side 0.695 um from the lvt gates. ux_sync2_1 costs ten sites more than two kit
+flops, with one clock pair for both stages and hardened slaves.
 
 Rise and fall balance
 ---------------------
