@@ -269,8 +269,8 @@ with characterisation (build step 3).
 
 The core of ux_dff_hard_1 is 1.67 um longer than that of ux_dff_tg_1. Its loop island
 has four gates where the tg loop has two, and the hvtp hole keeps the hvt gates on
-either side at least 0.695 um from the lvt gates. ux_sync2_1 costs ten sites more than two kit
-flops, with one clock pair for both stages and hardened slaves.
+either side at least 0.695 um from the lvt gates. ux_sync2_1 costs ten sites more than
+two kit flops, with one clock pair for both stages and hardened slaves.
 
 Rise and fall balance
 ---------------------
