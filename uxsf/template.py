@@ -31,6 +31,16 @@ LVT_SIDE_CLEARANCE = 0.37
 # neighbour spacing, island span and the far spacing adding up to at least this.
 HVTP_HOLE_MIN_SPAN = 0.74
 
+# Magic grows lvtn and hvtp 0.18 um around their gates. lvtn keeps 0.38 um from hvtp
+# (lvtn.9), and an svt pfet gate 0.18 um from hvtp (hvtp.4).
+LVTN_GROW = 0.18
+HVTP_GROW = 0.18
+LVTN_HVTP_SPACE = 0.38
+HVTP_GATE_SPACE = 0.18
+# An hvtp hole stops this far below the cell top, so it never meets the hole of a cell
+# mirrored above it at an offset (hvtp.1 and hvtp.2 across the shared rail).
+HVTP_STRIP = 0.38
+
 PIN_LAYER = "li1"
 
 

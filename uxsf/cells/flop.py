@@ -56,15 +56,6 @@ S_LOW_Y = 1.165
 N2_Y = 0.50
 P2_Y = 2.20
 
-# Generated lvtn (gate plus 0.18) must keep 0.38 um from the hvtp hint, which starts at
-# y = 1.25, so the hint's hole reaches this far past the lvt gates on each side.
-LVTN_GROW = 0.18
-LVTN_HVTP_SPACE = 0.38
-HVTP_GROW = 0.18
-# The hole stops an hvtp width below the cell top, so it never meets a hole of the row
-# mirrored above at an offset. An svt gate keeps 0.18 um from it (hvtp.4).
-HVTP_STRIP = 0.38
-HVTP_GATE_SPACE = 0.18
 
 
 def columns(steps, start):
@@ -90,9 +81,12 @@ def core_span(slave):
 
 def hvtp_hole(gate_left, gate_right, gate_top):
     """x range of the hvtp hint hole around lvt gates, on the 5 nm grid."""
-    rise = template.HVTP_Y[0] - (gate_top + LVTN_GROW)
-    reach = math.sqrt(LVTN_HVTP_SPACE ** 2 - rise ** 2) if rise < LVTN_HVTP_SPACE else 0.0
-    margin = math.ceil((LVTN_GROW + reach) / template.MAG_UNIT_UM - 1e-6) * template.MAG_UNIT_UM
+    # generated lvtn must keep its spacing from the hvtp hint, which starts just above it
+    rise = template.HVTP_Y[0] - (gate_top + template.LVTN_GROW)
+    space = template.LVTN_HVTP_SPACE
+    reach = math.sqrt(space ** 2 - rise ** 2) if rise < space else 0.0
+    unit = template.MAG_UNIT_UM
+    margin = math.ceil((template.LVTN_GROW + reach) / unit - 1e-6) * unit
     return round(gate_left - margin, 3), round(gate_right + margin, 3)
 
 
@@ -314,7 +308,7 @@ def _hard_loop(cell, col, nlatch, platch):
 
     # hvtp hole: around the lvt gates, closed an hvtp width below the top
     left, right = hvtp_hole(col["p1"] - 0.075, col["p7"] + 0.075, nloop.y1)
-    top = round(ploop.y1 + HVTP_GATE_SPACE, 3)
+    top = round(ploop.y1 + template.HVTP_GATE_SPACE, 3)
     check_hole(col, (left, right), top)
     return (left, template.HVTP_Y[0], right, top)
 
@@ -326,12 +320,14 @@ def check_hole(col, hole, top):
     neighbour_left, neighbour_right = col["b10"] + 0.075, col["c1"] - 0.075
     template.check_hvtp_hole(inner_left - neighbour_left, inner_right - inner_left,
                              neighbour_right - inner_right)
-    if neighbour_left + HVTP_GROW > left + 1e-9 or neighbour_right - HVTP_GROW < right - 1e-9:
+    grow = template.HVTP_GROW
+    if neighbour_left + grow > left + 1e-9 or neighbour_right - grow < right - 1e-9:
         raise template.TemplateError(
             f"hvt gates at {neighbour_left:.3f} and {neighbour_right:.3f} reach into the hvtp hole "
             f"{left:.3f} to {right:.3f}")
-    if top > template.HVTP_Y[1] - HVTP_STRIP + 1e-9:
-        raise template.TemplateError(f"hvtp hole up to y = {top:.3f} leaves less than {HVTP_STRIP} um above it")
+    if top > template.HVTP_Y[1] - template.HVTP_STRIP + 1e-9:
+        raise template.TemplateError(
+            f"hvtp hole up to y = {top:.3f} leaves less than {template.HVTP_STRIP} um above it")
 
 
 def clock_tracks(cell, ckb_points, ckp_points):
