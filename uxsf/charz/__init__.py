@@ -1,0 +1,117 @@
+"""Characterisation of the library's cells on signoff's extracted netlists."""
+
+import json
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff/uxsyncflop.limits.toml"
+EXTRACTED = ROOT / "build/extracted"
+OUT = ROOT / "build/charz"
+
+
+class CharzError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(limits=LIMITS):
+    table = tomllib.loads(Path(limits).read_text())
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                          float(entry["temp"]))
+        except KeyError as missing:
+            raise CharzError(f"corner {entry.get('name', '?')} has no {missing}")
+    if not found:
+        raise CharzError(f"{limits} names no corner")
+    return found
+
+
+def geometric(first, last, count):
+    ratio = (last / first) ** (1 / (count - 1))
+    return [round(first * ratio**step, 7) for step in range(count)]
+
+
+# input slew in ns (20% to 80%) and output load in pF, the series of sky130_fd_sc_hd
+SLEWS = geometric(0.01, 1.5, 7)
+LOADS_DRIVE_1 = geometric(0.0005, 0.1620583, 7)
+LOADS_DRIVE_4 = geometric(0.0005, 0.5172828, 7)
+CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str                   # flop, sync or buffer
+    inputs: tuple
+    output: str
+    loads: tuple
+    clock: str = ""
+    data: str = ""
+    stages: int = 1
+    probe: str = ""             # stage 1's output, where a synchroniser's constraints are taken
+    states: tuple = field(default=())
+
+
+CELLS = {
+    "ux_dff_tg_1": Cell("ux_dff_tg_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
+                        clock="CLK", data="D"),
+    "ux_dff_hard_1": Cell("ux_dff_hard_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
+                          clock="CLK", data="D"),
+    "ux_sync2_1": Cell("ux_sync2_1", "sync", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
+                       clock="CLK", data="D", stages=2, probe="q1"),
+    "ux_clkbuf_4": Cell("ux_clkbuf_4", "buffer", ("A",), "X", tuple(LOADS_DRIVE_4)),
+}
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def netlist(cell, folder=EXTRACTED):
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise CharzError(f"no extracted netlist {path}: run signoff extract first")
+    return path
+
+
+def ports(path, cell):
+    """Port names of the subcircuit, in the netlist's order."""
+    for name, rest in SUBCKT.findall(Path(path).read_text()):
+        if name == cell:
+            return rest.split()
+    raise CharzError(f"{path} has no subcircuit {cell}")
+
+
+def devices(path):
+    """Transistors in the netlist, for the cost of a job."""
+    return sum(1 for line in Path(path).read_text().splitlines()
+               if line[:1] in "Xx" and "sky130_fd_pr__" in line)
+
+
+def result_path(corner, cell, job, out=OUT):
+    return Path(out) / corner / cell / f"{job}.json"
+
+
+def write_result(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def read_result(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharzError(f"no characterisation result {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharzError(f"{path} is not JSON: {error}")
