@@ -8,8 +8,8 @@ from .measure import MeasureError
 
 
 def _jobs():
-    from . import delay
-    return {"delay": delay.run}
+    from . import delay, static
+    return {"delay": delay.run, "static": static.run}
 
 
 def main(argv=None):
