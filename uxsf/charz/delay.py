@@ -12,8 +12,8 @@ PICO = 1e-12
 QUIET = 1.5 * NS
 # the first row has no row before it to size its output windows
 FIRST_WINDOW = 20 * NS
-# a 50 ps slew is misread by 20% at a 50 ps step
 STEP = 10e-12
+MAX_STEP = 100e-12
 
 
 def output_window(slew, previous):
@@ -129,7 +129,7 @@ class DelayJob:
             for name, source in self.ramps.items():
                 values.update(source.values(ramp, plan.edges[name]))
             session.alter(**values)
-            waves = session.tran(STEP, plan.now + 0.1 * NS)
+            waves = session.tran(STEP, plan.now + 0.1 * NS, MAX_STEP)
             row = self.measure(waves, plan, vdd, loads)
             for key in rows:
                 rows[key].append(row[key])

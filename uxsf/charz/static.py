@@ -16,6 +16,7 @@ SLOT = full_ramp(SLEW) + 1.5 * NS
 # leakage is the mean supply current over the last nanosecond, after this much quiet
 SETTLE = 3 * NS
 STEP = 10e-12
+MAX_STEP = 100e-12
 
 
 class Copy:
@@ -130,7 +131,7 @@ class StaticJob:
                 last_slot = max([last_slot] + slots)
         stop = (last_slot + 1) * SLOT + SETTLE
         session.alter(**values)
-        waves = session.tran(STEP, stop)
+        waves = session.tran(STEP, stop + 0.1 * NS, MAX_STEP)
         return {
             "cell": self.cell.name, "corner": self.corner.name, "job": "static",
             "transients": session.transients, "simulated_ns": round(session.simulated_ns, 3),

@@ -114,8 +114,9 @@ class Session:
             self.command(f"alterparam {name}={value:.6g}")
         self.command("reset")
 
-    def tran(self, step_s, stop_s):
-        self.command(f"tran {step_s:.4g} {stop_s:.6g}")
+    def tran(self, step_s, stop_s, max_step_s=None):
+        max_step_s = max_step_s or step_s
+        self.command(f"tran {step_s:.4g} {stop_s:.6g} 0 {max_step_s:.4g}")
         self.transients += 1
         self.simulated_ns += stop_s * 1e9
         return self.vectors()
