@@ -8,10 +8,42 @@ export PDK_ROOT ?= /opt/pdk
 # bash for pipefail, so a failing signoff is not hidden by tee
 SHELL := /bin/bash
 
-.PHONY: all venv views test clean quicklook
+.PHONY: all cells charz lib venv views test clean quicklook
 
-all: $(VENV)/.installed
+all: cells
+	$(MAKE) -j$(NPROC) lib
+
+cells: $(VENV)/.installed
 	$(PYTHON) -m uxsf.build -j $(NPROC)
+
+# characterisation, one job a table, cell and corner
+CORNERS := tt_025C_1v80 ss_100C_1v60
+FLOPS := ux_dff_tg_1 ux_dff_hard_1 ux_sync2_1
+BUFFERS := ux_clkbuf_4
+FLOP_JOBS := delay static setup_rise setup_fall hold_rise hold_fall pulse
+BUFFER_JOBS := delay static
+CHARZ_SOURCES := $(wildcard uxsf/charz/*.py uxsf/spice/*.py)
+
+charz_results = $(foreach corner,$(CORNERS),\
+    $(foreach cell,$(FLOPS),$(foreach job,$(FLOP_JOBS),build/charz/$(corner)/$(cell)/$(job).json)) \
+    $(foreach cell,$(BUFFERS),$(foreach job,$(BUFFER_JOBS),build/charz/$(corner)/$(cell)/$(job).json)))
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/uxsyncflop.toml $* > /dev/null
+
+# the stem is CORNER/CELL/JOB
+.SECONDEXPANSION:
+build/charz/%.json: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice $(CHARZ_SOURCES)
+	$(PYTHON) -m uxsf.charz $(word 2,$(subst /, ,$*)) $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
+
+charz: $(charz_results)
+
+# a literal % in a pattern rule's prerequisites would take the stem
+percent := %
+build/lib/uxsyncflop__%.lib: $$(filter build/charz/$$*/$$(percent),$$(charz_results)) uxsf/liberty.py uxsf/templates/uxsyncflop.lib.j2
+	$(PYTHON) -m uxsf.liberty $*
+
+lib: $(foreach corner,$(CORNERS),build/lib/uxsyncflop__$(corner).lib)
 
 venv: $(VENV)/.installed
 
@@ -20,9 +52,13 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install -r requirements.txt
 	touch $@
 
-# the committed LEF, compared by signoff with the rebuilt one
+# the committed LEF and Liberty, compared by signoff with the rebuilt ones, and the
+# Verilog timing taken from the typical Liberty
 views: all
 	cp build/lef/*.lef lef/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m uxsf.specify
 
 test: all
 	$(PYTHON) -m pytest -q tests
