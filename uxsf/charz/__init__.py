@@ -61,16 +61,17 @@ class Cell:
     data: str = ""
     stages: int = 1
     probe: str = ""             # stage 1's output, where a synchroniser's constraints are taken
-    states: tuple = field(default=())
+    cleared: tuple = field(default=())      # slave nodes and their levels with every stage at 0
 
 
 CELLS = {
     "ux_dff_tg_1": Cell("ux_dff_tg_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
-                        clock="CLK", data="D"),
+                        clock="CLK", data="D", cleared=(("s", 1), ("sb", 0))),
     "ux_dff_hard_1": Cell("ux_dff_hard_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
-                          clock="CLK", data="D"),
+                          clock="CLK", data="D", cleared=(("s", 1), ("sb", 0))),
     "ux_sync2_1": Cell("ux_sync2_1", "sync", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
-                       clock="CLK", data="D", stages=2, probe="q1"),
+                       clock="CLK", data="D", stages=2, probe="q1",
+                       cleared=(("s1", 1), ("sb1", 0), ("s2", 1), ("sb2", 0))),
     "ux_clkbuf_4": Cell("ux_clkbuf_4", "buffer", ("A",), "X", tuple(LOADS_DRIVE_4)),
 }
 

@@ -47,14 +47,11 @@ class Plan:
 def flop_plan(stages, ramp, window):
     """CLK and D edges for a flop or synchroniser of the given stage count.
 
-    The output is cleared by as many edges as there are stages, rises and falls once, then
+    Every stage starts cleared by the deck's .ic. The output rises and falls once, then
     one more clock cycle moves nothing, for the clock pin's own energy.
     """
     quiet = ramp + QUIET
     plan = Plan()
-    for _ in range(stages):
-        plan.edge("clk", window)
-        plan.edge("clk", quiet)
     for sense in ("rise", "fall"):
         plan.edge("d", quiet, f"d_{sense}")
         for stage in range(stages):
@@ -83,7 +80,7 @@ class DelayJob:
             self.ramps = {"a": Ramp("a", "a", 0, 2)}
             self.related = cell.inputs[0]
         else:
-            self.ramps = {"clk": Ramp("clk", "clk", 0, 6 * cell.stages + 2),
+            self.ramps = {"clk": Ramp("clk", "clk", 0, 4 * cell.stages + 2),
                           "d": Ramp("d", "d", 0, 2)}
             self.related = cell.clock
 
@@ -102,6 +99,10 @@ class DelayJob:
             lines.append(instance(str(index), cell.name, self.path, nodes, f"vdd{index}"))
             lines.append(f"cload{index} out{index} 0 {load:g}p")
             saves += [f"v(out{index})", f"i(vdd{index})"]
+            # every stage starts at 0, so no clock edge is spent on clearing
+            if cell.cleared:
+                lines.append(".ic " + " ".join(f"v(x{index}.{node})={{{level}*vdd}}"
+                                               for node, level in cell.cleared))
         lines.append(".save " + " ".join(saves))
         lines.append(".end")
         return "\n".join(lines) + "\n"
