@@ -1,0 +1,107 @@
+import pytest
+
+from uxsf.charz import CELLS, CharzError, corners, geometric
+from uxsf.charz.deck import Ramp, full_ramp
+from uxsf.charz.delay import FIRST_WINDOW, NS, QUIET, flop_plan, output_window
+from uxsf.charz.static import capacitance_copies, leakage_copies
+
+
+def test_corners_come_from_the_limits_file(tmp_path):
+    found = corners()
+    assert found["ss_100C_1v60"].vdd == 1.6 and found["ss_100C_1v60"].process == "ss"
+    assert found["tt_025C_1v80"].temp == 25
+
+    broken = tmp_path / "limits.toml"
+    broken.write_text('[[corner]]\nname = "nokit_corner"\nvdd = 1.8\n')
+    with pytest.raises(CharzError, match="process"):
+        corners(broken)
+    broken.write_text('kind = "cells"\n')
+    with pytest.raises(CharzError, match="no corner"):
+        corners(broken)
+
+
+def test_index_series_ends_on_its_bounds():
+    series = geometric(0.01, 1.5, 7)
+    assert series[0] == 0.01 and series[-1] == 1.5
+    assert all(later > earlier for earlier, later in zip(series, series[1:]))
+
+
+# ramps
+
+def test_ramp_toggles_at_each_edge():
+    ramp = Ramp("clk", "clk", 0, 3)
+    line = ramp.line()
+    assert line.startswith("vclk clk 0 pwl(0 {0*vdd}")
+    assert "{clk_t2+clk_r} {1*vdd})" in line
+    assert ramp.level_after(2) == 0 and ramp.level_after(3) == 1
+
+
+def test_ramp_refuses_overlapping_or_missing_edges():
+    ramp = Ramp("d", "d", 1, 2)
+    assert ramp.values(0.1e-9, [1e-9, 2e-9])["d_t1"] == 2e-9
+    with pytest.raises(CharzError, match="inside the ramp"):
+        ramp.values(0.5e-9, [1e-9, 1.4e-9])
+    with pytest.raises(CharzError, match="2 edges"):
+        ramp.values(0.1e-9, [1e-9])
+    with pytest.raises(CharzError, match="after time zero"):
+        ramp.values(0.1e-9, [0.0, 2e-9])
+
+
+# run length
+
+def test_window_follows_the_previous_row():
+    ramp = full_ramp(0.5 * NS)
+    assert output_window(0.5, (0.4 * NS, 0.2 * NS)) == pytest.approx(ramp + 1.0 * NS)
+    assert output_window(0.5, None) == pytest.approx(ramp + FIRST_WINDOW)
+
+
+@pytest.mark.parametrize("stages", [1, 2])
+def test_flop_plan_moves_the_output_at_the_last_stage(stages):
+    window = 5 * NS
+    plan = flop_plan(stages, 0.1 * NS, window)
+    assert len(plan.edges["clk"]) == 4 * stages + 2
+    assert len(plan.edges["d"]) == 2
+    windows = {event: (start, stop) for event, start, stop in plan.windows}
+    assert set(windows) == {"d_rise", "d_fall", "q_rise", "q_fall", "clk_rise", "clk_fall"}
+
+    # the output window starts at the clock edge after stages - 1 quiet cycles
+    d_rise = windows["d_rise"][0]
+    quiet = 0.1 * NS + QUIET
+    assert windows["q_rise"][0] == pytest.approx(d_rise + quiet * (1 + 2 * (stages - 1)))
+    assert windows["q_rise"][1] - windows["q_rise"][0] == pytest.approx(window)
+    assert windows["q_fall"][0] > windows["q_rise"][1]
+    assert plan.now == pytest.approx(windows["clk_fall"][1])
+
+
+# static cases
+
+def test_leakage_states_of_a_flop():
+    cell = CELLS["ux_dff_tg_1"]
+    copies = leakage_copies(cell)
+    assert sorted(when for when, _ in copies) == sorted(
+        f"{c}CLK&{d}D&{q}Q" for c in ("", "!") for d in ("", "!") for q in ("", "!"))
+    for when, copy in copies:
+        clock = not when.startswith("!CLK")
+        data = "&D&" in f"&{when}&"
+        out = when.endswith("&Q") and not when.endswith("!Q")
+        ramp = copy.ramps["CLK"]
+        # the final levels of CLK and D are the state's
+        assert ramp.level_after(len(copy.edges["CLK"])) == clock
+        assert copy.ramps["D"].level_after(len(copy.edges["D"])) == data
+        # D holds the output's value at every rising edge
+        assert copy.levels["D"] == out
+
+
+def test_leakage_states_of_a_synchroniser_load_both_stages():
+    copies = leakage_copies(CELLS["ux_sync2_1"])
+    assert len(copies) == 8
+    high = dict(copies)["CLK&!D&Q"]
+    # two rising edges with D at 1, and D falls only after the last one
+    assert len(high.edges["CLK"]) == 3
+    assert high.edges["D"][0] > high.edges["CLK"][-1]
+
+
+def test_capacitance_cases_cover_each_side_state():
+    cases = [(pin, side) for pin, side, _ in capacitance_copies(CELLS["ux_dff_hard_1"])]
+    assert cases == [("CLK", "D=0"), ("CLK", "D=1"), ("D", "CLK=0"), ("D", "CLK=1")]
+    assert [pin for pin, _, _ in capacitance_copies(CELLS["ux_clkbuf_4"])] == ["A"]
