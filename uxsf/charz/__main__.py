@@ -8,8 +8,15 @@ from .measure import MeasureError
 
 
 def _jobs():
-    from . import delay, static
-    return {"delay": delay.run, "static": static.run}
+    from functools import partial
+
+    from . import constraint, delay, static
+    return {"delay": delay.run, "static": static.run,
+            "setup_rise": partial(constraint.run, "setup_rise"),
+            "setup_fall": partial(constraint.run, "setup_fall"),
+            "hold_rise": partial(constraint.run, "hold_rise"),
+            "hold_fall": partial(constraint.run, "hold_fall"),
+            "pulse": partial(constraint.run, "pulse")}
 
 
 def main(argv=None):

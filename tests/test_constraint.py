@@ -1,0 +1,210 @@
+import json
+import os
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from uxsf.charz import CharzError
+from uxsf.charz.constraint import (COARSE, GRID_STEP, NS, PS, PUSH_OUT, RESOLUTION, STEPS,
+                                   Bisection, Copy, Trace, Wave, bisection_steps, bracket,
+                                   judge, output_delay)
+from uxsf.charz.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+EDGE = 2 * NS
+STOP = 4 * NS
+REFERENCE = 300 * PS
+
+
+def output(cross, rising=True, stop=STOP, ramp=60 * PS, step=5 * PS):
+    """A straight output edge through 50% at the given time, sampled to the stop."""
+    time = np.arange(0, stop + step / 2, step)
+    share = np.clip((time - cross) / ramp + 0.5, 0, 1)
+    wave = VDD * (share if rising else 1 - share)
+    return time, wave
+
+
+def verdict(cross, **options):
+    time, wave = output(cross, **options)
+    return judge(time, wave, VDD, options.get("rising", True), EDGE, EDGE - 50 * PS,
+                 options.get("stop", STOP), REFERENCE)
+
+
+# bracket and bisection
+
+def test_bisection_narrows_the_widest_bracket_in_the_fixed_steps():
+    assert bisection_steps(GRID_STEP) <= STEPS
+    for threshold in (0.3 * PS, 64.5 * PS, 127.9 * PS):
+        search = Bisection(0.0, GRID_STEP)
+        for _ in range(STEPS):
+            offset = search.midpoint()
+            search.record(offset, offset >= threshold)
+        assert search.width() <= RESOLUTION
+        assert search.low < threshold <= search.high
+
+
+def test_bracket_is_the_largest_fail_and_the_next_pass():
+    offsets = [-200 * PS, -100 * PS, 0.0, 100 * PS, 200 * PS]
+    assert bracket(offsets, [False, False, True, False, True]) == (100 * PS, 200 * PS)
+    assert bracket(offsets + [math.inf], [False] * 5 + [True]) == (200 * PS, math.inf)
+
+
+@pytest.mark.parametrize("passed, message", [
+    ([True] * COARSE, "every offset"),
+    ([False] * COARSE, "no offset"),
+])
+def test_coarse_sweep_without_a_bracket_fails(passed, message):
+    offsets = [step * 100 * PS for step in range(COARSE)]
+    with pytest.raises(CharzError, match=message):
+        bracket(offsets, passed, name="copy 3")
+
+
+# pass and fail of one point
+
+def test_push_out_just_inside_passes():
+    result = verdict(EDGE + PUSH_OUT * REFERENCE - 0.5 * PS)
+    assert result.passed
+    assert result.delay == pytest.approx(PUSH_OUT * REFERENCE - 0.5 * PS, abs=0.01 * PS)
+
+
+def test_push_out_just_past_fails():
+    result = verdict(EDGE + PUSH_OUT * REFERENCE + 0.5 * PS)
+    assert not result.passed
+    assert "pushed out" in result.why
+
+
+def test_falling_output_is_judged_the_same_way():
+    assert verdict(EDGE + REFERENCE, rising=False).passed
+    assert not verdict(EDGE + 1.2 * REFERENCE, rising=False).passed
+
+
+def test_crossing_just_past_the_end_of_the_run_fails():
+    result = verdict(STOP + 1 * PS, stop=STOP)
+    assert not result.passed
+    assert result.why == "never crosses"
+
+
+def test_output_that_crosses_and_returns_fails():
+    time, wave = output(EDGE + REFERENCE)
+    wave = np.where(time > EDGE + 2 * REFERENCE, 0.2 * VDD, wave)
+    result = judge(time, wave, VDD, True, EDGE, EDGE - 50 * PS, STOP, REFERENCE)
+    assert not result.passed
+    assert "returns" in result.why
+
+
+def test_output_left_half_way_fails():
+    time, wave = output(EDGE + REFERENCE)
+    wave = np.minimum(wave, 0.6 * VDD)
+    result = judge(time, wave, VDD, True, EDGE, EDGE - 50 * PS, STOP, REFERENCE)
+    assert not result.passed
+    assert "ends at" in result.why
+
+
+def test_output_that_moves_before_the_clock_fails():
+    time, wave = output(EDGE + REFERENCE)
+    result = judge(time, wave, VDD, True, EDGE, EDGE - 50 * PS, STOP, REFERENCE,
+                   opens=EDGE + 2 * REFERENCE)
+    assert not result.passed
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "short", "run ends early", "not cleared"])
+def test_missing_or_garbled_waveform_is_an_error(garble):
+    time, wave = output(EDGE + REFERENCE)
+    if garble == "missing":
+        wave = None
+    elif garble == "nan":
+        wave = wave.copy()
+        wave[len(wave) // 2] = np.nan
+    elif garble == "short":
+        wave = wave[:-3]
+    elif garble == "run ends early":
+        time, wave = time[:-40], wave[:-40]
+    else:
+        wave = np.full_like(wave, VDD)
+    with pytest.raises(MeasureError):
+        output_delay(time, wave, VDD, True, EDGE, EDGE - 50 * PS, STOP)
+
+
+# sources
+
+def fifty(points, rising, start=0.0):
+    times = [time for time, _ in points]
+    levels = [level for _, level in points]
+    sample = np.linspace(0, times[-1], 2_000_001)
+    wave = np.interp(sample, times, levels)
+    if rising:
+        hits = np.nonzero((wave[:-1] < 0.5) & (wave[1:] >= 0.5) & (sample[:-1] >= start))[0]
+    else:
+        hits = np.nonzero((wave[:-1] > 0.5) & (wave[1:] <= 0.5) & (sample[:-1] >= start))[0]
+    return sample[hits[0]]
+
+
+@pytest.mark.parametrize("ramp, width", [(2.5 * NS, 0.3 * NS), (2.5 * NS, 2.5 * NS),
+                                         (0.1 * NS, 0.5 * NS)])
+def test_pulse_width_holds_at_half_swing_also_when_clipped(ramp, width):
+    trace = Trace(0)
+    trace.pulse(1 * NS, ramp, width)
+    rise = fifty(trace.points, True)
+    fall = fifty(trace.points, False, rise)
+    assert fall - rise == pytest.approx(width, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("kind, offset", [("setup", 150 * PS), ("setup", -40 * PS),
+                                          ("hold", -120 * PS), ("hold", 80 * PS)])
+def test_offset_is_taken_between_the_half_swing_points(kind, offset):
+    copy = Copy(0, kind, 1, 2, 0.5, 1.5)
+    plan = copy.plan(offset)
+    clk = fifty(plan.clk, True, plan.start)
+    assert clk == pytest.approx(plan.edge, abs=0.01 * PS)
+    if kind == "setup":
+        assert clk - fifty(plan.d, True) == pytest.approx(offset, abs=0.01 * PS)
+    else:
+        data = fifty(plan.d, False, fifty(plan.d, True))
+        assert data - clk == pytest.approx(offset, abs=0.01 * PS)
+
+
+def test_offset_outside_the_timeline_is_refused():
+    copy = Copy(0, "setup", 1, 1, 0.01, 0.01)
+    with pytest.raises(CharzError, match="leaves the timeline"):
+        copy.plan(copy.reference() + 10 * PS)
+
+
+def test_wave_refuses_points_out_of_order():
+    wave = Wave("clk0", "clk0", 3)
+    with pytest.raises(CharzError):
+        wave.values([(0, 0), (2 * NS, 0), (2 * NS, 1)])
+
+
+# one job on ngspice
+
+JOB = """
+import json, sys
+from pathlib import Path
+from uxsf.charz import CELLS, corners
+from uxsf.charz.constraint import ConstraintJob
+folder = Path(sys.argv[1])
+job = ConstraintJob(CELLS["ux_sync2_1"], corners()["tt_025C_1v80"], folder, "setup_rise",
+                    points=[("setup", 0.01, 0.01)])
+(folder / "result.json").write_text(json.dumps(job.run()))
+"""
+
+
+@pytest.mark.ngspice
+def test_synchroniser_setup_is_taken_on_stage_one(tmp_path):
+    folder = ROOT / "build/test_constraint"
+    folder.mkdir(parents=True, exist_ok=True)
+    subprocess.run([sys.executable, "-c", JOB, str(folder)], cwd=ROOT, check=True,
+                   env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    result = json.loads((folder / "result.json").read_text())
+    setup = result["table"]["values"][0][0]
+    failing = result["last_failing"][0][0]
+    assert result["probe"] == "q1"
+    assert setup > failing
+    assert setup - failing <= RESOLUTION / NS * 1.001
+    sweeps = (folder / "sweeps.txt").read_text()
+    assert "pushed out" in sweeps

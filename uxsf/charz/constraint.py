@@ -1,0 +1,536 @@
+"""Setup, hold and minimum pulse width tables, bisected on the 10% clock-to-Q push-out.
+
+Every point of a table is its own copy of the cell in one deck, with its own CLK and D.
+We take each copy's clock-to-Q from a reference run with D settled, give each copy a
+bracket from one coarse sweep, and then bisect all copies together, one transient a
+step, until every bracket is a picosecond wide.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..spice import Session
+from . import CONSTRAINT_SLEWS, CharzError, devices, netlist
+from .deck import full_ramp, header, instance
+from .measure import MeasureError, crossing, value_at
+
+NS = 1e-9
+PS = 1e-12
+
+LOAD = 0.0034346
+PUSH_OUT = 1.1
+SETTLED = 0.1
+RESOLUTION = 1 * PS
+STEP = 20 * PS
+
+# clearing edges
+START = 0.1 * NS
+CLEAR_RAMP = 0.05 * NS
+CLEAR_HIGH = 0.75 * NS
+CLEAR_LOW = 0.75 * NS
+HOLD_MARGIN = 0.5 * NS
+QUIET = 0.5 * NS
+WIDE = 1.5 * NS
+
+# run length
+FIRST_WINDOW = 1.5 * NS
+TAIL = 0.5
+
+# a point never crossed by D or CLK in the run
+NEVER = 1e-6
+
+# coarse sweep and bisection
+COARSE = 5
+GRID_STEP = 250 * PS
+STEPS = 8
+
+# Grid centres in ns from the full CLK and D ramps and the reference clock-to-Q, all in
+# ns. The coefficients are a least-squares fit to wide sweeps of ux_dff_tg_1 and
+# ux_dff_hard_1 at both corners, which they miss by up to 0.22 ns. They only place the
+# grid, which reaches 0.5 ns to either side.
+CENTRES = {
+    "setup_rise": (0.006, -0.104, 0.184, 0.006, -0.025),
+    "setup_fall": (0.086, -0.061, 0.274, -0.01, -0.039),
+    "hold_rise": (-0.131, 0.044, 0.206, -0.077, 0.449),
+    "hold_fall": (-0.072, 0.023, -0.073, -0.038, 0.169),
+    "high": (-0.176, 0.056, 0.0, 0.0, 0.912),
+    "low": (0.008, 0.234, 0.0, 0.0, 0.613),
+}
+
+
+class Wave:
+    """A pwl source whose corner times and levels, as shares of vdd, are deck parameters."""
+
+    def __init__(self, name, node, count):
+        self.name = name
+        self.node = node
+        self.count = count
+
+    def line(self):
+        points = [f"0 {{{self.name}_v0*vdd}}"]
+        points += [f"{{{self.name}_t{index}}} {{{self.name}_v{index}*vdd}}"
+                   for index in range(1, self.count)]
+        return f"v{self.name} {self.node} 0 pwl(" + " ".join(points) + ")"
+
+    def values(self, points):
+        if len(points) != self.count:
+            raise CharzError(f"{self.name} has {self.count} points, given {len(points)}")
+        if points[0][0] != 0:
+            raise CharzError(f"{self.name} must start at time zero")
+        values = {f"{self.name}_v0": points[0][1]}
+        for index, ((before, _), (time, level)) in enumerate(zip(points, points[1:]), 1):
+            if not time > before:
+                raise CharzError(f"{self.name}: point {index} at {time:.6g} s does not come "
+                                 f"after {before:.6g} s")
+            values[f"{self.name}_t{index}"] = time
+            values[f"{self.name}_v{index}"] = level
+        return values
+
+    def defaults(self):
+        return self.values([(index * NS, 0) for index in range(self.count)])
+
+
+class Trace:
+    """Corner points of one input, built edge by edge."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    @property
+    def level(self):
+        return self.points[-1][1]
+
+    def edge(self, start, ramp):
+        if start <= self.points[-1][0]:
+            raise CharzError(f"an edge at {start:.6g} s starts before the last one ends")
+        self.points += [(start, self.level), (start + ramp, 1 - self.level)]
+        return start + ramp
+
+    def pulse(self, start, ramp, width):
+        """A pulse of the given 50% width with edges of one slope, clipped short of the
+        rail when it is narrower than the ramp. Returns the end of its second edge."""
+        if start <= self.points[-1][0]:
+            raise CharzError(f"a pulse at {start:.6g} s starts before the last edge ends")
+        low = self.level
+        high = 1 - low
+        if width >= ramp:
+            self.points += [(start, low), (start + ramp, high), (start + width, high)]
+        else:
+            # two points a picosecond apart on the two slopes, for the tip
+            peak = (width + ramp) / 2
+            tip = 0.5 * PS
+            self.points += [(start, low),
+                            (start + peak - tip, low + (high - low) * (peak - tip) / ramp),
+                            (start + peak + tip, low + (high - low) * (peak - tip) / ramp)]
+        self.points.append((start + width + ramp, low))
+        return start + width + ramp
+
+
+@dataclass
+class Plan:
+    clk: list
+    d: list
+    edge: float              # 50% time of the CLK rise that is measured
+    start: float             # the output must be at the opposite rail here
+    opens: float             # and must not cross before here
+    inputs_end: float        # the end of the last input edge inside the run
+    late_end: float = None   # the end of an input edge after the measured one
+
+
+@dataclass
+class Verdict:
+    passed: bool
+    why: str
+    delay: float = None
+
+
+def output_delay(time, wave, vdd, rising, edge, start, stop, opens=None):
+    """Clock-to-output of one run, or the reason that there is none.
+
+    The output must first sit at the opposite rail, then cross 50% after the CLK ramp
+    starts and before the stop, and then stay settled. A waveform that cannot be read
+    raises MeasureError.
+    """
+    time = np.asarray(time, dtype=float) if time is not None else None
+    if time is None or wave is None:
+        raise MeasureError("the output waveform is missing")
+    if len(time) < 2 or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the run ends before {stop:.4g} s")
+    stop = min(stop, time[-1])
+    target = vdd if rising else 0.0
+    before = value_at(time, wave, start)
+    if abs(before - (vdd - target)) > SETTLED * vdd:
+        raise MeasureError(f"the output is at {before:.3g} V before the edge, not at the "
+                           f"opposite rail")
+    try:
+        at = crossing(time, wave, vdd / 2, rising, start, stop)
+    except MeasureError:
+        return None, "never crosses"
+    if opens is not None and at < opens:
+        return None, "moves before the edge"
+    try:
+        back = crossing(time, wave, vdd / 2, not rising, at, stop)
+        return None, f"returns at {back:.4g} s"
+    except MeasureError:
+        pass
+    final = value_at(time, wave, stop)
+    if abs(final - target) > SETTLED * vdd:
+        return None, f"ends at {final:.3g} V"
+    return at - edge, ""
+
+
+def judge(time, wave, vdd, rising, edge, start, stop, reference, opens=None):
+    delay, why = output_delay(time, wave, vdd, rising, edge, start, stop, opens)
+    if delay is None:
+        return Verdict(False, why)
+    if delay > PUSH_OUT * reference:
+        return Verdict(False, f"pushed out {100 * (delay / reference - 1):.1f}%", delay)
+    return Verdict(True, "", delay)
+
+
+def bracket(offsets, passed, name=""):
+    """Largest failing offset of a coarse sweep and the least passing one above it."""
+    pairs = sorted(zip(offsets, passed))
+    failing = [offset for offset, good in pairs if not good]
+    if not failing:
+        raise CharzError(f"{name}: every offset of the coarse sweep passes "
+                         f"({pairs[0][0] / PS:.0f} ps and up)")
+    low = max(failing)
+    above = [offset for offset, _ in pairs if offset > low]
+    if not above:
+        raise CharzError(f"{name}: no offset of the coarse sweep passes "
+                         f"(up to {pairs[-1][0] / PS:.0f} ps)")
+    return low, min(above)
+
+
+def bisection_steps(width, resolution=RESOLUTION):
+    return max(0, math.ceil(math.log2(width / resolution - 1e-9)))
+
+
+class Bisection:
+    """One copy's bracket: low fails, high passes."""
+
+    def __init__(self, low, high):
+        self.low = low
+        self.high = high
+
+    def midpoint(self):
+        return (self.low + self.high) / 2
+
+    def record(self, offset, passed):
+        if passed:
+            self.high = offset
+        else:
+            self.low = offset
+
+    def width(self):
+        return self.high - self.low
+
+
+def clear(trace, stages, stay_high=False):
+    """Clock pulses that load the opposite value into every stage.
+
+    Returns the end of the last rise and of the last fall.
+    """
+    fall_end = None
+    for stage in range(stages):
+        rise = START + stage * (CLEAR_HIGH + CLEAR_LOW)
+        rise_end = trace.edge(rise, CLEAR_RAMP)
+        if not (stay_high and stage == stages - 1):
+            fall_end = trace.edge(rise + CLEAR_HIGH, CLEAR_RAMP)
+    return rise_end, fall_end
+
+
+class Copy:
+    """One point of a table: a copy of the cell with its own CLK and D.
+
+    at is the 50% time of the first edge of the tested clock. Every copy of a job
+    shares it, so that the copies' busy stretches overlap and the run stays short.
+    """
+
+    def __init__(self, index, kind, captured, stages, clk_slew, d_slew):
+        self.index = index
+        self.kind = kind
+        self.captured = captured
+        self.stages = stages
+        self.clk_slew = clk_slew
+        self.d_slew = d_slew
+        self.rc = full_ramp(clk_slew * NS)
+        self.rd = full_ramp(d_slew * NS)
+        self.cleared, self.fall_end = clear(Trace(0), stages, kind == "low")
+        self.d_start = self.cleared + HOLD_MARGIN
+        self.at = self.earliest()
+        plan = self.plan(self.reference())
+        self.clk = Wave(f"clk{index}", f"clk{index}", len(plan.clk))
+        self.d = Wave(f"d{index}", f"d{index}", len(plan.d))
+
+    def __str__(self):
+        if self.kind in ("high", "low"):
+            return f"{self.kind} pulse, CLK slew {self.clk_slew:g} ns"
+        return f"CLK slew {self.clk_slew:g} ns, D slew {self.d_slew:g} ns"
+
+    def earliest(self):
+        settled = self.d_start + self.rd + QUIET
+        if self.kind == "hold":
+            # room for D to leave again before the edge, for a negative hold
+            settled += self.rd
+        if self.kind == "low":
+            ready = self.cleared + CLEAR_HIGH
+        else:
+            ready = self.fall_end + CLEAR_LOW
+        return max(ready, settled) + self.rc / 2
+
+    def reference(self):
+        if self.kind == "setup":
+            # D moves right after the clearing edge
+            return self.at - self.rd / 2 - self.d_start
+        if self.kind == "hold":
+            return math.inf
+        return self.rc + WIDE
+
+    def limits(self):
+        """The least and greatest offsets that the timeline has room for."""
+        if self.kind == "setup":
+            return -math.inf, self.reference()
+        if self.kind == "hold":
+            return self.d_start + 1.5 * self.rd - self.at + PS, math.inf
+        return PS, math.inf
+
+    def plan(self, offset):
+        low, high = self.limits()
+        if not low <= offset <= high * (1 + 1e-9):
+            raise CharzError(f"{self}: an offset of {offset / PS:.0f} ps leaves the timeline "
+                             f"({low / PS:.0f} to {high / PS:.0f} ps)")
+        clk = Trace(0)
+        d = Trace(1 - self.captured)
+        clear(clk, self.stages, self.kind == "low")
+        start = self.at - self.rc / 2
+        if self.kind == "setup":
+            clk.edge(start, self.rc)
+            d_end = d.edge(max(self.at - offset - self.rd / 2, self.d_start), self.rd)
+            return Plan(clk.points, d.points, self.at, start, start, max(start + self.rc, d_end))
+        d.edge(self.d_start, self.rd)
+        if self.kind == "hold":
+            clk.edge(start, self.rc)
+            if math.isinf(offset):
+                d.edge(NEVER, self.rd)
+                return Plan(clk.points, d.points, self.at, start, start, start + self.rc)
+            late = d.edge(self.at + offset - self.rd / 2, self.rd)
+            return Plan(clk.points, d.points, self.at, start, start, max(start + self.rc, late),
+                        late)
+        end = clk.pulse(start, self.rc, offset)
+        if self.kind == "high":
+            return Plan(clk.points, d.points, self.at, start, start, end, end)
+        rise = start + offset if offset >= self.rc else start + (offset + self.rc) / 2
+        return Plan(clk.points, d.points, self.at + offset, start, rise, end)
+
+
+JOBS = {
+    "setup_rise": ("setup", 1),
+    "setup_fall": ("setup", 0),
+    "hold_rise": ("hold", 0),
+    "hold_fall": ("hold", 1),
+    "pulse": ("pulse", 1),
+}
+
+
+class ConstraintJob:
+    def __init__(self, cell, corner, folder, job, extracted=None, points=None):
+        if cell.kind not in ("flop", "sync"):
+            raise CharzError(f"no {job} job for a {cell.kind}")
+        self.cell = cell
+        self.corner = corner
+        self.folder = folder
+        self.job = job
+        self.path = netlist(cell.name, extracted) if extracted else netlist(cell.name)
+        kind, captured = JOBS[job]
+        if kind == "pulse":
+            points = points or [(pulse, slew, CONSTRAINT_SLEWS[0]) for pulse in ("high", "low")
+                                for slew in CONSTRAINT_SLEWS]
+        else:
+            points = points or [(kind, clk, d) for clk in CONSTRAINT_SLEWS
+                                for d in CONSTRAINT_SLEWS]
+        self.copies = [Copy(index, point[0], captured, cell.stages, point[1], point[2])
+                       for index, point in enumerate(points)]
+        shared = max(copy.at for copy in self.copies)
+        for copy in self.copies:
+            copy.at = shared
+        self.rising = captured == 1
+        self.probe = cell.probe or cell.output
+        self.log = []
+        self._sent = {}
+
+    def output(self, copy):
+        return f"x{copy.index}.{self.probe}".lower() if self.cell.probe else f"q{copy.index}"
+
+    def deck(self):
+        cell = self.cell
+        lines = header(f"{cell.name} {self.job}, {self.corner.name}", self.corner, self.path)
+        defaults = {}
+        for copy in self.copies:
+            defaults.update(copy.clk.defaults())
+            defaults.update(copy.d.defaults())
+        lines.append(".param " + " ".join(f"{name}={value:.6g}"
+                                          for name, value in defaults.items()))
+        lines.append("vdd vdd 0 {vdd}")
+        saves = []
+        for copy in self.copies:
+            index = copy.index
+            lines += [copy.clk.line(), copy.d.line()]
+            nodes = {cell.clock: f"clk{index}", cell.data: f"d{index}",
+                     cell.output: f"q{index}"}
+            lines.append(instance(str(index), cell.name, self.path, nodes, "vdd"))
+            lines.append(f"cload{index} q{index} 0 {LOAD:g}p")
+            saves.append(f"v({self.output(copy)})")
+        lines.append(".save " + " ".join(saves))
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def stop(self, plan, reference):
+        if reference is None:
+            return plan.inputs_end + FIRST_WINDOW
+        end = plan.edge + PUSH_OUT * reference
+        if plan.late_end is not None:
+            end = max(end, plan.late_end + reference)
+        return max(end, plan.inputs_end) + TAIL * reference
+
+    def transient(self, session, label, offsets, references):
+        """One run with each copy at its own offset, and each copy's verdict."""
+        plans = [copy.plan(offset) for copy, offset in zip(self.copies, offsets)]
+        stop = max(self.stop(plan, reference) for plan, reference in zip(plans, references))
+        stop = math.ceil(stop / PS) * PS
+        values = {}
+        for copy, plan in zip(self.copies, plans):
+            values.update(copy.clk.values(plan.clk))
+            values.update(copy.d.values(plan.d))
+        changed = {name: value for name, value in values.items()
+                   if self._sent.get(name) != value}
+        session.alter(**changed)
+        self._sent.update(changed)
+        waves = session.tran(STEP, stop)
+        vdd = self.corner.vdd
+        verdicts = []
+        for copy, plan, reference in zip(self.copies, plans, references):
+            wave = waves.get(self.output(copy))
+            if wave is None:
+                raise MeasureError(f"the run saved no {self.output(copy)}")
+            if reference is None:
+                delay, why = output_delay(waves["time"], wave, vdd, self.rising, plan.edge,
+                                          plan.start, stop, plan.opens)
+                verdicts.append(Verdict(delay is not None, why, delay))
+            else:
+                verdicts.append(judge(waves["time"], wave, vdd, self.rising, plan.edge,
+                                      plan.start, stop, reference, plan.opens))
+        self.log.append((label, stop, list(offsets), verdicts))
+        return verdicts
+
+    def run(self):
+        session = Session(self.folder)
+        session.load(self.deck())
+        copies = self.copies
+
+        # reference
+        offsets = [copy.reference() for copy in copies]
+        verdicts = self.transient(session, "reference", offsets, [None] * len(copies))
+        for copy, verdict in zip(copies, verdicts):
+            if not verdict.passed:
+                raise CharzError(f"{self.cell.name} {self.job}, {copy}: the reference run "
+                                 f"{verdict.why}")
+        references = [verdict.delay for verdict in verdicts]
+        if min(references) <= 0:
+            raise CharzError(f"{self.cell.name} {self.job}: a reference clock-to-Q is not "
+                             f"positive ({min(references) / PS:.1f} ps)")
+
+        # coarse sweep
+        grids = [self.grid(copy, reference) for copy, reference in zip(copies, references)]
+        swept = [[(offset, True)] for offset in offsets]
+        for step in range(COARSE):
+            offsets = [grid[step] for grid in grids]
+            verdicts = self.transient(session, f"coarse {step + 1}", offsets, references)
+            for seen, offset, verdict in zip(swept, offsets, verdicts):
+                seen.append((offset, verdict.passed))
+        bisections = []
+        for copy, seen, grid in zip(copies, swept, grids):
+            low, high = bracket(*zip(*seen), name=f"{self.cell.name} {self.job}, {copy}")
+            if high - low > GRID_STEP * (1 + 1e-9):
+                raise CharzError(f"{self.cell.name} {self.job}, {copy}: the coarse sweep "
+                                 f"passes only at its reference ({high:.4g} s), so its "
+                                 f"grid from {grid[0] / PS:.0f} ps is placed too low")
+            bisections.append(Bisection(low, high))
+
+        # bisection
+        for step in range(STEPS):
+            offsets = [bisection.midpoint() for bisection in bisections]
+            verdicts = self.transient(session, f"bisection {step + 1}", offsets, references)
+            for bisection, offset, verdict in zip(bisections, offsets, verdicts):
+                bisection.record(offset, verdict.passed)
+        for copy, bisection in zip(copies, bisections):
+            if bisection.width() > RESOLUTION * (1 + 1e-6):
+                raise CharzError(f"{copy}: bracket still {bisection.width() / PS:.2f} ps wide")
+        self.write_log()
+        return self.result(session, references, bisections)
+
+    def grid(self, copy, reference):
+        constant, clk, data, both, delay = CENTRES.get(copy.kind, CENTRES[self.job])
+        rc = copy.rc / NS
+        rd = copy.rd / NS
+        centre = (constant + clk * rc + data * rd + both * rc * rd + delay * reference / NS) * NS
+        first = centre - GRID_STEP * (COARSE - 1) / 2
+        low, high = copy.limits()
+        first = min(max(first, low), high - COARSE * GRID_STEP)
+        return [first + GRID_STEP * step for step in range(COARSE)]
+
+    def write_log(self):
+        lines = []
+        for label, stop, offsets, verdicts in self.log:
+            lines.append(f"{label}, stop {stop / NS:.3f} ns")
+            for copy, offset, verdict in zip(self.copies, offsets, verdicts):
+                delay = "" if verdict.delay is None else f"{verdict.delay / PS:8.1f} ps"
+                state = "pass" if verdict.passed else "fail"
+                lines.append(f"  {str(copy):36} {offset / PS:10.1f} ps  {state}  {delay}  "
+                             f"{verdict.why}")
+        (self.folder / "sweeps.txt").write_text("\n".join(lines) + "\n")
+
+    def result(self, session, references, bisections):
+        least = {}
+        failing = {}
+        for copy, bisection in zip(self.copies, bisections):
+            key = (copy.kind, copy.clk_slew, copy.d_slew)
+            least[key] = round(bisection.high / NS, 5)
+            failing[key] = round(bisection.low / NS, 5)
+        kind, _ = JOBS[self.job]
+        clk_slews = sorted({copy.clk_slew for copy in self.copies})
+        if kind == "pulse":
+            d_slew = self.copies[0].d_slew
+
+            def table(found):
+                return {"rise_constraint": [found[("high", slew, d_slew)] for slew in clk_slews],
+                        "fall_constraint": [found[("low", slew, d_slew)] for slew in clk_slews]}
+
+            values = {"pin": self.cell.clock, "timing_type": "min_pulse_width",
+                      "index_1": clk_slews, **table(least)}
+        else:
+            d_slews = sorted({copy.d_slew for copy in self.copies})
+
+            def table(found):
+                return [[found[(kind, clk, d)] for d in d_slews] for clk in clk_slews]
+
+            values = {"pin": self.cell.data, "related_pin": self.cell.clock,
+                      "timing_type": f"{kind}_rising",
+                      "sense": "rise" if self.job.endswith("rise") else "fall",
+                      "index_1": clk_slews, "index_2": d_slews, "values": table(least)}
+        return {
+            "cell": self.cell.name, "corner": self.corner.name, "job": self.job,
+            "transients": session.transients, "simulated_ns": round(session.simulated_ns, 3),
+            "devices": devices(self.path) * len(self.copies),
+            "table": values,
+            "probe": self.probe,
+            "reference_ns": [round(reference / NS, 5) for reference in references],
+            "last_failing": table(failing),
+        }
+
+
+def run(job, cell, corner, folder, extracted=None):
+    return ConstraintJob(cell, corner, folder, job, extracted).run()
