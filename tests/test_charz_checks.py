@@ -225,14 +225,10 @@ def test_our_energy_between_two_loads_leaves_out_c_v_squared(clkbuf_run):
 
 
 ENERGY_CASES = [(sense, column) for sense in ("rise", "fall") for column in (0, 3, 6)]
-SHORT_WINDOW = ("past the first slew row the delay job reads leakage in a window tail where "
-                "the 0.5 pF load still draws 1.4 uA of charging current")
 
 
-@pytest.mark.parametrize("sense, column", [
-    pytest.param(sense, column, marks=pytest.mark.xfail(strict=True, reason=SHORT_WINDOW))
-    if (sense, column) == ("rise", 6) else (sense, column)
-    for sense, column in ENERGY_CASES], ids=[f"{sense}-{column}" for sense, column in ENERGY_CASES])
+@pytest.mark.parametrize("sense, column", ENERGY_CASES,
+                         ids=[f"{sense}-{column}" for sense, column in ENERGY_CASES])
 def test_clkbuf_energy_matches_a_plain_deck(clkbuf_run, sense, column):
     load = clkbuf_run["loads"][column]
     drawn = clkbuf_run["energies"][column, sense]
@@ -291,16 +287,9 @@ def leakage_run(tmp_path_factory):
     return ngspice(tmp_path_factory.mktemp("leakage"), lines)
 
 
-SLOW_STACKS = ("the static job reads leakage 3 ns after the last edge, while stack nodes "
-               "between off transistors still charge, which takes hundreds of ns")
-SETTLED = {("ux_clkbuf_4", "!A"), ("ux_clkbuf_4", "A"), ("ux_dff_tg_1", "!CLK&D&Q")}
-
-
-@pytest.mark.parametrize("index, cell, when", [
-    pytest.param(index, cell, when, marks=() if (cell, when) in SETTLED else
-                 pytest.mark.xfail(strict=True, reason=SLOW_STACKS))
-    for index, (cell, when) in enumerate(LEAK_STATES)],
-    ids=[f"{cell}-{when}" for cell, when in LEAK_STATES])
+@pytest.mark.parametrize("index, cell, when",
+                         [(index, cell, when) for index, (cell, when) in enumerate(LEAK_STATES)],
+                         ids=[f"{cell}-{when}" for cell, when in LEAK_STATES])
 def test_leakage_matches_an_operating_point(leakage_run, index, cell, when):
     if cell == "ux_dff_tg_1":
         out = VDD if when.endswith("&Q") else 0.0

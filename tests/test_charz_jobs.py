@@ -1,9 +1,9 @@
 import pytest
 
-from uxsf.charz import CELLS, CharzError, corners, geometric
+from uxsf.charz import CELLS, CharzError, corners, geometric, latch_levels
 from uxsf.charz.deck import Ramp, full_ramp
 from uxsf.charz.delay import FIRST_WINDOW, NS, QUIET, flop_plan, output_window
-from uxsf.charz.static import capacitance_copies, leakage_copies
+from uxsf.charz.static import capacitance_copies, leakage_cases
 
 
 def test_corners_come_from_the_limits_file(tmp_path):
@@ -51,7 +51,7 @@ def test_ramp_refuses_overlapping_or_missing_edges():
 
 def test_window_follows_the_previous_row():
     ramp = full_ramp(0.5 * NS)
-    assert output_window(0.5, (0.4 * NS, 0.2 * NS)) == pytest.approx(ramp + 1.0 * NS)
+    assert output_window(0.5, (0.4 * NS, 0.2 * NS)) == pytest.approx(ramp + 1.4 * NS)
     assert output_window(0.5, None) == pytest.approx(ramp + FIRST_WINDOW)
 
 
@@ -77,28 +77,29 @@ def test_flop_plan_moves_the_output_at_the_last_stage(stages):
 
 def test_leakage_states_of_a_flop():
     cell = CELLS["ux_dff_tg_1"]
-    copies = leakage_copies(cell)
-    assert sorted(when for when, _ in copies) == sorted(
+    cases = leakage_cases(cell)
+    assert sorted(case.when for case in cases) == sorted(
         f"{c}CLK&{d}D&{q}Q" for c in ("", "!") for d in ("", "!") for q in ("", "!"))
-    for when, copy in copies:
-        clock = not when.startswith("!CLK")
-        data = "&D&" in f"&{when}&"
-        out = when.endswith("&Q") and not when.endswith("!Q")
-        ramp = copy.ramps["CLK"]
-        # the final levels of CLK and D are the state's
-        assert ramp.level_after(len(copy.edges["CLK"])) == clock
-        assert copy.ramps["D"].level_after(len(copy.edges["D"])) == data
-        # D holds the output's value at every rising edge
-        assert copy.levels["D"] == out
+    for case in cases:
+        assert case.when == "&".join(pin if level else f"!{pin}" for pin, level in
+                                     (("CLK", case.inputs["CLK"]), ("D", case.inputs["D"]),
+                                      ("Q", case.out)))
+        # the slave holds the inverse of Q, and an open master follows D
+        assert case.nodes["s"] == 1 - case.out and case.nodes["sb"] == case.out
+        held = case.out if case.inputs["CLK"] else case.inputs["D"]
+        assert case.nodes["m"] == held and case.nodes["mb"] == 1 - held
 
 
-def test_leakage_states_of_a_synchroniser_load_both_stages():
-    copies = leakage_copies(CELLS["ux_sync2_1"])
-    assert len(copies) == 8
-    high = dict(copies)["CLK&!D&Q"]
-    # two rising edges with D at 1, and D falls only after the last one
-    assert len(high.edges["CLK"]) == 3
-    assert high.edges["D"][0] > high.edges["CLK"][-1]
+def test_latch_levels_of_a_synchroniser():
+    cell = CELLS["ux_sync2_1"]
+    # CLK low: stage 1's master follows D, stage 2's follows stage 1's output
+    levels = latch_levels(cell, 0, 1, [0, 1])
+    assert levels["m1"] == 1 and levels["s1"] == 1 and levels["m2"] == 0 and levels["s2"] == 0
+    # CLK high: each master holds its own stage's output
+    levels = latch_levels(cell, 1, 1, [0, 1])
+    assert levels["m1"] == 0 and levels["m2"] == 1
+    with pytest.raises(CharzError, match="2 stages"):
+        latch_levels(cell, 0, 0, [0])
 
 
 def test_capacitance_cases_cover_each_side_state():

@@ -151,9 +151,7 @@ def test_session_unknown_model_raises(tmp_path, extra):
     "r2 b 0 1k 2k 3k",
     "c2 b 0 {1p",
     ".tran",
-    pytest.param("c2 b 0", marks=pytest.mark.xfail(
-        strict=True, reason="ngspice drops a capacitor line without a value with only a "
-                            "warning, which the session does not treat as an error")),
+    "c2 b 0",
 ], ids=["extra words", "open brace", "bare tran", "no value"])
 def test_session_syntax_error_raises(tmp_path, extra):
     assert session_outcome(tmp_path, extra) == "SimulationError"

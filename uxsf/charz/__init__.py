@@ -61,21 +61,39 @@ class Cell:
     data: str = ""
     stages: int = 1
     probe: str = ""             # stage 1's output, where a synchroniser's constraints are taken
-    cleared: tuple = field(default=())      # slave nodes and their levels with every stage at 0
+    latches: tuple = field(default=())      # master, its inverse, slave, its inverse; a stage each
 
 
 CELLS = {
     "ux_dff_tg_1": Cell("ux_dff_tg_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
-                        clock="CLK", data="D", cleared=(("s", 1), ("sb", 0))),
+                        clock="CLK", data="D", latches=(("m", "mb", "s", "sb"),)),
     "ux_dff_hard_1": Cell("ux_dff_hard_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
-                          clock="CLK", data="D", cleared=(("s", 1), ("sb", 0))),
+                          clock="CLK", data="D", latches=(("m", "mb", "s", "sb"),)),
     "ux_sync2_1": Cell("ux_sync2_1", "sync", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
                        clock="CLK", data="D", stages=2, probe="q1",
-                       cleared=(("s1", 1), ("sb1", 0), ("s2", 1), ("sb2", 0))),
+                       latches=(("m1", "mb1", "s1", "sb1"), ("m2", "mb2", "s2", "sb2"))),
     "ux_clkbuf_4": Cell("ux_clkbuf_4", "buffer", ("A",), "X", tuple(LOADS_DRIVE_4)),
 }
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def latch_levels(cell, clock, data, outputs):
+    """Levels of every latch node with the given CLK, D and stage outputs.
+
+    The slave node is the inverse of its stage's output. The master follows its input
+    while CLK is low and holds its stage's output while CLK is high.
+    """
+    if len(outputs) != len(cell.latches):
+        raise CharzError(f"{cell.name} has {len(cell.latches)} stages, given {len(outputs)}")
+    levels = {}
+    feed = data
+    for (master, master_inverse, slave, slave_inverse), out in zip(cell.latches, outputs):
+        held = out if clock else feed
+        levels.update({master: held, master_inverse: 1 - held, slave: 1 - out,
+                       slave_inverse: out})
+        feed = out
+    return levels
 
 
 def netlist(cell, folder=EXTRACTED):

@@ -1,15 +1,16 @@
 """Delay, slew and energy tables: one transient a slew row, the loads as copies."""
 
 from ..spice import Session
-from . import SLEWS, CharzError, devices, netlist
+from . import SLEWS, CharzError, devices, latch_levels, netlist
 from .deck import Ramp, full_ramp, header, instance, param_line
-from .measure import charge, crossing, mean, transition
+from .measure import charge, crossing, mean, transition, value_at
 
 NS = 1e-9
 PICO = 1e-12
 
 # settling after an edge that moves no output
 QUIET = 1.5 * NS
+SETTLE_SLEWS = 5
 # the first row has no row before it to size its output windows
 FIRST_WINDOW = 20 * NS
 STEP = 10e-12
@@ -17,23 +18,26 @@ MAX_STEP = 100e-12
 
 
 def output_window(slew, previous):
-    """The ramp, then the expected delay and three output slews.
+    """The ramp, then the expected delay and five output slews.
 
     The previous row's greatest delay and slew stand for this row's. The delay grows by
-    less than half of the longer ramp, which the ramp's own term covers.
+    less than half of the longer ramp, which the ramp's own term covers. Three slews
+    would hold the 80% crossing, but a load still 0.8% short of the rail after them
+    draws 0.013 pJ more at 0.5 pF, half of a buffer's own energy, so we wait five.
     """
     ramp = full_ramp(slew * NS)
     if previous is None:
         return ramp + FIRST_WINDOW
     delay, out_slew = previous
-    return ramp + delay + 3 * out_slew
+    return ramp + delay + SETTLE_SLEWS * out_slew
 
 
 class Plan:
     """Edge times of one run, and the windows that the measurements read."""
 
     def __init__(self):
-        self.now = 0.2 * NS
+        self.first = 0.2 * NS
+        self.now = self.first
         self.edges = {}
         self.windows = []
 
@@ -100,9 +104,10 @@ class DelayJob:
             lines.append(f"cload{index} out{index} 0 {load:g}p")
             saves += [f"v(out{index})", f"i(vdd{index})"]
             # every stage starts at 0, so no clock edge is spent on clearing
-            if cell.cleared:
+            if cell.latches:
+                levels = latch_levels(cell, 0, 0, [0] * cell.stages)
                 lines.append(".ic " + " ".join(f"v(x{index}.{node})={{{level}*vdd}}"
-                                               for node, level in cell.cleared))
+                                               for node, level in levels.items()))
         lines.append(".save " + " ".join(saves))
         lines.append(".end")
         return "\n".join(lines) + "\n"
@@ -160,10 +165,12 @@ class DelayJob:
             out = waves[f"out{index}"]
             current = waves[f"i(vdd{index})"]
 
+            # The span before the first edge is the operating point, so its current is
+            # the leakage. A later quiet span can still carry a large load's last charge.
+            leak = mean(time, current, 0.0, plan.first)
+
             def energy(event):
                 start, stop = windows[event]
-                # the tail of the window, once settled, stands for the leakage
-                leak = mean(time, current, stop - 0.1 * (stop - start), stop)
                 return -vdd * (charge(time, current, start, stop) - leak * (stop - start))
 
             for sense, rising in (("rise", True), ("fall", False)):
@@ -178,7 +185,11 @@ class DelayJob:
                 if self.cell.kind != "buffer":
                     used -= energy("clk_rise")
                 if rising:
-                    used -= load * PICO * vdd**2
+                    # the charge that the load took inside the window, not C V^2, so that
+                    # its last percent, which arrives after the window, is left out on
+                    # both sides
+                    swing = value_at(time, out, stop) - value_at(time, out, start)
+                    used -= load * PICO * vdd * swing
                 row[f"{sense}_power"].append(used / PICO)
             if index == 0 and self.cell.kind != "buffer":
                 pins["CLK"] = (energy("clk_rise") / PICO, energy("clk_fall") / PICO)

@@ -3,9 +3,9 @@
 from itertools import product
 
 from ..spice import Session
-from . import CharzError, devices, netlist
+from . import CharzError, devices, latch_levels, netlist
 from .deck import Ramp, full_ramp, header, instance, param_line
-from .measure import MeasureError, charge, mean, worst
+from .measure import MeasureError, charge, worst
 
 NS = 1e-9
 PICO = 1e-12
@@ -13,8 +13,7 @@ NANO = 1e-9
 
 SLEW = 0.1 * NS
 SLOT = full_ramp(SLEW) + 1.5 * NS
-# leakage is the mean supply current over the last nanosecond, after this much quiet
-SETTLE = 3 * NS
+TAIL = 0.2 * NS
 STEP = 10e-12
 MAX_STEP = 100e-12
 
@@ -31,34 +30,49 @@ class Copy:
                       for pin, level in levels.items()}
 
 
-def leakage_copies(cell):
-    """A copy for each state of the inputs and the output, as the Liberty's when names it.
+class Case:
+    """One copy held at one state by DC inputs, with its latches steered by .nodeset."""
 
-    The output is first loaded through as many clock edges as the cell has stages with D
-    at its value. A copy left with CLK high gets its new D after the rising edge, so that
-    the edge does not load it.
+    def __init__(self, name, when, inputs, nodes, out=None):
+        self.name = name
+        self.when = when
+        self.inputs = inputs
+        self.nodes = nodes
+        self.out = out
+
+    def lines(self, cell, path):
+        lines = [f"v{self.name}_{pin.lower()} {self.name}_{pin.lower()} 0 {{{level}*vdd}}"
+                 for pin, level in self.inputs.items()]
+        nodes = {pin: f"{self.name}_{pin.lower()}" for pin in self.inputs}
+        nodes[cell.output] = f"{self.name}_out"
+        lines.append(f"vdd_{self.name} vdd_{self.name} 0 {{vdd}}")
+        lines.append(instance(self.name, cell.name, path, nodes, f"vdd_{self.name}"))
+        if self.nodes:
+            lines.append(".nodeset " + " ".join(f"v(x{self.name}.{node})={{{level}*vdd}}"
+                                                for node, level in self.nodes.items()))
+        return lines
+
+
+def leakage_cases(cell):
+    """A case for each state of the inputs and the output, as the Liberty's when names it.
+
+    A transient that leaves a flop in its state is not settled for hundreds of
+    nanoseconds, because stack nodes between two off devices charge through subthreshold
+    current, so leakage comes from an operating point. A synchroniser's stage 1 is taken
+    at the output's level.
     """
-    copies = []
     if cell.kind == "buffer":
         (pin,) = cell.inputs
-        for level in (0, 1):
-            when = pin if level else f"!{pin}"
-            copies.append((when, Copy(f"l{len(copies)}", {pin: level}, {})))
-        return copies
+        return [Case(f"l{level}", pin if level else f"!{pin}", {pin: level}, {}, level)
+                for level in (0, 1)]
+    cases = []
     for clock, data, out in product((0, 1), repeat=3):
-        clock_edges = []
-        slot = 1
-        for _ in range(cell.stages):
-            clock_edges += [slot, slot + 1]
-            slot += 2
-        if clock:
-            clock_edges.pop()
-        data_edges = [slot] if data != out else []
         when = "&".join(name if level else f"!{name}" for name, level in
                         ((cell.clock, clock), (cell.data, data), (cell.output, out)))
-        copies.append((when, Copy(f"l{len(copies)}", {cell.clock: 0, cell.data: out},
-                                  {cell.clock: clock_edges, cell.data: data_edges})))
-    return copies
+        nodes = latch_levels(cell, clock, data, [out] * cell.stages)
+        cases.append(Case(f"l{len(cases)}", when, {cell.clock: clock, cell.data: data}, nodes,
+                          out))
+    return cases
 
 
 def capacitance_copies(cell):
@@ -93,11 +107,11 @@ class StaticJob:
         self.corner = corner
         self.folder = folder
         self.path = netlist(cell.name, extracted) if extracted else netlist(cell.name)
-        self.leakage = leakage_copies(cell)
+        self.leakage = leakage_cases(cell)
         self.capacitance = capacitance_copies(cell)
 
     def copies(self):
-        return [copy for _, copy in self.leakage] + [copy for _, _, copy in self.capacitance]
+        return [copy for _, _, copy in self.capacitance]
 
     def deck(self):
         cell = self.cell
@@ -106,6 +120,9 @@ class StaticJob:
         ramps = [ramp for copy in self.copies() for ramp in copy.ramps.values()]
         lines.append(param_line(ramps))
         saves = []
+        for case in self.leakage:
+            lines += case.lines(cell, self.path)
+            saves += [f"i(vdd_{case.name})", f"v({case.name}_out)"]
         for copy in self.copies():
             lines += [ramp.line() for ramp in copy.ramps.values()]
             nodes = {pin: ramp.node for pin, ramp in copy.ramps.items()}
@@ -129,23 +146,30 @@ class StaticJob:
                 slots = copy.edges.get(pin, [])
                 values.update(source.values(ramp, [slot * SLOT for slot in slots]))
                 last_slot = max([last_slot] + slots)
-        stop = (last_slot + 1) * SLOT + SETTLE
+        stop = (last_slot + 1) * SLOT + TAIL
         session.alter(**values)
+        leakage = self.measure_leakage(session.op())
         waves = session.tran(STEP, stop + 0.1 * NS, MAX_STEP)
         return {
             "cell": self.cell.name, "corner": self.corner.name, "job": "static",
             "transients": session.transients, "simulated_ns": round(session.simulated_ns, 3),
-            "devices": devices(self.path) * len(self.copies()),
+            "devices": devices(self.path) * (len(self.copies()) + len(self.leakage)),
             "capacitance": self.measure_capacitance(waves),
-            "leakage": self.measure_leakage(waves, stop),
+            "leakage": leakage,
         }
 
-    def measure_leakage(self, waves, stop):
-        time = waves["time"]
+    def measure_leakage(self, point):
         found = []
-        for when, copy in self.leakage:
-            current = -mean(time, waves[f"i(vdd_{copy.name})"], stop - NS, stop)
-            found.append({"when": when, "value": self.corner.vdd * current / NANO})
+        vdd = self.corner.vdd
+        for case in self.leakage:
+            out = float(point[f"{case.name}_out"][0])
+            if abs(out - case.out * vdd) > 0.1 * vdd:
+                raise MeasureError(f"{case.when}: the operating point left the output at "
+                                   f"{out:.3f} V")
+            current = -float(point[f"i(vdd_{case.name})"][0])
+            if current <= 0:
+                raise MeasureError(f"{case.when} draws no current from VPWR ({current:.3g} A)")
+            found.append({"when": case.when, "value": vdd * current / NANO})
         return found
 
     def measure_capacitance(self, waves):

@@ -37,7 +37,8 @@ class _VectorInfo(ctypes.Structure):
 _FATAL = re.compile(r"^(error|fatal)|\berror\b|timestep too small|singular matrix|"
                     r"doAnalyses: .*(abort|not converge)|simulation(s)? aborted|"
                     r"no such (vector|device)|unknown (model|subckt|parameter)|"
-                    r"could not find|can't find|cannot open", re.IGNORECASE)
+                    r"could not find|can't find|cannot open|not a valid .* line|ignored!|"
+                    r"is not available|warning", re.IGNORECASE)
 
 _loaded = None
 
