@@ -38,7 +38,7 @@ _FATAL = re.compile(r"^(error|fatal)|\berror\b|timestep too small|singular matri
                     r"doAnalyses: .*(abort|not converge)|simulation(s)? aborted|"
                     r"no such (vector|device)|unknown (model|subckt|parameter)|"
                     r"could not find|can't find|cannot open|not a valid .* line|ignored!|"
-                    r"is not available|warning", re.IGNORECASE)
+                    r"is not available", re.IGNORECASE)
 
 _loaded = None
 
