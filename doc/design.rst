@@ -338,6 +338,101 @@ cross-coupled pair, such as wider clocked feedback devices or a lighter output s
 and a clock route that keeps off stage 1's island. Those changes belong to the redesign
 against the bench, and the rows stay in ``signoff/pending`` until then.
 
+Characterisation
+----------------
+
+The Liberty of every cell comes from our own ngspice runs on the netlist that
+``signoff extract`` writes, so the figures hold for the same parasitics that sign-off
+simulates. ``make`` runs the characterisation after the cells are built, and
+``python -m uxsf.liberty CORNER`` writes ``build/lib/uxsyncflop__CORNER.lib`` through the
+jinja2 template ``uxsf/templates/uxsyncflop.lib.j2``. ``make views`` copies the result to
+``lib/``, where it is committed and held to the rebuilt file by signoff's rebuilt check.
+Both corners of the specification are characterised: tt_025C_1v80 and ss_100C_1v60.
+
+A job is one table of one cell at one corner, and each job is its own make target
+(``build/charz/CORNER/CELL/JOB.json``), so ``make -j`` spreads the jobs over the cores.
+A job runs one ngspice session through libngspice (``uxsf/spice``). The session loads
+``libs.tech/combined/sky130.lib.spice`` once, which takes about 10 s, and then runs each
+transient after ``alterparam`` and ``reset``. Each session has one thread and its own
+folder under ``build/charz``. Every edge time and ramp of a deck is a parameter, so the
+runs of a job differ only in parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Copies of the cell
+     - Transients
+     - Gives
+   * - delay
+     - 7, one a load
+     - 7, one a slew row
+     - cell_rise, cell_fall, rise_transition, fall_transition, internal power of the
+       output and of CLK and D
+   * - static
+     - one a pin and side state, one a leakage state
+     - 1, and one operating point
+     - pin capacitances, leakage in every state
+   * - setup_rise, setup_fall, hold_rise, hold_fall
+     - 9, one a point of the 3 x 3 table
+     - coarse sweep and bisection, see below
+     - setup_rising and hold_rising constraints
+   * - pulse
+     - 6, three slews for each of the high and the low pulse
+     - coarse sweep and bisection
+     - min_pulse_width of CLK
+
+Thresholds follow sky130_fd_sc_hd: delays between 50% points and slews between 20% and
+80%. Inputs are straight ramps, so a slew of 0.1 ns is a ramp of 0.167 ns from rail to
+rail. The index series are the kit's: seven slews from 0.01 to 1.5 ns, seven loads from
+0.5 fF to 0.162 pF for the flops (0.517 pF for ux_clkbuf_4), and 0.01, 0.5 and 1.5 ns
+for the constraints. Every run uses ``reltol=1e-4``, ``trtol=1``, ``chgtol=1e-16`` and
+KLU, with a 10 ps print step and a 100 ps step limit. Against a 1 ps step this moves a
+40 ps output slew by 0.1 ps, and KLU factors the RC netlist of ux_sync2_1 three times
+faster than the default solver.
+
+A measure that does not cross inside its window fails the job. No value is ever taken
+from the last sample.
+
+Delay, slew and energy
+~~~~~~~~~~~~~~~~~~~~~~
+
+One run covers one slew row. CLK and D share the row's slew, and each of the seven
+copies drives one load from its own supply source. The deck starts every stage cleared
+by ``.ic`` on the latch nodes, so no clock edge is spent on clearing. D rises, and the
+output rises at the edge that brings it through the last stage. D then falls, the output
+falls, and one more clock cycle moves nothing. ux_sync2_1 therefore needs one edge more
+than a flop for each output edge.
+
+The run's length follows its slew row. An output window holds the input ramp, the
+previous row's greatest delay and five of its greatest output slews. The first row has
+no row before it, so its windows are 20 ns. Three slews would be enough for the 80%
+crossing, but the load is then still about 0.8% short of the rail, and at 0.5 pF that
+missing charge is half of a buffer's own energy. Edges that move no output get the ramp
+and 1.5 ns.
+
+Energy in a window is the supply charge times VDD, less leakage over the window, taken
+from the current before the first edge, when the deck is still at its operating point.
+The output's rise energy also loses the charge that the load took in the window
+(C times VDD times the output's swing), and a flop's output energy loses the clock's
+own rise energy from the last cycle. CLK and D energies come from the copy with the
+smallest load.
+
+Capacitance and leakage
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Pin capacitance is the charge that the pin's source delivers over a 0.1 ns ramp,
+divided by VDD, for the rise and the fall. D is measured with CLK low and high, CLK with
+D low and high, and the greater side state is kept. For the flops the open master makes
+D's capacitance with CLK low about five times that with CLK high.
+
+Leakage comes from one operating point with a copy for every state of CLK, D and Q. The
+latch nodes of each copy are steered into its state by ``.nodeset``, and the job checks
+that Q came out at the intended rail. A transient does not serve here, because the stack
+nodes between two off devices charge through subthreshold current for hundreds of
+nanoseconds, so a reading 3 ns after the last edge was up to 60 times too high. In
+ux_sync2_1 stage 1 is set to the output's level.
+
 Sign-off at this landing
 ------------------------
 
