@@ -158,6 +158,7 @@ def test_pulse_width_holds_at_half_swing_also_when_clipped(ramp, width):
                                           ("hold", -120 * PS), ("hold", 80 * PS)])
 def test_offset_is_taken_between_the_half_swing_points(kind, offset):
     copy = Copy(0, kind, 1, 2, 0.5, 1.5)
+    copy.at = copy.earliest([offset])
     plan = copy.plan(offset)
     clk = fifty(plan.clk, True, plan.start)
     assert clk == pytest.approx(plan.edge, abs=0.01 * PS)
@@ -168,10 +169,14 @@ def test_offset_is_taken_between_the_half_swing_points(kind, offset):
         assert data - clk == pytest.approx(offset, abs=0.01 * PS)
 
 
-def test_offset_outside_the_timeline_is_refused():
-    copy = Copy(0, "setup", 1, 1, 0.01, 0.01)
-    with pytest.raises(CharzError, match="leaves the timeline"):
-        copy.plan(copy.reference() + 10 * PS)
+@pytest.mark.parametrize("kind, placed, offset", [("setup", 400 * PS, 600 * PS),
+                                                   ("hold", -400 * PS, -600 * PS)])
+def test_offset_outside_the_timeline_is_refused(kind, placed, offset):
+    copy = Copy(0, kind, 1, 1, 0.01, 1.5)
+    copy.at = copy.earliest([placed])
+    copy.plan(placed)
+    with pytest.raises(CharzError, match="needs the edge"):
+        copy.plan(offset)
 
 
 def test_wave_refuses_points_out_of_order():
@@ -196,7 +201,7 @@ job = ConstraintJob(CELLS["ux_sync2_1"], corners()["tt_025C_1v80"], folder, "set
 
 @pytest.mark.ngspice
 def test_synchroniser_setup_is_taken_on_stage_one(tmp_path):
-    folder = ROOT / "build/test_constraint"
+    folder = ROOT / "build/test_constraint" / f"{tmp_path.parent.name}_{tmp_path.name}"
     folder.mkdir(parents=True, exist_ok=True)
     subprocess.run([sys.executable, "-c", JOB, str(folder)], cwd=ROOT, check=True,
                    env=dict(os.environ, PYTHONPATH=str(ROOT)))

@@ -19,37 +19,46 @@ from .measure import MeasureError, crossing, value_at
 NS = 1e-9
 PS = 1e-12
 
+# pF on Q, the middle load of the delay tables
 LOAD = 0.0034346
 PUSH_OUT = 1.1
 SETTLED = 0.1
 RESOLUTION = 1 * PS
 STEP = 20 * PS
+MAX_STEP = 100 * PS
 
 # clearing edges
 START = 0.1 * NS
 CLEAR_RAMP = 0.05 * NS
 CLEAR_HIGH = 0.75 * NS
 CLEAR_LOW = 0.75 * NS
+
+# D waits HOLD_MARGIN after the last clearing edge and is settled QUIET before the
+# tested edge. A reference pulse is WIDE longer than its ramp.
 HOLD_MARGIN = 0.5 * NS
 QUIET = 0.5 * NS
 WIDE = 1.5 * NS
 
-# run length
+# A run lasts until every copy's output has had 1.1 references after the tested edge
+# and one reference after any later CLK or D edge, plus TAIL references to settle. The
+# reference run, with no clock-to-Q known yet, lasts FIRST_WINDOW past its last edge.
 FIRST_WINDOW = 1.5 * NS
 TAIL = 0.5
 
-# a point never crossed by D or CLK in the run
+# the hold reference's D edge, after the end of every run
 NEVER = 1e-6
+# the narrowest pulse of a coarse sweep
+PULSE_FLOOR = 10 * PS
 
 # coarse sweep and bisection
 COARSE = 5
 GRID_STEP = 250 * PS
 STEPS = 8
 
-# Grid centres in ns from the full CLK and D ramps and the reference clock-to-Q, all in
-# ns. The coefficients are a least-squares fit to wide sweeps of ux_dff_tg_1 and
-# ux_dff_hard_1 at both corners, which they miss by up to 0.22 ns. They only place the
-# grid, which reaches 0.5 ns to either side.
+# Each copy's grid is centred on c0 + c1 rc + c2 rd + c3 rc rd + c4 tcq, with the full
+# CLK and D ramps and the reference clock-to-Q in ns. We fitted the coefficients to wide
+# sweeps of ux_dff_tg_1 and ux_dff_hard_1 at both corners, which they miss by up to
+# 0.22 ns, and the grid reaches 0.5 ns to either side of its centre.
 CENTRES = {
     "setup_rise": (0.006, -0.104, 0.184, 0.006, -0.025),
     "setup_fall": (0.086, -0.061, 0.274, -0.01, -0.039),
@@ -147,7 +156,7 @@ class Verdict:
 
 
 def output_delay(time, wave, vdd, rising, edge, start, stop, opens=None):
-    """Clock-to-output of one run, or the reason that there is none.
+    """Clock-to-output of one run, and the reason if the run fails.
 
     The output must first sit at the opposite rail, then cross 50% after the CLK ramp
     starts and before the stop, and then stay settled. A waveform that cannot be read
@@ -172,19 +181,19 @@ def output_delay(time, wave, vdd, rising, edge, start, stop, opens=None):
         return None, "moves before the edge"
     try:
         back = crossing(time, wave, vdd / 2, not rising, at, stop)
-        return None, f"returns at {back:.4g} s"
+        return at - edge, f"returns at {back:.4g} s"
     except MeasureError:
         pass
     final = value_at(time, wave, stop)
     if abs(final - target) > SETTLED * vdd:
-        return None, f"ends at {final:.3g} V"
+        return at - edge, f"ends at {final:.3g} V"
     return at - edge, ""
 
 
 def judge(time, wave, vdd, rising, edge, start, stop, reference, opens=None):
     delay, why = output_delay(time, wave, vdd, rising, edge, start, stop, opens)
-    if delay is None:
-        return Verdict(False, why)
+    if why:
+        return Verdict(False, why, delay)
     if delay > PUSH_OUT * reference:
         return Verdict(False, f"pushed out {100 * (delay / reference - 1):.1f}%", delay)
     return Verdict(True, "", delay)
@@ -246,8 +255,11 @@ def clear(trace, stages, stay_high=False):
 class Copy:
     """One point of a table: a copy of the cell with its own CLK and D.
 
-    at is the 50% time of the first edge of the tested clock. Every copy of a job
-    shares it, so that the copies' busy stretches overlap and the run stays short.
+    at is the 50% time of the first edge of the tested clock pulse. Every copy of a job
+    shares it, so that the copies' busy stretches overlap, and it is set for the
+    reference run and again for the sweeps, each time as early as their offsets allow.
+    An offset of None stands for the reference: D settled long before the edge, or a
+    wide pulse.
     """
 
     def __init__(self, index, kind, captured, stages, clk_slew, d_slew):
@@ -261,8 +273,8 @@ class Copy:
         self.rd = full_ramp(d_slew * NS)
         self.cleared, self.fall_end = clear(Trace(0), stages, kind == "low")
         self.d_start = self.cleared + HOLD_MARGIN
-        self.at = self.earliest()
-        plan = self.plan(self.reference())
+        self.at = self.earliest([None])
+        plan = self.plan(None)
         self.clk = Wave(f"clk{index}", f"clk{index}", len(plan.clk))
         self.d = Wave(f"d{index}", f"d{index}", len(plan.d))
 
@@ -271,60 +283,54 @@ class Copy:
             return f"{self.kind} pulse, CLK slew {self.clk_slew:g} ns"
         return f"CLK slew {self.clk_slew:g} ns, D slew {self.d_slew:g} ns"
 
-    def earliest(self):
-        settled = self.d_start + self.rd + QUIET
-        if self.kind == "hold":
-            # room for D to leave again before the edge, for a negative hold
-            settled += self.rd
+    def earliest(self, offsets):
+        """The earliest at that leaves room for every one of the offsets."""
         if self.kind == "low":
-            ready = self.cleared + CLEAR_HIGH
+            at = self.cleared + CLEAR_HIGH + self.rc / 2
         else:
-            ready = self.fall_end + CLEAR_LOW
-        return max(ready, settled) + self.rc / 2
-
-    def reference(self):
-        if self.kind == "setup":
-            # D moves right after the clearing edge
-            return self.at - self.rd / 2 - self.d_start
-        if self.kind == "hold":
-            return math.inf
-        return self.rc + WIDE
-
-    def limits(self):
-        """The least and greatest offsets that the timeline has room for."""
-        if self.kind == "setup":
-            return -math.inf, self.reference()
-        if self.kind == "hold":
-            return self.d_start + 1.5 * self.rd - self.at + PS, math.inf
-        return PS, math.inf
+            at = self.fall_end + CLEAR_LOW + self.rc / 2
+        settled = self.d_start + self.rd + QUIET + self.rc / 2
+        for offset in offsets:
+            if offset is None or self.kind in ("high", "low"):
+                at = max(at, settled)
+            elif self.kind == "setup":
+                at = max(at, self.d_start + offset + self.rd / 2)
+            else:
+                at = max(at, settled, self.d_start + 1.5 * self.rd - offset + PS)
+        return at
 
     def plan(self, offset):
-        low, high = self.limits()
-        if not low <= offset <= high * (1 + 1e-9):
-            raise CharzError(f"{self}: an offset of {offset / PS:.0f} ps leaves the timeline "
-                             f"({low / PS:.0f} to {high / PS:.0f} ps)")
         clk = Trace(0)
         d = Trace(1 - self.captured)
         clear(clk, self.stages, self.kind == "low")
         start = self.at - self.rc / 2
+        room = self.earliest([offset])
+        if room > self.at * (1 + 1e-12):
+            shown = "the reference" if offset is None else f"{offset / PS:.1f} ps"
+            raise CharzError(f"{self}: {shown} needs the edge at {room / NS:.4f} ns, "
+                             f"not {self.at / NS:.4f} ns")
         if self.kind == "setup":
             clk.edge(start, self.rc)
-            d_end = d.edge(max(self.at - offset - self.rd / 2, self.d_start), self.rd)
+            first = self.d_start if offset is None else self.at - offset - self.rd / 2
+            d_end = d.edge(max(first, self.d_start), self.rd)
             return Plan(clk.points, d.points, self.at, start, start, max(start + self.rc, d_end))
         d.edge(self.d_start, self.rd)
         if self.kind == "hold":
             clk.edge(start, self.rc)
-            if math.isinf(offset):
+            if offset is None:
                 d.edge(NEVER, self.rd)
                 return Plan(clk.points, d.points, self.at, start, start, start + self.rc)
             late = d.edge(self.at + offset - self.rd / 2, self.rd)
             return Plan(clk.points, d.points, self.at, start, start, max(start + self.rc, late),
                         late)
-        end = clk.pulse(start, self.rc, offset)
+        width = self.rc + WIDE if offset is None else offset
+        if width < PS:
+            raise CharzError(f"{self}: a pulse of {width / PS:.1f} ps is too narrow to draw")
+        end = clk.pulse(start, self.rc, width)
         if self.kind == "high":
             return Plan(clk.points, d.points, self.at, start, start, end, end)
-        rise = start + offset if offset >= self.rc else start + (offset + self.rc) / 2
-        return Plan(clk.points, d.points, self.at + offset, start, rise, end)
+        rise = start + width if width >= self.rc else start + (width + self.rc) / 2
+        return Plan(clk.points, d.points, self.at + width, start, rise, end)
 
 
 JOBS = {
@@ -354,9 +360,6 @@ class ConstraintJob:
                                 for d in CONSTRAINT_SLEWS]
         self.copies = [Copy(index, point[0], captured, cell.stages, point[1], point[2])
                        for index, point in enumerate(points)]
-        shared = max(copy.at for copy in self.copies)
-        for copy in self.copies:
-            copy.at = shared
         self.rising = captured == 1
         self.probe = cell.probe or cell.output
         self.log = []
@@ -409,7 +412,7 @@ class ConstraintJob:
                    if self._sent.get(name) != value}
         session.alter(**changed)
         self._sent.update(changed)
-        waves = session.tran(STEP, stop)
+        waves = session.tran(STEP, stop, MAX_STEP)
         vdd = self.corner.vdd
         verdicts = []
         for copy, plan, reference in zip(self.copies, plans, references):
@@ -419,7 +422,7 @@ class ConstraintJob:
             if reference is None:
                 delay, why = output_delay(waves["time"], wave, vdd, self.rising, plan.edge,
                                           plan.start, stop, plan.opens)
-                verdicts.append(Verdict(delay is not None, why, delay))
+                verdicts.append(Verdict(not why, why, delay))
             else:
                 verdicts.append(judge(waves["time"], wave, vdd, self.rising, plan.edge,
                                       plan.start, stop, reference, plan.opens))
@@ -429,11 +432,19 @@ class ConstraintJob:
     def run(self):
         session = Session(self.folder)
         session.load(self.deck())
+        try:
+            bisections, references = self.search(session)
+        finally:
+            self.write_log()
+        return self.result(session, references, bisections)
+
+    def search(self, session):
         copies = self.copies
 
         # reference
-        offsets = [copy.reference() for copy in copies]
-        verdicts = self.transient(session, "reference", offsets, [None] * len(copies))
+        self.place([[None] for _ in copies])
+        verdicts = self.transient(session, "reference", [None] * len(copies),
+                                  [None] * len(copies))
         for copy, verdict in zip(copies, verdicts):
             if not verdict.passed:
                 raise CharzError(f"{self.cell.name} {self.job}, {copy}: the reference run "
@@ -445,7 +456,8 @@ class ConstraintJob:
 
         # coarse sweep
         grids = [self.grid(copy, reference) for copy, reference in zip(copies, references)]
-        swept = [[(offset, True)] for offset in offsets]
+        self.place(grids)
+        swept = [[(math.inf, True)] for _ in copies]
         for step in range(COARSE):
             offsets = [grid[step] for grid in grids]
             verdicts = self.transient(session, f"coarse {step + 1}", offsets, references)
@@ -456,8 +468,8 @@ class ConstraintJob:
             low, high = bracket(*zip(*seen), name=f"{self.cell.name} {self.job}, {copy}")
             if high - low > GRID_STEP * (1 + 1e-9):
                 raise CharzError(f"{self.cell.name} {self.job}, {copy}: the coarse sweep "
-                                 f"passes only at its reference ({high:.4g} s), so its "
-                                 f"grid from {grid[0] / PS:.0f} ps is placed too low")
+                                 f"passes only at its reference, so its grid up to "
+                                 f"{grid[-1] / PS:.0f} ps is placed too low")
             bisections.append(Bisection(low, high))
 
         # bisection
@@ -469,8 +481,13 @@ class ConstraintJob:
         for copy, bisection in zip(copies, bisections):
             if bisection.width() > RESOLUTION * (1 + 1e-6):
                 raise CharzError(f"{copy}: bracket still {bisection.width() / PS:.2f} ps wide")
-        self.write_log()
-        return self.result(session, references, bisections)
+        return bisections, references
+
+    def place(self, offsets):
+        """Put the tested edge of every copy as early as all their offsets allow."""
+        at = max(copy.earliest(chosen) for copy, chosen in zip(self.copies, offsets))
+        for copy in self.copies:
+            copy.at = at
 
     def grid(self, copy, reference):
         constant, clk, data, both, delay = CENTRES.get(copy.kind, CENTRES[self.job])
@@ -478,8 +495,8 @@ class ConstraintJob:
         rd = copy.rd / NS
         centre = (constant + clk * rc + data * rd + both * rc * rd + delay * reference / NS) * NS
         first = centre - GRID_STEP * (COARSE - 1) / 2
-        low, high = copy.limits()
-        first = min(max(first, low), high - COARSE * GRID_STEP)
+        if copy.kind in ("high", "low"):
+            first = max(first, PULSE_FLOOR)
         return [first + GRID_STEP * step for step in range(COARSE)]
 
     def write_log(self):
@@ -489,8 +506,8 @@ class ConstraintJob:
             for copy, offset, verdict in zip(self.copies, offsets, verdicts):
                 delay = "" if verdict.delay is None else f"{verdict.delay / PS:8.1f} ps"
                 state = "pass" if verdict.passed else "fail"
-                lines.append(f"  {str(copy):36} {offset / PS:10.1f} ps  {state}  {delay}  "
-                             f"{verdict.why}")
+                shown = "reference" if offset is None else f"{offset / PS:.1f} ps"
+                lines.append(f"  {str(copy):36} {shown:>12}  {state}  {delay}  {verdict.why}")
         (self.folder / "sweeps.txt").write_text("\n".join(lines) + "\n")
 
     def result(self, session, references, bisections):
