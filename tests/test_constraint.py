@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from uxsf.charz import CharzError
-from uxsf.charz.constraint import (COARSE, GRID_STEP, NS, PS, PUSH_OUT, RESOLUTION, STEPS,
-                                   Bisection, Copy, Trace, Wave, bisection_steps, bracket,
-                                   judge, output_delay)
+from uxsf.charz import CELLS, CharzError, corners
+from uxsf.charz.constraint import (COARSE, GRID_STEP, JOBS, NS, PS, PUSH_OUT, RESOLUTION,
+                                   STEPS, Bisection, ConstraintJob, Copy, Trace, Wave,
+                                   bisection_steps, bracket, judge, output_delay)
 from uxsf.charz.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -183,6 +183,36 @@ def test_wave_refuses_points_out_of_order():
     wave = Wave("clk0", "clk0", 3)
     with pytest.raises(CharzError):
         wave.values([(0, 0), (2 * NS, 0), (2 * NS, 1)])
+
+
+# decks and grids
+
+NETLIST = """* stand-in with the ports of the extracted cells
+.subckt {cell} CLK D Q VGND VNB VPB VPWR
+.ends {cell}
+"""
+
+
+@pytest.mark.parametrize("cell", ["ux_dff_tg_1", "ux_sync2_1"])
+@pytest.mark.parametrize("name", sorted(JOBS))
+def test_every_job_builds_its_deck_and_grids(tmp_path, cell, name):
+    (tmp_path / f"{cell}.spice").write_text(NETLIST.format(cell=cell))
+    job = ConstraintJob(CELLS[cell], corners()["tt_025C_1v80"], tmp_path, name,
+                        extracted=tmp_path)
+    assert len(job.copies) == (6 if name == "pulse" else 9)
+    deck = job.deck()
+    assert deck.startswith(f"* {cell} {name}")
+    probe = "v(x8.q1)" if cell == "ux_sync2_1" else "v(q8)"
+    if name == "pulse":
+        probe = probe.replace("8", "5")
+    assert probe in deck
+    grids = [job.grid(copy, 400 * PS) for copy in job.copies]
+    assert all(len(grid) == COARSE for grid in grids)
+    job.place(grids)
+    for copy, grid in zip(job.copies, grids):
+        assert grid == sorted(grid)
+        for offset in grid:
+            copy.plan(offset)
 
 
 # one job on ngspice

@@ -490,7 +490,8 @@ class ConstraintJob:
             copy.at = at
 
     def grid(self, copy, reference):
-        constant, clk, data, both, delay = CENTRES.get(copy.kind, CENTRES[self.job])
+        key = copy.kind if copy.kind in ("high", "low") else self.job
+        constant, clk, data, both, delay = CENTRES[key]
         rc = copy.rc / NS
         rd = copy.rd / NS
         centre = (constant + clk * rc + data * rd + both * rc * rd + delay * reference / NS) * NS
