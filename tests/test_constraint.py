@@ -11,7 +11,7 @@ import pytest
 from uxsf.charz import CELLS, CharzError, corners
 from uxsf.charz.constraint import (COARSE, GRID_STEP, JOBS, NS, PS, PUSH_OUT, RESOLUTION,
                                    STEPS, Bisection, ConstraintJob, Copy, Trace, Wave,
-                                   bisection_steps, bracket, judge, output_delay)
+                                   bisection_steps, bracket, judge, output_delay, published)
 from uxsf.charz.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,6 +46,12 @@ def test_bisection_narrows_the_widest_bracket_in_the_fixed_steps():
             search.record(offset, offset >= threshold)
         assert search.width() <= RESOLUTION
         assert search.low < threshold <= search.high
+
+
+@pytest.mark.parametrize("high, value", [(330.31 * PS, 0.331), (330 * PS, 0.33),
+                                         (-8.51 * PS, -0.008)])
+def test_table_value_is_the_whole_picosecond_at_or_above_the_pass(high, value):
+    assert published(high) == value
 
 
 def test_bracket_is_the_largest_fail_and_the_next_pass():
@@ -240,6 +246,6 @@ def test_synchroniser_setup_is_taken_on_stage_one(tmp_path):
     failing = result["last_failing"][0][0]
     assert result["probe"] == "q1"
     assert setup > failing
-    assert setup - failing <= RESOLUTION / NS * 1.001
+    assert setup - failing <= 2 * RESOLUTION / NS
     sweeps = (folder / "sweeps.txt").read_text()
     assert "pushed out" in sweeps

@@ -238,6 +238,16 @@ class Bisection:
         return self.high - self.low
 
 
+def published(high):
+    """The table value in ns for a bracket's passing end.
+
+    We round up to the whole picosecond. The passing end sits on the push-out limit, and
+    a run with other time steps moves clock-to-Q by about 0.1 ps, which was enough to
+    fail a re-run exactly at the bracket's end.
+    """
+    return round(math.ceil(high / RESOLUTION - 1e-6) * RESOLUTION / NS, 6)
+
+
 def clear(trace, stages, stay_high=False):
     """Clock pulses that load the opposite value into every stage.
 
@@ -516,7 +526,7 @@ class ConstraintJob:
         failing = {}
         for copy, bisection in zip(self.copies, bisections):
             key = (copy.kind, copy.clk_slew, copy.d_slew)
-            least[key] = round(bisection.high / NS, 5)
+            least[key] = published(bisection.high)
             failing[key] = round(bisection.low / NS, 5)
         kind, _ = JOBS[self.job]
         clk_slews = sorted({copy.clk_slew for copy in self.copies})
