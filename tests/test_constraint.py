@@ -205,12 +205,13 @@ def test_every_job_builds_its_deck_and_grids(tmp_path, cell, name):
     (tmp_path / f"{cell}.spice").write_text(NETLIST.format(cell=cell))
     job = ConstraintJob(CELLS[cell], corners()["tt_025C_1v80"], tmp_path, name,
                         extracted=tmp_path)
-    assert len(job.copies) == (6 if name == "pulse" else 9)
+    # a pulse copy for each captured value
+    assert len(job.copies) == (12 if name == "pulse" else 9)
     deck = job.deck()
     assert deck.startswith(f"* {cell} {name}")
     probe = "v(x8.q1)" if cell == "ux_sync2_1" else "v(q8)"
     if name == "pulse":
-        probe = probe.replace("8", "5")
+        probe = probe.replace("8", "11")
     assert probe in deck
     grids = [job.grid(copy, 400 * PS) for copy in job.copies]
     assert all(len(grid) == COARSE for grid in grids)
@@ -230,7 +231,7 @@ from uxsf.charz import CELLS, corners
 from uxsf.charz.constraint import ConstraintJob
 folder = Path(sys.argv[1])
 job = ConstraintJob(CELLS["ux_sync2_1"], corners()["tt_025C_1v80"], folder, "setup_rise",
-                    points=[("setup", 0.01, 0.01)])
+                    points=[("setup", 0.01, 0.01, 1)])
 (folder / "result.json").write_text(json.dumps(job.run()))
 """
 

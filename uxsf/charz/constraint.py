@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..spice import Session
-from . import CONSTRAINT_SLEWS, CharzError, devices, netlist
+from . import CONSTRAINT_SLEWS, CharzError, devices, latch_levels, netlist
 from .deck import full_ramp, header, instance
 from .measure import MeasureError, crossing, value_at
 
@@ -27,14 +27,10 @@ RESOLUTION = 1 * PS
 STEP = 20 * PS
 MAX_STEP = 100 * PS
 
-# clearing edges
+# Every stage starts at the opposite of the captured value by the deck's .ic, so no
+# clock edge is spent on clearing. D waits HOLD_MARGIN after START and is settled QUIET
+# before the tested edge. A reference pulse is WIDE longer than its ramp.
 START = 0.1 * NS
-CLEAR_RAMP = 0.05 * NS
-CLEAR_HIGH = 0.75 * NS
-CLEAR_LOW = 0.75 * NS
-
-# D waits HOLD_MARGIN after the last clearing edge and is settled QUIET before the
-# tested edge. A reference pulse is WIDE longer than its ramp.
 HOLD_MARGIN = 0.5 * NS
 QUIET = 0.5 * NS
 WIDE = 1.5 * NS
@@ -248,20 +244,6 @@ def published(high):
     return round(math.ceil(high / RESOLUTION - 1e-6) * RESOLUTION / NS, 6)
 
 
-def clear(trace, stages, stay_high=False):
-    """Clock pulses that load the opposite value into every stage.
-
-    Returns the end of the last rise and of the last fall.
-    """
-    fall_end = None
-    for stage in range(stages):
-        rise = START + stage * (CLEAR_HIGH + CLEAR_LOW)
-        rise_end = trace.edge(rise, CLEAR_RAMP)
-        if not (stay_high and stage == stages - 1):
-            fall_end = trace.edge(rise + CLEAR_HIGH, CLEAR_RAMP)
-    return rise_end, fall_end
-
-
 class Copy:
     """One point of a table: a copy of the cell with its own CLK and D.
 
@@ -281,24 +263,28 @@ class Copy:
         self.d_slew = d_slew
         self.rc = full_ramp(clk_slew * NS)
         self.rd = full_ramp(d_slew * NS)
-        self.cleared, self.fall_end = clear(Trace(0), stages, kind == "low")
-        self.d_start = self.cleared + HOLD_MARGIN
+        # a low pulse starts from CLK high
+        self.clock_level = 1 if kind == "low" else 0
+        self.d_start = START + HOLD_MARGIN
         self.at = self.earliest([None])
         plan = self.plan(None)
         self.clk = Wave(f"clk{index}", f"clk{index}", len(plan.clk))
         self.d = Wave(f"d{index}", f"d{index}", len(plan.d))
 
+    def cleared(self, cell):
+        """Latch levels at the start: every stage holds the opposite of the captured value."""
+        opposite = 1 - self.captured
+        return latch_levels(cell, self.clock_level, opposite, [opposite] * self.stages)
+
     def __str__(self):
         if self.kind in ("high", "low"):
-            return f"{self.kind} pulse, CLK slew {self.clk_slew:g} ns"
+            return (f"{self.kind} pulse capturing {self.captured}, "
+                    f"CLK slew {self.clk_slew:g} ns")
         return f"CLK slew {self.clk_slew:g} ns, D slew {self.d_slew:g} ns"
 
     def earliest(self, offsets):
         """The earliest at that leaves room for every one of the offsets."""
-        if self.kind == "low":
-            at = self.cleared + CLEAR_HIGH + self.rc / 2
-        else:
-            at = self.fall_end + CLEAR_LOW + self.rc / 2
+        at = START + self.rc / 2
         settled = self.d_start + self.rd + QUIET + self.rc / 2
         for offset in offsets:
             if offset is None or self.kind in ("high", "low"):
@@ -310,9 +296,8 @@ class Copy:
         return at
 
     def plan(self, offset):
-        clk = Trace(0)
+        clk = Trace(self.clock_level)
         d = Trace(1 - self.captured)
-        clear(clk, self.stages, self.kind == "low")
         start = self.at - self.rc / 2
         room = self.earliest([offset])
         if room > self.at * (1 + 1e-12):
@@ -363,14 +348,15 @@ class ConstraintJob:
         self.path = netlist(cell.name, extracted) if extracted else netlist(cell.name)
         kind, captured = JOBS[job]
         if kind == "pulse":
-            points = points or [(pulse, slew, CONSTRAINT_SLEWS[0]) for pulse in ("high", "low")
-                                for slew in CONSTRAINT_SLEWS]
+            # a pulse must serve either value that the edge captures
+            points = points or [(pulse, slew, CONSTRAINT_SLEWS[0], value)
+                                for pulse in ("high", "low") for slew in CONSTRAINT_SLEWS
+                                for value in (1, 0)]
         else:
-            points = points or [(kind, clk, d) for clk in CONSTRAINT_SLEWS
+            points = points or [(kind, clk, d, captured) for clk in CONSTRAINT_SLEWS
                                 for d in CONSTRAINT_SLEWS]
-        self.copies = [Copy(index, point[0], captured, cell.stages, point[1], point[2])
+        self.copies = [Copy(index, point[0], point[3], cell.stages, point[1], point[2])
                        for index, point in enumerate(points)]
-        self.rising = captured == 1
         self.probe = cell.probe or cell.output
         self.log = []
         self._sent = {}
@@ -396,6 +382,8 @@ class ConstraintJob:
                      cell.output: f"q{index}"}
             lines.append(instance(str(index), cell.name, self.path, nodes, "vdd"))
             lines.append(f"cload{index} q{index} 0 {LOAD:g}p")
+            lines.append(".ic " + " ".join(f"v(x{index}.{node})={{{level}*vdd}}"
+                                           for node, level in copy.cleared(cell).items()))
             saves.append(f"v({self.output(copy)})")
         lines.append(".save " + " ".join(saves))
         lines.append(".end")
@@ -430,11 +418,12 @@ class ConstraintJob:
             if wave is None:
                 raise MeasureError(f"the run saved no {self.output(copy)}")
             if reference is None:
-                delay, why = output_delay(waves["time"], wave, vdd, self.rising, plan.edge,
+                delay, why = output_delay(waves["time"], wave, vdd, copy.captured == 1,
+                                          plan.edge,
                                           plan.start, stop, plan.opens)
                 verdicts.append(Verdict(not why, why, delay))
             else:
-                verdicts.append(judge(waves["time"], wave, vdd, self.rising, plan.edge,
+                verdicts.append(judge(waves["time"], wave, vdd, copy.captured == 1, plan.edge,
                                       plan.start, stop, reference, plan.opens))
         self.log.append((label, stop, list(offsets), verdicts))
         return verdicts
@@ -525,7 +514,10 @@ class ConstraintJob:
         least = {}
         failing = {}
         for copy, bisection in zip(self.copies, bisections):
+            # the two captured values of a pulse share a key, and the wider pulse holds
             key = (copy.kind, copy.clk_slew, copy.d_slew)
+            if key in least and least[key] >= published(bisection.high):
+                continue
             least[key] = published(bisection.high)
             failing[key] = round(bisection.low / NS, 5)
         kind, _ = JOBS[self.job]
