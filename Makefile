@@ -16,17 +16,20 @@ all: cells
 cells: $(VENV)/.installed
 	$(PYTHON) -m uxsf.build -j $(NPROC)
 
-# characterisation, one job a table, cell and corner
-CORNERS := tt_025C_1v80 ss_100C_1v60
-FLOPS := ux_dff_tg_1 ux_dff_hard_1 ux_sync2_1
+# characterisation, one job a table, cell and corner, listed longest first so that
+# make -j starts the synchroniser's jobs before the others
+CORNERS := ss_100C_1v60 tt_025C_1v80
+FLOPS := ux_sync2_1 ux_dff_hard_1 ux_dff_tg_1
 BUFFERS := ux_clkbuf_4
-FLOP_JOBS := delay static setup_rise setup_fall hold_rise hold_fall pulse
+FLOP_JOBS := delay pulse hold_rise hold_fall setup_rise setup_fall static
 BUFFER_JOBS := delay static
 CHARZ_SOURCES := $(wildcard uxsf/charz/*.py uxsf/spice/*.py)
 
-charz_results = $(foreach corner,$(CORNERS),\
-    $(foreach cell,$(FLOPS),$(foreach job,$(FLOP_JOBS),build/charz/$(corner)/$(cell)/$(job).json)) \
-    $(foreach cell,$(BUFFERS),$(foreach job,$(BUFFER_JOBS),build/charz/$(corner)/$(cell)/$(job).json)))
+charz_results = \
+    $(foreach cell,$(FLOPS),$(foreach corner,$(CORNERS),$(foreach job,$(FLOP_JOBS),\
+        build/charz/$(corner)/$(cell)/$(job).json))) \
+    $(foreach cell,$(BUFFERS),$(foreach corner,$(CORNERS),$(foreach job,$(BUFFER_JOBS),\
+        build/charz/$(corner)/$(cell)/$(job).json)))
 
 build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/uxsyncflop.toml $* > /dev/null
@@ -43,7 +46,7 @@ percent := %
 build/lib/uxsyncflop__%.lib: $$(filter build/charz/$$*/$$(percent),$$(charz_results)) uxsf/liberty.py uxsf/templates/uxsyncflop.lib.j2
 	$(PYTHON) -m uxsf.liberty $*
 
-lib: $(foreach corner,$(CORNERS),build/lib/uxsyncflop__$(corner).lib)
+lib: $(charz_results) $(foreach corner,$(CORNERS),build/lib/uxsyncflop__$(corner).lib)
 
 venv: $(VENV)/.installed
 
