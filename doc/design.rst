@@ -418,6 +418,40 @@ The output's rise energy also loses the charge that the load took in the window
 own rise energy from the last cycle. CLK and D energies come from the copy with the
 smallest load.
 
+Setup, hold and pulse width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The nine points of a 3 x 3 table are nine copies in one deck, each with its own CLK and
+D sources, and they are bisected together, one transient a step
+(``uxsf/charz/constraint.py``). Every copy drives the middle load of the delay tables,
+3.43 fF. Each stage starts at the opposite of the value that the tested edge captures,
+set by ``.ic``.
+
+A point passes when the output reaches the captured value at the tested edge, stays
+there, and its clock-to-Q is at most 1.1 times the reference. The reference is the
+copy's own clock-to-Q with D settled long before the edge (or, for a pulse, with a wide
+pulse), from the first transient of the job. Setup is the least passing offset from the
+50% point of D to that of CLK, and hold the least passing offset of the D edge after the
+clock. Hold is commonly negative.
+
+Each copy gets its bracket from one coarse sweep of five offsets 250 ps apart. The sweep
+is centred on a linear estimate from the copy's CLK and D ramps and its reference, which
+we fitted to wide sweeps of the two flops at both corners. A sweep that gives a copy no
+failing or no passing offset fails the job, so a cell that the estimate does not suit
+shows up at once. Eight bisection steps then bring every bracket under 1 ps, and the
+table takes the passing end rounded up to the whole picosecond. A table costs 14
+transients: the reference, five sweep points and eight steps.
+
+For ux_sync2_1 the push-out is read at stage 1's output Q1 on the edge that samples D
+(review case S4). Q moves only at the next edge and would hide a stage 1 that settles
+late.
+
+The pulse job bisects the least high and low pulse of CLK at three CLK slews, each for a
+captured 1 and a captured 0, and keeps the wider of the two. A high pulse must let the
+slave take the new value, and a low pulse must let the master take a D that changed
+while CLK was high. An early version captured only a 1, and signoff's arcs check found
+ux_dff_tg_1 still failing 6% above the published high pulse when it captured a 0.
+
 Capacitance and leakage
 ~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -4,14 +4,15 @@ Design review
 This table tracks each finding of the design review of the plan (Design review of the
 plan, R1 to R10) and the four cases raised in issue 6 (S1 to S4), from the failing case
 to the fix and the test or run that covers it. At this landing ux_dff_tg_1,
-ux_clkbuf_4, ux_dff_hard_1 and ux_sync2_1 are drawn, and signoff judges them for drc,
-abutment, lvs, pex, lef, original and logic. Most covering tests therefore belong to a later step of the build order
+ux_clkbuf_4, ux_dff_hard_1 and ux_sync2_1 are drawn and characterised, and signoff
+judges them for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs. Most
+other covering tests belong to a later step of the build order
 (uxsyncflop design plan, section Build order), called build step N below. Such a row
 says not built yet and gives the keys under which signoff/pending lists what is missing.
 
-S1 to S4 came from reading the plan and the specification. We could not simulate them
-yet, because the bench and the characteriser they concern do not exist. For each we
-record the rule that the later part has to follow.
+S1 to S4 came from reading the plan and the specification. S3 and S4 are built with the
+characteriser. S1 and S2 concern the metastability bench, which does not exist yet, so
+for them we record the rule that it has to follow.
 
 .. list-table::
    :header-rows: 1
@@ -67,9 +68,12 @@ record the rule that the later part has to follow.
      - A job is one table. Loads and constraint points are copies of the cell in one
        deck, brackets start from the neighbouring result, and characterisation runs at
        reltol 1e-4 over 3 ns. The budget is kept in transients and CPU minutes.
-     - Not built yet. Issue 4 (build step 3) writes the CI time on 8 cores and on 2
-       pinned cores, with the transient count of each job, in doc/design.rst.
-       Pending: plan:part:liberty.
+     - Built in issue 4. Each job is a make target with its own ngspice session, and
+       the delay job takes 7 transients, the static job one and an operating point, and
+       each constraint and pulse table 14. doc/design.rst (Characterisation, CI time)
+       gives the transients, simulated time and CPU time of every job and the CI time
+       on 8 cores and pinned to 2 cores. The brackets come from one coarse sweep of the
+       nine copies, not from a neighbour's result, as the plan's third reading asks.
    * - R5
      - Four area limits were rounded down below their own caps (22 sites is
        27.5264 um² against a max of 27.526), so ux_dff_hard_1, ux_sync2_1,
@@ -177,8 +181,11 @@ record the rule that the later part has to follow.
      - Rule for the Liberty: describe the state of every synchroniser stage, so that
        no tool finds a synchroniser equal to a single flop, and mark the synchronisers
        dont_use and dont_touch.
-     - Not built yet, nothing simulated. Comes with characterisation and Liberty in
-       issue 4 (build step 3). Pending: plan:review:S3, plan:part:liberty.
+     - Built in issue 4. The Liberty gives ux_sync2_1 two ff groups (IQ1 from D, IQ2
+       from IQ1, Q = IQ2) with dont_use and dont_touch. ``tests/test_liberty.py`` has
+       Yosys read the Liberty and find ux_sync2_1 and ux_dff_tg_1 not equivalent
+       (``miter -equiv``, ``sat -seq 4``), and a one-stage synchroniser equal to a flop.
+       signoff's liberty and logic checks pass for the cell at both corners.
    * - S4
      - Q of ux_sync2_1 moves only on the second edge. D arriving 1 ps on the capturing
        side of balance leaves stage 1 settling about 200 ps late, far past 10% but
@@ -188,5 +195,8 @@ record the rule that the later part has to follow.
      - medium
      - Rule for characterisation: for synchronisers, setup and hold are bisected on
        the 10% push-out of stage 1's output on the edge that samples D.
-     - Not built yet, nothing simulated. Comes with characterisation in issue 4
-       (build step 3). Pending: plan:review:S4, plan:part:liberty.
+     - Built in issue 4. The constraint jobs of ux_sync2_1 read the push-out at Q1
+       (``uxsf/charz/constraint.py``), and ``tests/test_constraint.py`` runs one setup
+       point on ngspice and checks that it is taken on Q1 and lies above the last
+       failing offset of its bracket. signoff's arcs check simulates the cell at each
+       setup and hold.

@@ -31,13 +31,17 @@ make test
 
 `make` creates the Python venv in `.venv` with the pinned packages, then builds every
 cell into `build/mag`, `build/gds` and `build/lef` and runs Magic's full DRC on each.
+It then extracts each cell with `signoff extract`, characterises it at tt_025C_1v80 and
+ss_100C_1v60 with ngspice (one make job a table, cell and corner, run with
+`-j$(nproc)`), and writes the Liberty of each corner to `build/lib`.
 `make test` runs pytest and then `signoff run signoff/uxsyncflop.toml`, whose output is
 also written to `build/signoff.log`.
 
 `make quicklook` prints the rise and fall balance of the built cells at tt and ss from
-the decks in `benches/quicklook`. `make views` copies the rebuilt LEF into `lef/`, which is committed. Sign-off compares
-the committed views with the rebuilt ones, so run it after a layout change and commit
-the result. `make clean` removes `build/`.
+the decks in `benches/quicklook`. `make views` copies the rebuilt LEF into `lef/` and the rebuilt Liberty into `lib/`, and
+regenerates the specify blocks of `verilog/` from the typical Liberty. These are
+committed. Sign-off compares the committed views with the rebuilt ones, so run it after
+a layout or characterisation change and commit the result. `make clean` removes `build/`.
 
 ## Tools
 
@@ -46,7 +50,7 @@ The build and sign-off need these on PATH, with the PDK under `PDK_ROOT` (defaul
 
 - Magic 8.3
 - Netgen
-- ngspice
+- ngspice, with its shared library libngspice
 - KLayout
 - OpenROAD with OpenSTA
 - Yosys
@@ -82,9 +86,14 @@ The Makefile creates the venv with `python3`. Set `PYTHON3` to use another inter
 | uxsf/magic.py | Magic batch driver (DRC, GDS, extraction, LEF) |
 | uxsf/layout/ | placement primitives: devices, islands, gates, contacts, routes |
 | uxsf/cells/ | generators: the flop pieces (clock pair, core, slave loops), the synchroniser, the buffer |
+| uxsf/spice/ | ngspice session through libngspice |
+| uxsf/charz/ | characterisation jobs: delay and energy, capacitance and leakage, setup, hold, pulse width |
+| uxsf/liberty.py, uxsf/templates/ | Liberty writer and its jinja2 template |
+| uxsf/specify.py | specify blocks of the Verilog models, from the typical Liberty |
 | cells/ | CDL schematics, written by hand |
 | lef/ | committed LEF views |
-| verilog/ | committed Verilog models |
+| lib/ | committed Liberty, one file a corner |
+| verilog/ | committed Verilog models with specify blocks |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suite, its input cases, fixtures and fault patches |
 | doc/ | design notes and review |
