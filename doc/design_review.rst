@@ -198,5 +198,6 @@ for them we record the rule that it has to follow.
      - Built in issue 4. The constraint jobs of ux_sync2_1 read the push-out at Q1
        (``uxsf/charz/constraint.py``), and ``tests/test_constraint.py`` runs one setup
        point on ngspice and checks that it is taken on Q1 and lies above the last
-       failing offset of its bracket. signoff's arcs check simulates the cell at each
-       setup and hold.
+       failing offset of its bracket, where Q1 was pushed out. signoff's arcs check
+       does not simulate the synchroniser's setup and hold (it notes that no input
+       sequence shows them at Q), so that pytest is the only check of them.

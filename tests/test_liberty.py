@@ -15,9 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/charz"
 CORNER = "tt_025C_1v80"
 
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="no sta on PATH")
-needs_yosys = pytest.mark.skipif(shutil.which("yosys") is None, reason="no yosys on PATH")
-needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog on PATH")
 
 
 def case(cell, job):
@@ -58,7 +55,6 @@ def run(command, **options):
 
 # what the tools make of the fixture Liberty
 
-@needs_sta
 def test_opensta_reads_it_without_warning(lib_path, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {lib_path}\n")
@@ -68,7 +64,6 @@ def test_opensta_reads_it_without_warning(lib_path, tmp_path):
     assert "Warning" not in output and "Error" not in output, output
 
 
-@needs_yosys
 def test_yosys_reads_it(lib_path):
     result = run(["yosys", "-p", f"read_liberty -lib {lib_path}"])
     assert result.returncode == 0, result.stdout + result.stderr
@@ -166,17 +161,14 @@ def differs(lib_path, gold, gate):
     return False
 
 
-@needs_yosys
 def test_synchroniser_is_not_a_flop(lib_path):
     assert differs(lib_path, "ux_dff_tg_1", "ux_sync2_1")
 
 
-@needs_yosys
 def test_two_flops_compare_equal(lib_path):
     assert not differs(lib_path, "ux_dff_tg_1", "ux_dff_hard_1")
 
 
-@needs_yosys
 def test_one_stage_synchroniser_would_pass_for_a_flop(lib_path, tmp_path):
     # the S3 fault: the second stage's state left out of the Liberty
     text = lib_path.read_text().replace('next_state : "IQ1";', 'next_state : "D";')
@@ -282,7 +274,6 @@ def test_specify_keeps_the_module_and_reruns_alike(lib_path, models):
     assert (models / "ux_sync2_1.v").read_text() == first
 
 
-@needs_iverilog
 def test_specify_models_compile(lib_path, models):
     written = specify.run(liberty=lib_path, verilog=models)
     for path in written:
@@ -303,3 +294,11 @@ def test_specify_fails_on_a_liberty_without_the_arc(lib_path, models, tmp_path):
 def test_specify_fails_without_the_liberty(models, tmp_path, capsys):
     assert specify.main(["--liberty", str(tmp_path / "absent.lib"), "--verilog", str(models)]) == 1
     assert "no Liberty" in capsys.readouterr().err
+
+
+def test_committed_models_carry_the_committed_liberty(tmp_path):
+    models = tmp_path / "verilog"
+    shutil.copytree(ROOT / "verilog", models)
+    specify.run(liberty=ROOT / "lib/uxsyncflop__tt_025C_1v80.lib", verilog=models)
+    for path in sorted(models.glob("*.v")):
+        assert path.read_text() == (ROOT / "verilog" / path.name).read_text(), path.name
