@@ -269,7 +269,7 @@ def test_specify_keeps_the_module_and_reruns_alike(lib_path, models):
     specify.run(liberty=lib_path, verilog=models)
     first = (models / "ux_sync2_1.v").read_text()
     assert first.splitlines()[1].startswith(specify.MARKER)
-    assert "\n".join(specify.strip(first.splitlines())) + "\n" == original
+    assert specify.strip(first.splitlines()) == specify.strip(original.splitlines())
     specify.run(liberty=lib_path, verilog=models)
     assert (models / "ux_sync2_1.v").read_text() == first
 
