@@ -240,8 +240,8 @@ Area beside the kit
 -------------------
 
 The kit's cells are the yardstick. Their widths below are the SIZE lines of
-sky130_fd_sc_hd.lef in the PDK, and ours are the committed LEF. Delay and energy come
-with characterisation (build step 3).
+sky130_fd_sc_hd.lef in the PDK, and ours are the committed LEF. Timing and energy are
+compared under Characterisation below.
 
 .. list-table::
    :header-rows: 1
@@ -466,6 +466,78 @@ that Q came out at the intended rail. A transient does not serve here, because t
 nodes between two off devices charge through subthreshold current for hundreds of
 nanoseconds, so a reading 3 ns after the last edge was up to 60 times too high. In
 ux_sync2_1 stage 1 is set to the output's level.
+
+Timing and energy beside the kit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares our tt Liberty (``lib/uxsyncflop__tt_025C_1v80.lib`` as committed in
+444bb33) with the kit's own tt Liberty for sky130_fd_sc_hd__dfxtp_1 and
+sky130_fd_sc_hd__clkbuf_4. Both use the same index series at tt, so every figure is the
+same table entry: CLK or A slew 53 ps and load 3.4 fF for the flops (5.1 fF for the
+buffers), entry [2][2], and CLK and D slew 0.5 ns for setup and hold, entry [1][1].
+The kit's figures come from its own characterisation, not from our runs, so a
+difference of a few percent says little. A comparison on one deck, with dfxtp_1 run
+through our characteriser, comes with the metastability bench (build step 5). The ss
+Liberty of the kit uses another index series and is left out here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - ux_dff_tg_1
+     - ux_dff_hard_1
+     - ux_sync2_1
+     - dfxtp_1 (kit)
+   * - clock-to-Q rise / fall
+     - 298 / 301 ps
+     - 326 / 379 ps
+     - 351 / 404 ps
+     - 307 / 297 ps
+   * - Q slew rise / fall
+     - 73 / 71 ps
+     - 80 / 92 ps
+     - 91 / 107 ps
+     - 47 / 30 ps
+   * - setup, D rise / fall
+     - 59 / 208 ps
+     - 62 / 188 ps
+     - 63 / 192 ps
+     - 84 / 200 ps
+   * - hold, D rise / fall
+     - 218 / -101 ps
+     - 135 / -96 ps
+     - 132 / -94 ps
+     - -60 / -141 ps
+   * - Q energy rise / fall
+     - 18.1 / 18.1 fJ
+     - 27.0 / 29.7 fJ
+     - 25.1 / 30.0 fJ
+     - 23.4 / 15.4 fJ
+   * - CLK energy, rise plus fall
+     - 40.2 fJ
+     - 40.3 fJ
+     - 79.4 fJ
+     - 39.8 fJ
+   * - D / CLK capacitance
+     - 5.09 / 1.84 fF
+     - 5.09 / 1.84 fF
+     - 5.01 / 3.47 fF
+     - 1.68 / 1.79 fF
+   * - leakage, mean of the states
+     - 0.05 nW
+     - 0.24 nW
+     - 0.48 nW
+     - 0.008 nW
+
+ux_dff_tg_1 matches the kit flop's clock-to-Q and clock energy and is balanced to 1%,
+which the kit flop is not. Its weak points are D's capacitance and hold. D drives the
+master's transmission gate and node directly, so it sees about three times the kit's
+load while CLK is low, and a D that rises up to 218 ps after the edge (with 0.5 ns
+ramps) still corrupts the captured 0, because the master's pass gate closes only when
+CKB and CKP have crossed. The hard cells pay for their lvt slave in leakage (five
+times ux_dff_tg_1) and in a fall 16% slower than the rise, the imbalance noted above.
+ux_clkbuf_4 gives 126 / 143 ps against the kit's 123 / 135 ps with the same input
+capacitance (2.13 against 2.11 fF).
 
 Sign-off at this landing
 ------------------------
