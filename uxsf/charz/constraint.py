@@ -27,10 +27,18 @@ RESOLUTION = 1 * PS
 STEP = 20 * PS
 MAX_STEP = 100 * PS
 
-# Every stage starts at the opposite of the captured value by the deck's .ic, so no
-# clock edge is spent on clearing. D waits HOLD_MARGIN after START and is settled QUIET
-# before the tested edge. A reference pulse is WIDE longer than its ramp.
+# Every stage starts at the opposite of the captured value by the deck's .ic, and one
+# clock pulse with fast ramps then passes before the tested edge. Nodes that float while
+# CLK is low, such as the stack between the clocked feedback devices, must carry the
+# charge of a clock phase as in use. From .ic alone p1 of ux_dff_tg_1 sat at VPWR
+# instead of about 1.0 V, and setup_rise came out up to 12 ps small at ss.
 START = 0.1 * NS
+PULSE_RAMP = 0.05 * NS
+PULSE_HIGH = 0.75 * NS
+PULSE_LOW = 0.75 * NS
+
+# D waits HOLD_MARGIN after that pulse's first edge while the master is shut, and is
+# settled QUIET before the tested edge. A reference pulse is WIDE longer than its ramp.
 HOLD_MARGIN = 0.5 * NS
 QUIET = 0.5 * NS
 WIDE = 1.5 * NS
@@ -263,9 +271,13 @@ class Copy:
         self.d_slew = d_slew
         self.rc = full_ramp(clk_slew * NS)
         self.rd = full_ramp(d_slew * NS)
-        # a low pulse starts from CLK high
+        # a low pulse starts from CLK high, so its first pulse is a low one
         self.clock_level = 1 if kind == "low" else 0
-        self.d_start = START + HOLD_MARGIN
+        self.warmed = START + PULSE_HIGH + PULSE_RAMP
+        if kind == "low":
+            self.d_start = self.warmed + HOLD_MARGIN
+        else:
+            self.d_start = START + PULSE_RAMP + HOLD_MARGIN
         self.at = self.earliest([None])
         plan = self.plan(None)
         self.clk = Wave(f"clk{index}", f"clk{index}", len(plan.clk))
@@ -284,7 +296,7 @@ class Copy:
 
     def earliest(self, offsets):
         """The earliest at that leaves room for every one of the offsets."""
-        at = START + self.rc / 2
+        at = self.warmed + PULSE_LOW + self.rc / 2
         settled = self.d_start + self.rd + QUIET + self.rc / 2
         for offset in offsets:
             if offset is None or self.kind in ("high", "low"):
@@ -297,6 +309,8 @@ class Copy:
 
     def plan(self, offset):
         clk = Trace(self.clock_level)
+        clk.edge(START, PULSE_RAMP)
+        clk.edge(START + PULSE_HIGH, PULSE_RAMP)
         d = Trace(1 - self.captured)
         start = self.at - self.rc / 2
         room = self.earliest([offset])
