@@ -63,7 +63,9 @@ views: all
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m uxsf.specify
 
-test: all
+# after make: rebuilding the cells here would give new GDS, new extractions and a second
+# characterisation of every cell
+test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
 	set -o pipefail; signoff run signoff/uxsyncflop.toml 2>&1 | tee build/signoff.log
