@@ -75,7 +75,7 @@ clean:
 
 # rise and fall balance of the built cells, one ngspice run a deck and corner
 QUICKLOOK_CORNERS := tt:1.8:25 ss:1.6:100
-quicklook: all
+quicklook: cells
 	mkdir -p build/quicklook
 	for deck in benches/quicklook/*.sp; do \
 	    signoff extract signoff/uxsyncflop.toml $$(basename $$deck .sp | cut -d_ -f2-) > /dev/null || exit 1; \

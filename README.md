@@ -34,7 +34,8 @@ cell into `build/mag`, `build/gds` and `build/lef` and runs Magic's full DRC on 
 It then extracts each cell with `signoff extract`, characterises it at tt_025C_1v80 and
 ss_100C_1v60 with ngspice (one make job a table, cell and corner, run with
 `-j$(nproc)`), and writes the Liberty of each corner to `build/lib`.
-`make test` runs pytest and then `signoff run signoff/uxsyncflop.toml`, whose output is
+`make test` runs pytest and then `signoff run signoff/uxsyncflop.toml` on what `make`
+built, and does not rebuild it. The output of `signoff run` is
 also written to `build/signoff.log`.
 
 `make quicklook` prints the rise and fall balance of the built cells at tt and ss from
