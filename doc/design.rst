@@ -542,9 +542,14 @@ capacitance (2.13 against 2.11 fF).
 Sign-off at this landing
 ------------------------
 
-``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt
-and faults for the four cells. Liberty, arcs, routed and the specification rows are
-open and listed in ``signoff/pending`` with the build step that brings each. The area
+``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
+arcs, rebuilt and faults for the four cells at both corners. Routed and the
+specification rows are open and listed in ``signoff/pending`` with the build step that
+brings each. The arcs check re-simulates delays, slews, energies, capacitances,
+leakage, setup, hold and pulse widths of the flops and the buffer, but it notes that
+no input sequence shows the setup and hold of ux_sync2_1 at Q, so it does not simulate
+them. ``tests/test_constraint.py`` runs one setup point of the synchroniser on ngspice
+in their place. The area
 rows of the built cells are open with a 'tool:' reason: spec takes
 ``CELL.area_um2`` as the bounding box of every drawn layer, which includes the nwell
 overhang and the rails, so ux_dff_tg_1 reads 27.712 um² against its 22.522 um² row,
