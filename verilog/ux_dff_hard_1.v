@@ -19,8 +19,8 @@ module ux_dff_hard_1 (
 
         // setup_rising and hold_rising, the larger of rise_constraint and fall_constraint
         // at CLK slew 0.5 ns and D slew 0.5 ns, entry [1][1]
-        $setup(D, posedge CLK, 0.188);
-        $hold(posedge CLK, D, 0.135);
+        $setup(D, posedge CLK, 0.189);
+        $hold(posedge CLK, D, 0.136);
 
         // min_pulse_width, rise_constraint high and fall_constraint low, at CLK slew 0.5 ns, entry [1]
         $width(posedge CLK, 0.326);

@@ -19,7 +19,7 @@ module ux_dff_tg_1 (
 
         // setup_rising and hold_rising, the larger of rise_constraint and fall_constraint
         // at CLK slew 0.5 ns and D slew 0.5 ns, entry [1][1]
-        $setup(D, posedge CLK, 0.208);
+        $setup(D, posedge CLK, 0.209);
         $hold(posedge CLK, D, 0.218);
 
         // min_pulse_width, rise_constraint high and fall_constraint low, at CLK slew 0.5 ns, entry [1]

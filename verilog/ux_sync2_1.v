@@ -28,7 +28,7 @@ module ux_sync2_1 (
         $hold(posedge CLK, D, 0.132);
 
         // min_pulse_width, rise_constraint high and fall_constraint low, at CLK slew 0.5 ns, entry [1]
-        $width(posedge CLK, 0.332);
+        $width(posedge CLK, 0.333);
         $width(negedge CLK, 0.5);
     endspecify
 endmodule
