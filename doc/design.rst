@@ -425,7 +425,10 @@ The nine points of a 3 x 3 table are nine copies in one deck, each with its own 
 D sources, and they are bisected together, one transient a step
 (``uxsf/charz/constraint.py``). Every copy drives the middle load of the delay tables,
 3.43 fF. Each stage starts at the opposite of the value that the tested edge captures,
-set by ``.ic``.
+set by ``.ic``, and one fast clock pulse passes before the tested edge. The pulse gives
+nodes that float while CLK is low, such as the stack between the clocked feedback
+devices, the charge they carry in use. Without it p1 of ux_dff_tg_1 sat at VPWR instead
+of about 1.0 V, and setup_rise came out up to 12 ps small at ss.
 
 A point passes when the output reaches the captured value at the tested edge, stays
 there, and its clock-to-Q is at most 1.1 times the reference. The reference is the
@@ -471,7 +474,7 @@ Timing and energy beside the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table compares our tt Liberty (``lib/uxsyncflop__tt_025C_1v80.lib`` as committed in
-444bb33) with the kit's own tt Liberty for sky130_fd_sc_hd__dfxtp_1 and
+b1c5bd8, from the CI run on 5edf7c2) with the kit's own tt Liberty for sky130_fd_sc_hd__dfxtp_1 and
 sky130_fd_sc_hd__clkbuf_4. Both use the same index series at tt, so every figure is the
 same table entry: CLK or A slew 53 ps and load 3.4 fF for the flops (5.1 fF for the
 buffers), entry [2][2], and CLK and D slew 0.5 ns for setup and hold, entry [1][1].
@@ -499,13 +502,13 @@ Liberty of the kit uses another index series and is left out here.
      - 91 / 107 ps
      - 47 / 30 ps
    * - setup, D rise / fall
-     - 59 / 208 ps
-     - 62 / 188 ps
+     - 64 / 209 ps
+     - 67 / 189 ps
      - 63 / 192 ps
      - 84 / 200 ps
    * - hold, D rise / fall
      - 218 / -101 ps
-     - 135 / -96 ps
+     - 136 / -96 ps
      - 132 / -94 ps
      - -60 / -141 ps
    * - Q energy rise / fall
@@ -594,25 +597,75 @@ are S1 to S4 in ``doc/design_review.rst`` and rows plan:review:S1 to S4 in
 CI time
 -------
 
-Both runs are ``.ci/run`` on a fresh clone of commit 6b04f64 with an empty HOME, one
-after the other on an 8-core machine. The pinned run was started as
-``taskset -c 0,1 bash .ci/run``. Most of ``make`` is the pip install of the venv, which
-includes building the liberty-parser wheel. In the ``signoff run`` of the pinned run,
-logic took 54 s, abutment 33 s, drc 17 s and faults 11 s, and the checks run side by
-side (21 s, 20 s, 11 s and 7 s on 8 cores).
+Characterisation now takes nearly all of CI. The figures below come from ``.ci/run`` on
+a fresh clone of commit 5edf7c2 with an empty HOME, pinned to six of the machine's eight
+cores (``taskset -c 2-7``). For its first 16 minutes a second run, pinned to cores 0 and
+1, shared the machine, and we stopped that run unfinished to make room. ``make`` took
+1978 s, of which the venv and the cell build take about two minutes. Its
+``make test`` failed only signoff's rebuilt check, because the committed Liberty was
+older than a change to the constraint jobs in that commit, and the Liberty that it
+built is the one committed in b1c5bd8.
+
+Each job prints its transients, simulated time and run time. Summed over the cells and
+corners of that run:
 
 .. list-table::
    :header-rows: 1
 
-   * - Cores
-     - make (venv, build)
-     - make test (pytest, signoff run)
-     - whole .ci/run
-   * - 8
-     - 52 s
-     - 61 s
-     - 118 s
-   * - 2 (pinned)
-     - 58 s
-     - 102 s
-     - 164 s
+   * - Cell and corner
+     - Jobs
+     - Transients
+     - Simulated
+     - CPU time
+   * - ux_sync2_1, tt
+     - 7
+     - 78
+     - 788 ns
+     - 3306 s
+   * - ux_sync2_1, ss
+     - 7
+     - 78
+     - 885 ns
+     - 3286 s
+   * - ux_dff_hard_1, tt
+     - 7
+     - 78
+     - 712 ns
+     - 837 s
+   * - ux_dff_hard_1, ss
+     - 7
+     - 78
+     - 806 ns
+     - 1285 s
+   * - ux_dff_tg_1, tt
+     - 7
+     - 78
+     - 708 ns
+     - 652 s
+   * - ux_dff_tg_1, ss
+     - 7
+     - 78
+     - 800 ns
+     - 602 s
+   * - ux_clkbuf_4, tt and ss
+     - 4
+     - 16
+     - 339 ns
+     - 72 s
+
+A flop's 78 transients are the delay job's 7, the static job's 1 and 14 for each of
+the five constraint and pulse tables. The sum is 10040 CPU seconds, and the two
+synchroniser rows are two thirds of it. A time point of the RC netlist of ux_sync2_1,
+with 430 resistors a copy, costs about ten times that of a flop. The run times above
+are inflated by the six jobs running side by side. The same synchroniser jobs took
+340 to 500 s alone where they took 700 to 1400 s here, so eight busy cores give far
+less than eight times one core.
+
+The pinned two-core run was not taken to the end. From the jobs' times alone we
+estimate about 7000 CPU seconds of characterisation, so CI on two cores would take
+about 65 to 70 minutes, 5 to 10 minutes over the 60-minute limit, and the synchroniser
+alone takes about 40 of them. This estimate has not been checked by a run. The next
+change to the characteriser should cut the synchroniser's cost, for example by giving
+the leakage operating point its own deck, so that the static transient carries four
+copies instead of twelve, and by trying the default chgtol in the constraint jobs,
+whose push-out decisions do not need the delay job's slew accuracy.

@@ -70,9 +70,11 @@ for them we record the rule that it has to follow.
        reltol 1e-4 over 3 ns. The budget is kept in transients and CPU minutes.
      - Built in issue 4. Each job is a make target with its own ngspice session, and
        the delay job takes 7 transients, the static job one and an operating point, and
-       each constraint and pulse table 14. doc/design.rst (Characterisation, CI time)
-       gives the transients, simulated time and CPU time of every job and the CI time
-       on 8 cores and pinned to 2 cores. The brackets come from one coarse sweep of the
+       each constraint and pulse table 14. doc/design.rst (CI time) gives the
+       transients, simulated time and CPU time of every cell and corner from the CI
+       run on 5edf7c2 (six cores, 1978 s for make). The two-core run was stopped
+       unfinished, and its estimate of 65 to 70 minutes is over the limit. Pending:
+       plan:ci:two_core_time. The brackets come from one coarse sweep of the
        nine copies, not from a neighbour's result, as the plan's third reading asks.
    * - R5
      - Four area limits were rounded down below their own caps (22 sites is
