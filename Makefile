@@ -8,10 +8,11 @@ export PDK_ROOT ?= /opt/pdk
 # bash for pipefail, so a failing signoff is not hidden by tee
 SHELL := /bin/bash
 
-.PHONY: all cells charz lib venv views test clean quicklook
+.PHONY: all cells charz lib block venv views test clean quicklook
 
 all: cells
 	$(MAKE) -j$(NPROC) lib
+	$(MAKE) block
 
 cells: $(VENV)/.installed
 	$(PYTHON) -m uxsf.build -j $(NPROC)
@@ -48,6 +49,32 @@ build/lib/uxsyncflop__%.lib: $$(filter build/charz/$$*/$$(percent),$$(charz_resu
 
 lib: $(charz_results) $(foreach corner,$(CORNERS),build/lib/uxsyncflop__$(corner).lib)
 
+# routed block, placed and routed by ORFS on sky130hd at the typical corner
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= $(NPROC)
+BLOCK_CONFIG := block/gray_ptr/config.mk
+BLOCK_WORK := build/block/flow
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/gray_ptr/base
+BLOCK_VIEWS := $(foreach cell,$(FLOPS) $(BUFFERS),build/lef/$(cell).lef build/gds/$(cell).gds) \
+    build/lib/uxsyncflop__tt_025C_1v80.lib
+
+# a missing cell is built here; make cells rebuilds them all
+build/gds/%.gds build/lef/%.lef: | $(VENV)/.installed
+	$(PYTHON) -m uxsf.build $*
+
+block: build/block/6_final.odb build/block/6_final.gds
+
+# The flow starts from an empty folder each time, because its own make does not
+# follow changes in config.mk, the SDC or the Tcl hooks.
+build/block/6_final.odb build/block/6_final.gds &: $(BLOCK_VIEWS) $(wildcard block/gray_ptr/*) \
+        uxsf/block.py signoff/uxsyncflop.toml | $(VENV)/.installed
+	rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
+	mkdir -p $(BLOCK_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(NUM_CORES)
+	$(PYTHON) -m uxsf.block signoff/uxsyncflop.toml $(BLOCK_RESULTS)/6_final.odb
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
@@ -73,18 +100,18 @@ test: $(VENV)/.installed
 clean:
 	rm -rf build
 
-# rise and fall balance of the built cells, one ngspice run a deck and corner
+# rise and fall balance of the built cells, one ngspice run and folder a deck and corner
 QUICKLOOK_CORNERS := tt:1.8:25 ss:1.6:100
 quicklook: cells
-	mkdir -p build/quicklook
 	for deck in benches/quicklook/*.sp; do \
 	    signoff extract signoff/uxsyncflop.toml $$(basename $$deck .sp | cut -d_ -f2-) > /dev/null || exit 1; \
 	    for corner in $(QUICKLOOK_CORNERS); do \
 	        IFS=: read process vdd temp <<< "$$corner"; \
-	        out=build/quicklook/$$(basename $$deck .sp)_$$process.sp; \
+	        run=build/quicklook/$$(basename $$deck .sp)_$$process; \
+	        mkdir -p $$run; \
 	        sed -e "s#@PDK_ROOT@#$(PDK_ROOT)#" -e "s#@ROOT@#$(CURDIR)#" -e "s#@PROCESS@#$$process#" -e "s#@VDD@#$$vdd#" \
-	            -e "s#@TEMP@#$$temp#" $$deck > $$out; \
-	        (cd build/quicklook && OMP_NUM_THREADS=1 ngspice -b $$(basename $$out)) 2>&1 | grep -E "^(tcq|tpd)_" \
+	            -e "s#@TEMP@#$$temp#" $$deck > $$run/deck.sp; \
+	        (cd $$run && OMP_NUM_THREADS=1 ngspice -b deck.sp) 2>&1 | grep -E "^(tcq|tpd)_" \
 	            | sed "s#^#$$process $$(basename $$deck .sp): #" \
 	            || exit 1; \
 	    done; \
