@@ -18,4 +18,3 @@ set_output_delay [expr $rclk_period * $io_fraction] -clock rclk [get_ports {rbin
 # we bound the skew between the bits to one rclk period and drop their hold checks.
 set_max_delay $rclk_period -ignore_clock_latency -from [get_pins gray_reg*/CLK] -to [get_pins gray_sync*/D]
 set_false_path -hold -from [get_clocks wclk] -to [get_clocks rclk]
-set_false_path -from [get_clocks rclk] -to [get_clocks wclk]
