@@ -34,6 +34,11 @@ cell into `build/mag`, `build/gds` and `build/lef` and runs Magic's full DRC on 
 It then extracts each cell with `signoff extract`, characterises it at tt_025C_1v80 and
 ss_100C_1v60 with ngspice (one make job a table, cell and corner, run with
 `-j$(nproc)`), and writes the Liberty of each corner to `build/lib`.
+Last, `make block` places and routes the block `block/gray_ptr` with
+OpenROAD-flow-scripts (from `FLOW_HOME`, default `/opt/orfs/flow`) on the sky130hd
+platform, with our cells beside the kit's. The flow works in `build/block/flow`, and the
+step fails unless the routed database holds every row cell of the library. The routed
+database and GDS are copied to `build/block`, where `signoff run` reads them.
 `make test` runs pytest and then `signoff run signoff/uxsyncflop.toml` on what `make`
 built, and does not rebuild it. The output of `signoff run` is
 also written to `build/signoff.log`.
@@ -53,7 +58,7 @@ The build and sign-off need these on PATH, with the PDK under `PDK_ROOT` (defaul
 - Netgen
 - ngspice, with its shared library libngspice
 - KLayout
-- OpenROAD with OpenSTA
+- OpenROAD with OpenSTA, and OpenROAD-flow-scripts under `FLOW_HOME`
 - Yosys
 - the sky130A PDK
 - `signoff`, the machine's sign-off command
