@@ -2,17 +2,19 @@ Design review
 =============
 
 This table tracks each finding of the design review of the plan (Design review of the
-plan, R1 to R10) and the four cases raised in issue 6 (S1 to S4), from the failing case
-to the fix and the test or run that covers it. At this landing ux_dff_tg_1,
-ux_clkbuf_4, ux_dff_hard_1 and ux_sync2_1 are drawn and characterised, and signoff
-judges them for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs. Most
-other covering tests belong to a later step of the build order
-(uxsyncflop design plan, section Build order), called build step N below. Such a row
+plan, R1 to R10), the four cases of its second reading (S1 to S4) and the five of its
+third reading (T1 to T5), from the failing case to the fix and the test or run that
+covers it. At this landing ux_dff_tg_1, ux_clkbuf_4, ux_dff_hard_1 and ux_sync2_1 are
+drawn and characterised, the block gray_ptr is placed and routed with them, and signoff
+judges them for drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and routed.
+Most other covering tests belong to a later step of the build order (uxsyncflop design
+plan, section Build order), called build step N below, or to an open issue. Such a row
 says not built yet and gives the keys under which signoff/pending lists what is missing.
 
 S1 to S4 came from reading the plan and the specification. S3 and S4 are built with the
 characteriser. S1 and S2 concern the metastability bench, which does not exist yet, so
-for them we record the rule that it has to follow.
+for them we record the rule that it has to follow. T1 to T5 are listed in their own
+table at the end.
 
 .. list-table::
    :header-rows: 1
@@ -203,3 +205,73 @@ for them we record the rule that it has to follow.
        failing offset of its bracket, where Q1 was pushed out. signoff's arcs check
        does not simulate the synchroniser's setup and hold (it notes that no input
        sequence shows them at Q), so that pytest is the only check of them.
+
+Third reading
+-------------
+
+The third reading covered characterisation, the metastability bench, the faults and the
+budget. Nothing was simulated for it. T2 is built with the characteriser. The others
+belong to the metastability bench, whose first part is issue 9 (T3, T4) and whose second
+part is issue 10 (T1, T5), so their rows give the rule and the test that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The slave's two inverters switch at different levels, so S and SB hang about
+       40 mV apart. An intact slave then never comes below 20 mV and prints the bound,
+       or its fit starts 60 mV from balance and reads about two thirds of tau.
+     - high
+     - Fit the divergence of the two runs at the ends of the slave bisection's final
+       bracket, ``ln|V(S)a - V(S)b|``, from 20 to 400 mV.
+     - Not built yet, issue 10. A pytest on a pair of runs that hang 40 mV apart and on
+       one that diverges through zero, and the intact ux_dff_hard_1 passing
+       tau_slave while its two fault entries fail. Pending:
+       plan:part:metastability_bench, plan:fault:slave_feedback_cut.
+   * - T2
+     - At ss the kit's dfxtp_1 tables reach 5 ns of slew and 4.1 ns of delay, so a
+       fixed 3 ns run holds no edge, and a measurement either fails or takes a short
+       slew from the last sample.
+     - high
+     - A run's length follows its slew row, and a crossing that is not inside its
+       window fails the job.
+     - Built in issue 4. The delay job sizes each run from the previous row's delay
+       and slew (``tests/test_charz_jobs.py``, test_window_follows_the_previous_row),
+       a synchroniser's run holds one clock edge more
+       (test_flop_plan_moves_the_output_at_the_last_stage), and a crossing just past
+       its window fails (``tests/test_measure.py``,
+       test_crossing_just_past_the_window_end_fails). signoff's arcs check passes at
+       ss_100C_1v60 for all four cells in the CI run on CIRUN.
+   * - T3
+     - The bisection runs 20 steps below the solver's floor of about 5e-16 s, so dt0 is
+       off by up to that floor, and the seven-point fit then leaves an RMS residual of 6
+       to 11% of tau and voids intact cells.
+     - medium
+     - dt0 is fitted as a third parameter, seeded from a bisection of 24 steps.
+     - Not built yet, issue 9. A pytest of the fit on a synthetic curve whose dt0 is
+       5e-16 s away from the bisected one. Pending: plan:part:metastability_bench.
+   * - T4
+     - Eight cells at two corners with 100 transients each is 43 to 51 CPU minutes
+       against the bench budget of 30, before the synchronisers on their RC netlists.
+     - high
+     - About 50 transients of 3 ns a bench, the slave bisection starting from the
+       master's bracket, cost counted in simulated time and devices, and the stage
+       budget set from a timed ux_sync3_1 bench at ss.
+     - Not built yet, issue 9. Every issue that adds work writes CI time on all cores
+       and pinned to two in doc/design.rst (CI time). For this landing the CI run on
+       CIRUN gives both. Pending: plan:part:metastability_bench.
+   * - T5
+     - A slave-feedback patch that leaves SB's gates floating in both netlists passes
+       lvs but can leave ngspice with a singular operating point, so the run is void
+       and the fault counts as not caught.
+     - medium
+     - The patch cuts the clocked feedback inverter's output from S, so its drains stay
+       on the rails.
+     - Not built yet, issue 10. The fault's pytest reaches the bench's operating point
+       on the patched netlist. Pending: plan:fault:slave_feedback_cut.
