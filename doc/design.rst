@@ -386,10 +386,15 @@ Thresholds follow sky130_fd_sc_hd: delays between 50% points and slews between 2
 80%. Inputs are straight ramps, so a slew of 0.1 ns is a ramp of 0.167 ns from rail to
 rail. The index series are the kit's: seven slews from 0.01 to 1.5 ns, seven loads from
 0.5 fF to 0.162 pF for the flops (0.517 pF for ux_clkbuf_4), and 0.01, 0.5 and 1.5 ns
-for the constraints. Every run uses ``reltol=1e-4``, ``trtol=1``, ``chgtol=1e-16`` and
+for the constraints. Every run uses ``reltol=1e-3``, ``trtol=1``, ``chgtol=1e-16`` and
 KLU, with a 10 ps print step and a 100 ps step limit. Against a 1 ps step this moves a
 40 ps output slew by 0.1 ps, and KLU factors the RC netlist of ux_sync2_1 three times
-faster than the default solver.
+faster than the default solver. Until issue 8 the runs used ``reltol=1e-4``. On the
+delay job of ux_sync2_1 and the setup_rise jobs of ux_sync2_1 and ux_dff_tg_1 at tt,
+1e-3 moved no delay by more than 0.6 ps, no slew by more than 0.7% and no setup by more
+than 1 ps, and the jobs ran 1.5 to 1.7 times faster. The default ``chgtol`` would have
+saved another third of the setup job, but it moved setup by up to 5 ps and slews by up
+to 2.5%.
 
 A measure that does not cross inside its window fails the job. No value is ever taken
 from the last sample.
