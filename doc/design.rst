@@ -582,22 +582,25 @@ Two layout faults are planted in copies by signoff's faults check, and both fail
 Parts not built yet
 -------------------
 
-Four cases from a second reading of the plan set rules for parts that do not exist
-yet. The bench and the characteriser must follow them when they are written. The cases
-are S1 to S4 in ``doc/design_review.rst`` and rows plan:review:S1 to S4 in
-``signoff/pending``.
+The second and third readings of the plan set rules for the metastability bench, which
+does not exist yet. The bench must follow them when it is written. The cases are S1,
+S2, T1 and T3 to T5 in ``doc/design_review.rst``, with rows plan:review:S1 and so on
+in ``signoff/pending``.
 
-* The slave tau is fitted only on growth of ``|V(S) - V(SB)|`` that starts below 20 mV
-  with the slave isolated after CLK has fallen, from an offset bisected to the slave's
-  own balance. A run with no such growth prints a value above the row's max.
+* The slave tau is fitted only on growth that starts below 20 mV with the slave isolated
+  after CLK has fallen, from an offset bisected to the slave's own balance. The growth
+  is the divergence ``ln|V(S)a - V(S)b|`` of the two runs at the ends of the slave
+  bisection's final bracket, fitted from 20 to 400 mV, because S and SB of an intact
+  slave can hang some 40 mV apart. A run with no such growth prints a value above the
+  row's max.
 * Synchroniser skew is taken at the extracted gate terminals of each stage's clocked
   devices, for both clock phases and both edges, as the greatest difference between
   stages. The bench fails if two stages resolve to one node.
-* Liberty describes the state of every synchroniser stage, so that no tool finds a
-  synchroniser equal to a single flop, and the synchronisers carry dont_use and
-  dont_touch.
-* For synchronisers, setup and hold are found on the 10% push-out of stage 1's output,
-  on the edge that samples D.
+* dt0 is fitted together with tau and T0, seeded from a bisection of 24 steps, because
+  the bisection ends below the solver's floor of about 5e-16 s.
+* A bench is about 50 transients of 3 ns for a flop at a corner.
+* The slave-feedback fault cuts the clocked feedback inverter's output from S and leaves
+  its drains on the rails, so the operating point still solves.
 
 CI time
 -------
