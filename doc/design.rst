@@ -375,11 +375,12 @@ runs of a job differ only in parameters.
      - pin capacitances, leakage in every state
    * - setup_rise, setup_fall, hold_rise, hold_fall
      - 9, one a point of the 3 x 3 table
-     - coarse sweep and bisection, see below
+     - 11 or 12, a coarse walk and bisection, see below
      - setup_rising and hold_rising constraints
    * - pulse
-     - 6, three slews for each of the high and the low pulse
-     - coarse sweep and bisection
+     - 12, three slews for each of the high and the low pulse, each capturing a 1 and
+       a 0
+     - 11 or 12, a coarse walk and bisection
      - min_pulse_width of CLK
 
 Thresholds follow sky130_fd_sc_hd: delays between 50% points and slews between 20% and
@@ -442,13 +443,19 @@ pulse), from the first transient of the job. Setup is the least passing offset f
 50% point of D to that of CLK, and hold the least passing offset of the D edge after the
 clock. Hold is commonly negative.
 
-Each copy gets its bracket from one coarse sweep of five offsets 250 ps apart. The sweep
-is centred on a linear estimate from the copy's CLK and D ramps and its reference, which
-we fitted to wide sweeps of the two flops at both corners. A sweep that gives a copy no
-failing or no passing offset fails the job, so a cell that the estimate does not suit
-shows up at once. Eight bisection steps then bring every bracket under 1 ps, and the
-table takes the passing end rounded up to the whole picosecond. A table costs 14
-transients: the reference, five sweep points and eight steps.
+Each copy has a coarse grid of five offsets 250 ps apart, centred on a linear estimate
+from the copy's CLK and D ramps and its reference, which we fitted to wide sweeps of the
+two flops at both corners. The copy's first probe is the middle of its grid. A pass
+moves its next probe one grid step down and a fail one step up, until a fail and a pass
+are neighbours. A copy that walks off either end of its grid fails the job, so a cell
+that the estimate does not suit shows up at once. Eight bisection steps then bring the
+copy's bracket under 1 ps, and the table takes the passing end rounded up to the whole
+picosecond. Every copy walks and bisects its own bracket, but all copies share one
+transient a step, so a table costs the reference plus the steps of its slowest copy: 11
+transients where every middle probe lies within one grid step of the result, and at
+most 12. Until issue 8 every copy ran all five grid points first, and a table cost 14
+transients. On setup_rise of ux_dff_tg_1 at tt the walk gave the same table as the full
+sweep.
 
 For ux_sync2_1 the push-out is read at stage 1's output Q1 on the edge that samples D
 (review case S4). Q moves only at the next edge and would hide a stage 1 that settles

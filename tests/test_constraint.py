@@ -10,8 +10,8 @@ import pytest
 
 from uxsf.charz import CELLS, CharzError, corners
 from uxsf.charz.constraint import (COARSE, GRID_STEP, JOBS, NS, PS, PUSH_OUT, RESOLUTION,
-                                   STEPS, Bisection, ConstraintJob, Copy, Trace, Wave,
-                                   bisection_steps, bracket, judge, output_delay, published)
+                                   STEPS, ConstraintJob, Copy, Search, Trace, Wave,
+                                   bisection_steps, judge, output_delay, published)
 from uxsf.charz.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,39 +35,66 @@ def verdict(cross, **options):
                  options.get("stop", STOP), REFERENCE)
 
 
-# bracket and bisection
+# coarse walk and bisection
 
-def test_bisection_narrows_the_widest_bracket_in_the_fixed_steps():
+GRID = [(-500 + 250 * step) * PS for step in range(COARSE)]
+
+
+def walk(threshold, grid=GRID):
+    """Run one copy's search against a cell that passes at and above the threshold."""
+    search = Search(grid, name="copy 3")
+    offsets = []
+    while not search.done():
+        offset = search.offset()
+        offsets.append(offset)
+        search.record(offset, offset >= threshold)
+    return search, offsets
+
+
+@pytest.mark.parametrize("threshold", [-499.7 * PS, -260 * PS, -1 * PS, 0.0, 0.3 * PS,
+                                       127.9 * PS, 250 * PS, 500 * PS])
+def test_search_ends_on_a_picosecond_bracket_around_the_threshold(threshold):
     assert bisection_steps(GRID_STEP) <= STEPS
-    for threshold in (0.3 * PS, 64.5 * PS, 127.9 * PS):
-        search = Bisection(0.0, GRID_STEP)
-        for _ in range(STEPS):
-            offset = search.midpoint()
-            search.record(offset, offset >= threshold)
-        assert search.width() <= RESOLUTION
-        assert search.low < threshold <= search.high
+    search, offsets = walk(threshold)
+    assert search.width() <= RESOLUTION
+    assert search.low < threshold <= search.high
+    assert len(offsets) <= COARSE // 2 + 1 + STEPS
+
+
+def test_search_walks_down_from_a_pass_and_up_from_a_fail():
+    _, down = walk(-300 * PS)
+    assert down[:3] == [0.0, -250 * PS, -500 * PS]
+    _, up = walk(300 * PS)
+    assert up[:3] == [0.0, 250 * PS, 500 * PS]
+
+
+def test_search_takes_two_probes_when_the_middle_is_near():
+    search, offsets = walk(-100 * PS)
+    assert search.probes == 2
+    assert len(offsets) == 2 + STEPS
+
+
+def test_finished_copy_rides_at_its_passing_end():
+    search, _ = walk(40 * PS)
+    high = search.high
+    assert search.offset() == high
+    search.record(high, False)
+    assert search.high == high and search.done()
+
+
+@pytest.mark.parametrize("threshold, message", [
+    (-501 * PS, "every offset"),
+    (500.5 * PS, "no offset"),
+])
+def test_threshold_just_off_the_grid_fails(threshold, message):
+    with pytest.raises(CharzError, match=message):
+        walk(threshold)
 
 
 @pytest.mark.parametrize("high, value", [(330.31 * PS, 0.331), (330 * PS, 0.33),
                                          (-8.51 * PS, -0.008)])
 def test_table_value_is_the_whole_picosecond_at_or_above_the_pass(high, value):
     assert published(high) == value
-
-
-def test_bracket_is_the_largest_fail_and_the_next_pass():
-    offsets = [-200 * PS, -100 * PS, 0.0, 100 * PS, 200 * PS]
-    assert bracket(offsets, [False, False, True, False, True]) == (100 * PS, 200 * PS)
-    assert bracket(offsets + [math.inf], [False] * 5 + [True]) == (200 * PS, math.inf)
-
-
-@pytest.mark.parametrize("passed, message", [
-    ([True] * COARSE, "every offset"),
-    ([False] * COARSE, "no offset"),
-])
-def test_coarse_sweep_without_a_bracket_fails(passed, message):
-    offsets = [step * 100 * PS for step in range(COARSE)]
-    with pytest.raises(CharzError, match=message):
-        bracket(offsets, passed, name="copy 3")
 
 
 # pass and fail of one point

@@ -1,9 +1,10 @@
 """Setup, hold and minimum pulse width tables, bisected on the 10% clock-to-Q push-out.
 
 Every point of a table is its own copy of the cell in one deck, with its own CLK and D.
-We take each copy's clock-to-Q from a reference run with D settled, give each copy a
-bracket from one coarse sweep, and then bisect all copies together, one transient a
-step, until every bracket is a picosecond wide.
+We take each copy's clock-to-Q from a reference run with D settled. Each copy then walks
+its own coarse grid outwards from the middle until a fail and a pass are neighbours, and
+bisects that bracket to a picosecond. All copies share one transient a step, so a job
+takes as many steps as its slowest copy.
 """
 
 import math
@@ -54,7 +55,7 @@ NEVER = 1e-6
 # the narrowest pulse of a coarse sweep
 PULSE_FLOOR = 10 * PS
 
-# coarse sweep and bisection
+# coarse grid and bisection
 COARSE = 5
 GRID_STEP = 250 * PS
 STEPS = 8
@@ -203,40 +204,62 @@ def judge(time, wave, vdd, rising, edge, start, stop, reference, opens=None):
     return Verdict(True, "", delay)
 
 
-def bracket(offsets, passed, name=""):
-    """Largest failing offset of a coarse sweep and the least passing one above it."""
-    pairs = sorted(zip(offsets, passed))
-    failing = [offset for offset, good in pairs if not good]
-    if not failing:
-        raise CharzError(f"{name}: every offset of the coarse sweep passes "
-                         f"({pairs[0][0] / PS:.0f} ps and up)")
-    low = max(failing)
-    above = [offset for offset, _ in pairs if offset > low]
-    if not above:
-        raise CharzError(f"{name}: no offset of the coarse sweep passes "
-                         f"(up to {pairs[-1][0] / PS:.0f} ps)")
-    return low, min(above)
-
-
 def bisection_steps(width, resolution=RESOLUTION):
     return max(0, math.ceil(math.log2(width / resolution - 1e-9)))
 
 
-class Bisection:
-    """One copy's bracket: low fails, high passes."""
+class Search:
+    """One copy's offsets: low fails and high passes.
 
-    def __init__(self, low, high):
-        self.low = low
-        self.high = high
+    The first probe is the middle of the grid. A pass moves the next probe one grid step
+    down and a fail one step up, until a fail and a pass are neighbours. STEPS bisections
+    of that bracket follow. A finished copy rides along at its passing end, and its
+    verdicts are not used.
+    """
 
-    def midpoint(self):
-        return (self.low + self.high) / 2
+    def __init__(self, grid, name=""):
+        self.grid = list(grid)
+        self.name = name
+        self.index = len(self.grid) // 2
+        self.low = None
+        self.high = None
+        self.probes = 0
+        self.steps = 0
+
+    def bracketed(self):
+        return self.low is not None and self.high is not None
+
+    def done(self):
+        return self.bracketed() and self.steps >= STEPS
+
+    def offset(self):
+        if self.done():
+            return self.high
+        if self.bracketed():
+            return (self.low + self.high) / 2
+        return self.grid[self.index]
 
     def record(self, offset, passed):
+        if self.done():
+            return
+        if self.bracketed():
+            self.steps += 1
+        else:
+            self.probes += 1
         if passed:
             self.high = offset
         else:
             self.low = offset
+        if self.bracketed():
+            return
+
+        self.index += -1 if passed else 1
+        if self.index < 0:
+            raise CharzError(f"{self.name}: every offset of the coarse grid passes "
+                             f"({self.grid[0] / PS:.0f} ps and up)")
+        if self.index >= len(self.grid):
+            raise CharzError(f"{self.name}: no offset of the coarse grid passes "
+                             f"(up to {self.grid[-1] / PS:.0f} ps)")
 
     def width(self):
         return self.high - self.low
@@ -446,10 +469,10 @@ class ConstraintJob:
         session = Session(self.folder)
         session.load(self.deck())
         try:
-            bisections, references = self.search(session)
+            searches, references = self.search(session)
         finally:
             self.write_log()
-        return self.result(session, references, bisections)
+        return self.result(session, references, searches)
 
     def search(self, session):
         copies = self.copies
@@ -467,34 +490,23 @@ class ConstraintJob:
             raise CharzError(f"{self.cell.name} {self.job}: a reference clock-to-Q is not "
                              f"positive ({min(references) / PS:.1f} ps)")
 
-        # coarse sweep
+        # coarse walk and bisection, each copy on its own grid and bracket
         grids = [self.grid(copy, reference) for copy, reference in zip(copies, references)]
         self.place(grids)
-        swept = [[(math.inf, True)] for _ in copies]
-        for step in range(COARSE):
-            offsets = [grid[step] for grid in grids]
-            verdicts = self.transient(session, f"coarse {step + 1}", offsets, references)
-            for seen, offset, verdict in zip(swept, offsets, verdicts):
-                seen.append((offset, verdict.passed))
-        bisections = []
-        for copy, seen, grid in zip(copies, swept, grids):
-            low, high = bracket(*zip(*seen), name=f"{self.cell.name} {self.job}, {copy}")
-            if high - low > GRID_STEP * (1 + 1e-9):
-                raise CharzError(f"{self.cell.name} {self.job}, {copy}: the coarse sweep "
-                                 f"passes only at its reference, so its grid up to "
-                                 f"{grid[-1] / PS:.0f} ps is placed too low")
-            bisections.append(Bisection(low, high))
-
-        # bisection
-        for step in range(STEPS):
-            offsets = [bisection.midpoint() for bisection in bisections]
-            verdicts = self.transient(session, f"bisection {step + 1}", offsets, references)
-            for bisection, offset, verdict in zip(bisections, offsets, verdicts):
-                bisection.record(offset, verdict.passed)
-        for copy, bisection in zip(copies, bisections):
-            if bisection.width() > RESOLUTION * (1 + 1e-6):
-                raise CharzError(f"{copy}: bracket still {bisection.width() / PS:.2f} ps wide")
-        return bisections, references
+        searches = [Search(grid, f"{self.cell.name} {self.job}, {copy}")
+                     for copy, grid in zip(copies, grids)]
+        for step in range(COARSE // 2 + 1 + STEPS):
+            if all(search.done() for search in searches):
+                break
+            offsets = [search.offset() for search in searches]
+            verdicts = self.transient(session, f"step {step + 1}", offsets, references)
+            for search, offset, verdict in zip(searches, offsets, verdicts):
+                search.record(offset, verdict.passed)
+        for copy, search in zip(copies, searches):
+            if not search.done() or search.width() > RESOLUTION * (1 + 1e-6):
+                raise CharzError(f"{self.cell.name} {self.job}, {copy}: no bracket of "
+                                 f"{RESOLUTION / PS:g} ps after {STEPS} bisection steps")
+        return searches, references
 
     def place(self, offsets):
         """Put the tested edge of every copy as early as all their offsets allow."""
@@ -524,16 +536,16 @@ class ConstraintJob:
                 lines.append(f"  {str(copy):36} {shown:>12}  {state}  {delay}  {verdict.why}")
         (self.folder / "sweeps.txt").write_text("\n".join(lines) + "\n")
 
-    def result(self, session, references, bisections):
+    def result(self, session, references, searches):
         least = {}
         failing = {}
-        for copy, bisection in zip(self.copies, bisections):
+        for copy, search in zip(self.copies, searches):
             # the two captured values of a pulse share a key, and the wider pulse holds
             key = (copy.kind, copy.clk_slew, copy.d_slew)
-            if key in least and least[key] >= published(bisection.high):
+            if key in least and least[key] >= published(search.high):
                 continue
-            least[key] = published(bisection.high)
-            failing[key] = round(bisection.low / NS, 5)
+            least[key] = published(search.high)
+            failing[key] = round(search.low / NS, 5)
         kind, _ = JOBS[self.job]
         clk_slews = sorted({copy.clk_slew for copy in self.copies})
         if kind == "pulse":
