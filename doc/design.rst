@@ -236,6 +236,18 @@ extraction (``tests/test_netlist.py`` reads them back):
 In the RC netlist every clocked gate ends on its own piece of CKB or CKP
 (``ckb__*``, ``ckp__*``), which is where the skew between the stages is taken.
 
+The RC netlist also carries the resistance of the supply nets, and it is large. From the
+VPWR port to the source of Q's pull-up it is about 390 ohm, and from VGND to Q's
+pull-down about 260 ohm, where the kit's met1 rails would give a few ohm. Most of it is
+li1 and single contacts between the rail and the devices. In a one-off run of the delay
+deck at tt, with all four supply nets merged into their ports, Q switched 113 ps
+earlier at the largest load (0.162 pF), and over the delay table the merge moved delays
+by up to 6% and fall slews by up to 17%. The Liberty is characterised on the full RC
+netlist, so it includes this cost. The flops are extracted with C only, so their
+tables leave their own rail resistance out, and the comparison between ux_sync2_1 and
+the flops favours the flops. Wider rail straps and more contacts in ux_sync2_1 are left
+for a later layout change.
+
 Area beside the kit
 -------------------
 
@@ -390,12 +402,14 @@ rail. The index series are the kit's: seven slews from 0.01 to 1.5 ns, seven loa
 for the constraints. Every run uses ``reltol=1e-3``, ``trtol=1``, ``chgtol=1e-16`` and
 KLU, with a 10 ps print step and a 100 ps step limit. Against a 1 ps step this moves a
 40 ps output slew by 0.1 ps, and KLU factors the RC netlist of ux_sync2_1 three times
-faster than the default solver. Until issue 8 the runs used ``reltol=1e-4``. On the
-delay job of ux_sync2_1 and the setup_rise jobs of ux_sync2_1 and ux_dff_tg_1 at tt,
-1e-3 moved no delay by more than 0.6 ps, no slew by more than 0.7% and no setup by more
-than 1 ps, and the jobs ran 1.5 to 1.7 times faster. The default ``chgtol`` would have
-saved another third of the setup job, but it moved setup by up to 5 ps and slews by up
-to 2.5%.
+faster than the default solver. Until issue 8 the runs used ``reltol=1e-4``, and 1e-3
+runs the jobs 1.5 to 1.7 times faster. Between the Liberty of b1c5bd8 and the one built
+at 1e-3 by the CI run on 4812f95, over all four cells and both corners, no delay moved
+by more than 1 ps, no slew by more than 3 ps (2% at most), no setup, hold or pulse
+width by more than 4 ps and no energy by more than 0.3 fJ. The default ``chgtol`` would
+have saved another third of a setup job, but on setup_rise of ux_dff_tg_1 at tt it
+moved setup by up to 5 ps, and on the delay job of ux_sync2_1 it moved slews by up to
+2.5%.
 
 A measure that does not cross inside its window fails the job. No value is ever taken
 from the last sample.
@@ -553,6 +567,98 @@ CKB and CKP have crossed. The hard cells pay for their lvt slave in leakage (fiv
 times ux_dff_tg_1) and in a fall 16% slower than the rise, the imbalance noted above.
 ux_clkbuf_4 gives 126 / 143 ps against the kit's 123 / 135 ps with the same input
 capacitance (2.13 against 2.11 fF).
+
+Routed block
+------------
+
+The block ``block/gray_ptr`` carries a 4-bit write pointer from clock wclk into clock
+rclk as a Gray code. A binary counter in wclk advances on winc, its Gray code is
+registered, each Gray bit crosses through its own ux_sync2_1, and the synchronised code is
+converted back to binary and registered in rclk. Our cells are instantiated by name in
+the RTL, and Yosys maps the counter and the XOR trees to kit cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Function
+   * - wclk_drv, rclk_drv
+     - ux_clkbuf_4
+     - the whole clock tree of each domain, 8 clock pins each
+   * - gray_reg0 to gray_reg3
+     - ux_dff_tg_1
+     - Gray register in wclk
+   * - gray_sync0 to gray_sync3
+     - ux_sync2_1
+     - crossing into rclk
+   * - bin_reg0 to bin_reg3
+     - ux_dff_hard_1
+     - binary result in rclk
+   * - count
+     - sky130_fd_sc_hd__dfrtp_1
+     - binary counter with reset wrst_n
+
+``make block`` runs OpenROAD-flow-scripts on the sky130hd platform of ``FLOW_HOME``
+with its work folder in ``build/block/flow``. Our LEF, GDS and typical Liberty come in
+through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_LIBS, the seed is fixed
+(OR_SEED = 1), and the flow runs at the typical corner only, because the platform has
+no slow or fast Liberty to pair with ours. Our cells are listed in DONT_USE_CELLS, so
+that synthesis and repair never pick them on their own. Three hooks keep the RTL's
+instances as they are:
+
+* ``dont_touch.tcl`` (PRE_FLOORPLAN_TCL) sets dont_touch on every ``ux_`` instance, so
+  that remove_buffers and the repair steps leave the clock buffers and flops alone. It
+  first connects their supply pins with the platform's own rules, because
+  ``global_connect`` skips dont_touch instances and the first LVS found VPWR, VGND, VPB
+  and VNB of our cells floating.
+* ``cts.tcl`` (PRE_CTS_TCL) keeps wclk and rclk out of clock tree synthesis. CTS would
+  move the flops' CLK pins onto a tree of its own, which dont_touch refuses
+  (ODB-0370). Each ux_clkbuf_4 therefore drives its domain alone.
+* After the flow, ``python -m uxsf.block`` lists the instances of 6_final.odb through
+  openroad and fails unless every row cell of signoff/uxsyncflop.toml is placed. The
+  routed database and GDS are copied to ``build/block``, where signoff's routed check
+  reads them.
+
+The SDC gives wclk a 5 ns and rclk a 4 ns period. The two clocks are asynchronous, so
+the crossing is not timed as a synchronous path: the Gray bits, the only paths from
+wclk to rclk, carry a ``set_max_delay`` of one rclk period with clock latency ignored,
+which bounds the skew between the bits, and hold is not checked from wclk to rclk.
+
+The router found an access point on every pin of our cells, ux_dff_tg_1's li1 pins
+between its three met1 tracks included, and the 3 spacing faults of its first pass
+were gone after one more iteration. signoff's routed check passes: Magic and
+KLayout DRC are clean, and LVS matches the block. The figures below come from
+the flow in ``.ci/run`` on a fresh clone of 4812f95, pinned to two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Our cells
+     - 14 (4 ux_dff_tg_1, 4 ux_sync2_1, 4 ux_dff_hard_1, 2 ux_clkbuf_4), 427.9 um²
+   * - Kit logic cells
+     - 23 (4 dfrtp_1, 6 clkdlybuf4s50_1 on the ports, 11 XOR, XNOR, NAND, MUX, half
+       adder and inverter cells), 294.0 um²
+   * - Kit taps and fill
+     - 27 tapvpwrvgnd_1 (33.8 um²) and 187 fill cells
+   * - Core area
+     - 46.46 x 43.52 um, 2021.9 um²
+   * - Utilisation
+     - 37.4% (755.7 um² of cells, fill excluded)
+   * - Worst setup slack, wclk (5 ns)
+     - 2.90 ns (count[0] to the port wbin[0])
+   * - Worst setup slack, rclk (4 ns)
+     - 2.69 ns (bin_reg0 to the port rbin[0])
+   * - Worst hold slack, wclk
+     - 0.31 ns (count[3] to gray_reg3)
+   * - Worst hold slack, rclk
+     - 0.39 ns (gray_sync3 to bin_reg3)
+   * - Gray bits, max delay of 4 ns
+     - 3.59 ns of slack (gray_reg1 to gray_sync1)
+   * - Clock latency
+     - 0.14 ns on wclk and 0.15 ns on rclk, through one ux_clkbuf_4 each
 
 Sign-off at this landing
 ------------------------

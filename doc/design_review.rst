@@ -127,8 +127,9 @@ table at the end.
      - tests/test_template.py refuses an lvt gate 0.01 um outside the band, and
        tests/test_generators.py sees ux_dff_hard_1's generator refuse a band moved
        0.01 um either way. signoff's abutment check passes with ux_dff_hard_1 and
-       ux_sync2_1 in every pair and flip, the kit's cells included. The routed block is
-       not built yet and comes with build step 4. Pending: plan:part:gray_ptr.
+       ux_sync2_1 in every pair and flip, the kit's cells included. In the routed block
+       of the CI run on 4812f95, ux_dff_hard_1 and ux_sync2_1 sit in rows beside the
+       kit's cells and signoff's routed check passes its DRC.
    * - R9
      - ORFS removes buffers during timing-driven placement and may swap cells during
        repair, so ux_buf_2, ux_clkbuf_4 and others would drop out of the block and
@@ -136,8 +137,13 @@ table at the end.
      - medium
      - A PRE_FLOORPLAN_TCL sets dont_touch on every ``ux_`` instance, and the block's make
        step fails unless 6_final.odb holds every row cell.
-     - Not built yet. The block's make step and the routed check come with build
-       step 4. Pending: plan:part:gray_ptr.
+     - Built in issue 8. ``block/gray_ptr/dont_touch.tcl`` sets dont_touch on every
+       ``ux_`` instance before floorplan, and ``make block`` runs ``python -m
+       uxsf.block``, which fails unless 6_final.odb holds every row cell
+       (``tests/test_block.py``: a database or DEF without ux_sync2_1, a truncated
+       DEF, a garbled database and a missing file fail). In the CI run on 4812f95,
+       pinned to two cores, the step found 4 ux_dff_tg_1, 2 ux_clkbuf_4, 4
+       ux_dff_hard_1 and 4 ux_sync2_1, and signoff's routed check passed.
    * - R10
      - Slow and fast entries in CORNERS make ORFS read SLOW_LIB_FILES and
        FAST_LIB_FILES, which the sky130hd platform does not define, and the library
@@ -145,8 +151,9 @@ table at the end.
      - medium
      - The block runs at the typical corner only. signoff judges its DRC and LVS, not
        its timing.
-     - Not built yet. The block build in CI comes with build step 4. Pending:
-       plan:part:gray_ptr.
+     - Built in issue 8. ``block/gray_ptr/config.mk`` names only the typical Liberty
+       and sets no CORNERS. The flow ran to 6_final.odb in the CI run on 4812f95,
+       pinned to two cores, and signoff's routed check passed on it.
    * - S1
      - With the slave feedback of ux_dff_hard_1 cut, S follows a hung master while the
        slave inverter, which balances elsewhere, drives SB away from it. ``|S - SB|``
@@ -189,7 +196,9 @@ table at the end.
        from IQ1, Q = IQ2) with dont_use and dont_touch. ``tests/test_liberty.py`` has
        Yosys read the Liberty and find ux_sync2_1 and ux_dff_tg_1 not equivalent
        (``miter -equiv``, ``sat -seq 4``), and a one-stage synchroniser equal to a flop.
-       signoff's liberty and logic checks pass for the cell at both corners.
+       signoff's liberty and logic checks pass for the cell at both corners. In the
+       routed block, ux_sync2_1 is in DONT_USE_CELLS and under dont_touch, and the
+       block's cell list in the CI run on 4812f95 held all four of its synchronisers.
    * - S4
      - Q of ux_sync2_1 moves only on the second edge. D arriving 1 ps on the capturing
        side of balance leaves stage 1 settling about 200 ps late, far past 10% but
