@@ -22,8 +22,8 @@ def header(title, corner, netlist_path):
         f".temp {corner.temp:g}",
         # trtol and chgtol hold a 40 ps output slew to 0.1 ps at a 100 ps step limit, and
         # KLU factors the rc netlists three times faster than the default solver. A
-        # reltol of 1e-4 moved no delay by more than 0.6 ps and no setup by more than
-        # 1 ps, and took 1.5 to 1.7 times as long.
+        # reltol of 1e-4 moved no delay by more than 1 ps and no setup or hold by more
+        # than 4 ps, and took 1.5 to 1.7 times as long.
         ".options reltol=1e-3 trtol=1 chgtol=1e-16 klu",
         f".param vdd={corner.vdd:g}",
     ]
