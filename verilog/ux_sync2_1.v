@@ -20,15 +20,15 @@ module ux_sync2_1 (
 
     specify
         // cell_rise and cell_fall at CLK slew 0.0531329 ns and load 0.0034346 pF, entry [2][2]
-        (posedge CLK => (Q +: D)) = (0.3508188, 0.4041529);
+        (posedge CLK => (Q +: D)) = (0.3507738, 0.4038508);
 
         // setup_rising and hold_rising, the larger of rise_constraint and fall_constraint
         // at CLK slew 0.5 ns and D slew 0.5 ns, entry [1][1]
-        $setup(D, posedge CLK, 0.192);
+        $setup(D, posedge CLK, 0.193);
         $hold(posedge CLK, D, 0.132);
 
         // min_pulse_width, rise_constraint high and fall_constraint low, at CLK slew 0.5 ns, entry [1]
-        $width(posedge CLK, 0.333);
+        $width(posedge CLK, 0.332);
         $width(negedge CLK, 0.5);
     endspecify
 endmodule
