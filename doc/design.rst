@@ -240,9 +240,9 @@ The RC netlist also carries the resistance of the supply nets, and it is large. 
 VPWR port to the source of Q's pull-up it is about 390 ohm, and from VGND to Q's
 pull-down about 260 ohm, where the kit's met1 rails would give a few ohm. Most of it is
 li1 and single contacts between the rail and the devices. In a one-off run of the delay
-deck at tt, with all four supply nets merged into their ports, Q switched 113 ps
-earlier at the largest load (0.162 pF), and over the delay table the merge moved delays
-by up to 6% and fall slews by up to 17%. The Liberty is characterised on the full RC
+deck at tt with the VPWR and VGND nets merged into their ports, Q switched 113 ps
+earlier at the largest load (0.162 pF). Merging all four supply nets in the delay job
+moved delays by up to 6% and fall slews by up to 17% over the table. The Liberty is characterised on the full RC
 netlist, so it includes this cost. The flops are extracted with C only, so their
 tables leave their own rail resistance out, and the comparison between ux_sync2_1 and
 the flops favours the flops. Wider rail straps and more contacts in ux_sync2_1 are left
@@ -468,8 +468,8 @@ picosecond. Every copy walks and bisects its own bracket, but all copies share o
 transient a step, so a table costs the reference plus the steps of its slowest copy: 11
 transients where every middle probe lies within one grid step of the result, and at
 most 12. Until issue 8 every copy ran all five grid points first, and a table cost 14
-transients. On setup_rise of ux_dff_tg_1 at tt the walk gave the same table as the full
-sweep.
+transients. The walk gave the same Liberty as the full sweep, byte for byte, at both
+corners (CI time).
 
 For ux_sync2_1 the push-out is read at stage 1's output Q1 on the edge that samples D
 (review case S4). Q moves only at the next edge and would hide a stage 1 that settles
@@ -664,9 +664,9 @@ Sign-off at this landing
 ------------------------
 
 ``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
-arcs, rebuilt and faults for the four cells at both corners. Routed and the
-specification rows are open and listed in ``signoff/pending`` with the build step that
-brings each. The arcs check re-simulates delays, slews, energies, capacitances,
+arcs, rebuilt and faults for the four cells at both corners, and routed for the block
+gray_ptr. The specification rows are open and listed in ``signoff/pending`` with the
+build step or issue that brings each. The arcs check re-simulates delays, slews, energies, capacitances,
 leakage, setup, hold and pulse widths of the flops and the buffer, but it notes that
 no input sequence shows the setup and hold of ux_sync2_1 at Q, so it does not simulate
 them. ``tests/test_constraint.py`` runs one setup point of the synchroniser on ngspice
@@ -718,17 +718,33 @@ in ``signoff/pending``.
 CI time
 -------
 
-Characterisation now takes nearly all of CI. The figures below come from ``.ci/run`` on
-a fresh clone of commit 5edf7c2 with an empty HOME, pinned to six of the machine's eight
-cores (``taskset -c 2-7``). For its first 16 minutes a second run, pinned to cores 0 and
-1, shared the machine, and we stopped that run unfinished to make room. ``make`` took
-1978 s, of which the venv and the cell build take about two minutes. Its
-``make test`` failed only signoff's rebuilt check, because the committed Liberty was
-older than a change to the constraint jobs in that commit, and the Liberty that it
-built is the one committed in b1c5bd8.
+Characterisation takes most of CI. The figures below come from ``.ci/run`` on fresh
+clones with an empty HOME, one on all eight cores of the machine and one pinned to two
+(``taskset -c 0,1``), each with the machine otherwise idle.
 
-Each job prints its transients, simulated time and run time. Summed over the cells and
-corners of that run:
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ``make``
+     - ``make test``
+     - Whole ``.ci/run``
+   * - 3562722, two cores
+     - 2035 s
+     - 258 s
+     - 38 min 20 s
+   * - @@B@@, eight cores
+     - @@BMAKE@@
+     - @@BTEST@@
+     - @@BALL@@
+
+``make test`` is the pytest run (252 tests, 74 s on two cores) and ``signoff run``. In
+the two-core run signoff's arcs check took 172 s, and its other checks together about a
+minute. The routed block adds about two minutes to ``make``. Its flow steps sum to under
+a minute, and a separate ``make block`` pinned to two cores took 1 min 49 s.
+
+Each characterisation job prints its transients, simulated time and run time. Summed over
+the cells and corners of the two-core run:
 
 .. list-table::
    :header-rows: 1
@@ -740,53 +756,56 @@ corners of that run:
      - CPU time
    * - ux_sync2_1, tt
      - 7
-     - 78
-     - 788 ns
-     - 3306 s
+     - 64
+     - 706 ns
+     - 1323 s
    * - ux_sync2_1, ss
      - 7
-     - 78
-     - 885 ns
-     - 3286 s
+     - 63
+     - 789 ns
+     - 1253 s
    * - ux_dff_hard_1, tt
      - 7
-     - 78
-     - 712 ns
-     - 837 s
+     - 64
+     - 630 ns
+     - 309 s
    * - ux_dff_hard_1, ss
      - 7
-     - 78
-     - 806 ns
-     - 1285 s
+     - 64
+     - 719 ns
+     - 331 s
    * - ux_dff_tg_1, tt
      - 7
-     - 78
-     - 708 ns
-     - 652 s
+     - 64
+     - 626 ns
+     - 243 s
    * - ux_dff_tg_1, ss
      - 7
-     - 78
-     - 800 ns
-     - 602 s
+     - 64
+     - 712 ns
+     - 260 s
    * - ux_clkbuf_4, tt and ss
      - 4
      - 16
      - 339 ns
-     - 72 s
+     - 41 s
 
-A flop's 78 transients are the delay job's 7, the static job's 1 and 14 for each of
-the five constraint and pulse tables. The sum is 10040 CPU seconds, and the two
-synchroniser rows are two thirds of it. A time point of the RC netlist of ux_sync2_1,
-with 430 resistors a copy, costs about ten times that of a flop. The run times above
-are inflated by the six jobs running side by side. The same synchroniser jobs took
-340 to 500 s alone where they took 700 to 1400 s here, so eight busy cores give far
-less than eight times one core.
+A flop's 64 transients are the delay job's 7, the static job's 1 and 11 or 12 for each
+of the five constraint and pulse tables. The sum is 3760 CPU seconds, and ux_sync2_1 is
+two thirds of it. A time point of its RC netlist, with 430 resistors a copy, costs
+about five times that of a flop. In an ngspice profile of its delay deck, half of the
+analysis time went to factoring the matrix, most of it for the supply nets' resistor
+meshes.
 
-The pinned two-core run was not taken to the end. From the jobs' times alone we
-estimate about 7000 CPU seconds of characterisation, so CI on two cores would take
-about 65 to 70 minutes, 5 to 10 minutes over the 60-minute limit, and the synchroniser
-alone takes about 40 of them. This estimate has not been checked by a run. The next
-change to the characteriser should cut the synchroniser's cost, for example by giving
-the leakage operating point its own deck, so that the static transient carries four
-copies instead of twelve, and by trying the default chgtol in the constraint jobs,
-whose push-out decisions do not need the delay job's slew accuracy.
+Two changes in issue 8 brought the two-core run under the 60-minute limit. Before them
+we estimated 65 to 70 minutes from the job times of a six-core run on 5edf7c2. The
+first change is ``reltol=1e-3`` (see Characterisation). A two-core run on 4812f95 with
+only that change took 47 min 54 s, with 4730 CPU seconds of jobs. The second is the
+coarse walk of the constraint jobs, which cut each table from 14 transients to 11 or 12
+and the jobs to 3760 CPU seconds. The walk gave a Liberty equal byte for byte to that of
+the full sweep at both corners (the run on 3562722 against the run on 4812f95).
+
+We also tried merging each supply net of ux_sync2_1 into its port. In the same profile
+it cut the factoring time tenfold and the analysis time threefold, but it moved the
+synchroniser's delays by up to 6%, because the rail resistance is large (see
+ux_sync2_1). The characterisation keeps the full netlist.
