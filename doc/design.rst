@@ -720,7 +720,10 @@ CI time
 
 Characterisation takes most of CI. The figures below come from ``.ci/run`` on fresh
 clones with an empty HOME, one on all eight cores of the machine and one pinned to two
-(``taskset -c 0,1``), each with the machine otherwise idle.
+(``taskset -c 0,1``), each with the machine otherwise idle. The run on 3562722 failed
+only signoff's rebuilt check, because the committed Liberty was still the one built at
+reltol 1e-4, and the Liberty it built is the one committed in 94b021a. The run on
+94b021a ended SIGNOFF OPEN with only the specification rows open.
 
 .. list-table::
    :header-rows: 1
@@ -733,10 +736,10 @@ clones with an empty HOME, one on all eight cores of the machine and one pinned 
      - 2035 s
      - 258 s
      - 38 min 20 s
-   * - @@B@@, eight cores
-     - @@BMAKE@@
-     - @@BTEST@@
-     - @@BALL@@
+   * - 94b021a, eight cores
+     - 798 s
+     - 204 s
+     - 16 min 46 s
 
 ``make test`` is the pytest run (252 tests, 74 s on two cores) and ``signoff run``. In
 the two-core run signoff's arcs check took 172 s, and its other checks together about a
