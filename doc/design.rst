@@ -741,9 +741,9 @@ reltol 1e-4, and the Liberty it built is the one committed in 94b021a. The run o
      - 204 s
      - 16 min 46 s
 
-``make test`` is the pytest run (252 tests, 74 s on two cores) and ``signoff run``. In
-the two-core run signoff's arcs check took 172 s, and its other checks together about a
-minute. The routed block adds about two minutes to ``make``. Its flow steps sum to under
+``make test`` is the pytest run (252 tests, 74 s on two cores) and ``signoff run``,
+which took the other three minutes of it. signoff runs its checks side by side, and the
+longest, arcs, took 172 s. The routed block adds about two minutes to ``make``. Its flow steps sum to under
 a minute, and a separate ``make block`` pinned to two cores took 1 min 49 s.
 
 Each characterisation job prints its transients, simulated time and run time. Summed over
