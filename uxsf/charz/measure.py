@@ -76,3 +76,20 @@ def worst(values):
         raise MeasureError("no side state was measured")
     key = max(values, key=lambda name: values[name])
     return key, values[key]
+
+
+def last_crossing(time, wave, level, start, stop):
+    """Last time in [start, stop] that wave passes level, either way, and whether it rose."""
+    time, wave = _checked(time, wave)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
+    time, wave = time[inside], wave[inside]
+    above = wave >= level
+    hits = np.nonzero(above[1:] != above[:-1])[0]
+    if not len(hits):
+        raise MeasureError(f"no crossing of {level:.4g} between {start:.4g} and {stop:.4g} s")
+    index = hits[-1]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)), bool(v1 > v0)

@@ -1,0 +1,243 @@
+import math
+
+import numpy as np
+import pytest
+
+from uxsf.charz.measure import MeasureError, last_crossing
+from uxsf.meta import MetaError
+from uxsf.meta.bench import (cleared, edge_delays, print_figures, resolution_delay,
+                             settled_high)
+from uxsf.meta.fit import (FIT_EXPONENTS, FitError, agreement_pct, bisect, check_rms,
+                           fall_excess_pct, fit, fit_offsets, tau_between)
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.8
+
+# a flop with tau 70 ps, its balance 25 ps before CLK
+TAU = 70 * PS
+SEED = 25 * PS
+LEVEL = -1.6 * NS
+
+
+def curve(offsets, dt0, tau=TAU, level=LEVEL, knee=None):
+    """tcq = a - tau ln(dt - dt0); a knee flattens it at offsets near and above it."""
+    past = np.asarray(offsets) - dt0
+    if knee is None:
+        return level - tau * np.log(past)
+    return level - tau * np.log(past) + tau * np.log(1 + past / knee)
+
+
+# fit on synthetic curves
+
+def test_fit_gives_tau_and_t0_of_an_exact_curve():
+    offsets = fit_offsets(SEED)
+    found = fit(offsets, curve(offsets, SEED), SEED - 1e-17)
+    assert found.tau == pytest.approx(TAU, rel=1e-4)
+    assert found.t0 == pytest.approx(math.exp(LEVEL / TAU), rel=1e-3)
+    assert found.tcq(SEED + 1e-13) == pytest.approx(LEVEL - TAU * math.log(1e-13), abs=0.01 * PS)
+
+
+def test_fit_holds_tau_on_a_curve_that_flattens_at_large_offsets():
+    offsets = fit_offsets(SEED)
+    delays = curve(offsets, SEED, knee=3e-11)
+    # the largest offset sits 3% of tau above the straight line
+    assert delays[0] - (LEVEL - TAU * math.log(1e-12)) == pytest.approx(0.033 * TAU, rel=0.05)
+    assert fit(offsets, delays, SEED).tau == pytest.approx(TAU, rel=0.02)
+
+
+def test_fit_holds_tau_with_noise_at_small_offsets():
+    offsets = fit_offsets(SEED)
+    noise = np.random.default_rng(7).normal(0, 0.02 * TAU, len(offsets))
+    noise[:4] = 0
+    delays = curve(offsets, SEED) + noise
+    assert fit(offsets, delays, SEED).tau == pytest.approx(TAU, rel=0.02)
+
+
+@pytest.mark.parametrize("shift", [5e-16, -5e-16], ids=["late", "early"])
+def test_fit_finds_a_balance_point_half_a_femtosecond_off(shift):
+    offsets = fit_offsets(SEED)
+    delays = curve(offsets, SEED + shift)
+    found = fit(offsets, delays, SEED)
+    assert found.tau == pytest.approx(TAU, rel=0.02)
+    assert found.dt0 - SEED == pytest.approx(shift, abs=2e-17)
+    # with dt0 held at the seed, a straight fit of the same points is off by 4% or more
+    slope = np.polyfit(np.log(np.asarray(offsets) - SEED), delays, 1)[0]
+    assert abs(-slope - TAU) > 0.04 * TAU
+
+
+def test_residual_just_past_five_percent_of_tau_fails():
+    check_rms(0.0499 * TAU, TAU)
+    with pytest.raises(FitError, match="5.0% of tau") as caught:
+        check_rms(0.0501 * TAU, TAU)
+    assert caught.value.rms_share == pytest.approx(0.0501)
+
+
+def test_fit_of_a_bent_curve_fails_with_its_residual():
+    offsets = fit_offsets(SEED)
+    delays = curve(offsets, SEED)
+    delays[1::2] += 0.15 * TAU
+    with pytest.raises(FitError) as caught:
+        fit(offsets, delays, SEED)
+    assert caught.value.rms_share > 0.05
+
+
+def test_flat_clock_to_q_has_no_tau():
+    offsets = fit_offsets(SEED)
+    # clock-to-Q a picosecond longer at the largest offset than at the smallest
+    with pytest.raises(FitError):
+        fit(offsets, np.full(len(offsets), 300 * PS) + np.linspace(1, 0, 7) * PS, SEED)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "before"])
+def test_fit_refuses_input_it_cannot_use(bad):
+    offsets = np.array(fit_offsets(SEED))
+    delays = curve(offsets, SEED)
+    if bad == "nan":
+        delays[3] = np.nan
+    elif bad == "short":
+        offsets, delays = offsets[:3], delays[:3]
+    else:
+        offsets[-1] = SEED - 1e-16
+    with pytest.raises(MetaError):
+        fit(offsets, delays, SEED)
+
+
+def test_fit_window_is_one_to_a_thousand_femtoseconds_in_half_decades():
+    assert np.allclose(np.diff(FIT_EXPONENTS), 0.5)
+    assert (FIT_EXPONENTS[0], FIT_EXPONENTS[-1]) == (12, 15)
+
+
+# the independent slope and its agreement
+
+def test_slope_between_two_offsets_is_tau_on_an_exact_curve():
+    near, far = 10**-14.25, 10**-12.75
+    tcq_near, tcq_far = curve([SEED + near, SEED + far], SEED)
+    assert tau_between(near, far, tcq_near, tcq_far) == pytest.approx(TAU, rel=1e-9)
+    with pytest.raises(MetaError):
+        tau_between(far, near, tcq_far, tcq_near)
+
+
+def test_agreement_is_a_share_of_the_fitted_tau_in_both_orders():
+    assert agreement_pct(70 * PS, 77 * PS) == pytest.approx(10)
+    assert agreement_pct(70 * PS, 63 * PS) == pytest.approx(10)
+
+
+# bisection of the balance point
+
+def test_bisection_closes_on_the_balance_point():
+    balance = 37.3 * PS
+    runs = []
+
+    def decide(offset):
+        runs.append(offset)
+        return offset >= balance
+
+    low, high = bisect(decide, -200 * PS, 200 * PS, 24)
+    assert low < balance <= high
+    assert high - low == pytest.approx(400 * PS / 2**24)
+    assert len(runs) == 26
+
+
+@pytest.mark.parametrize("balance", [201 * PS, -201 * PS], ids=["above", "below"])
+def test_bracket_that_does_not_hold_the_balance_point_fails(balance):
+    with pytest.raises(MetaError, match="bracket"):
+        bisect(lambda offset: offset >= balance, -200 * PS, 200 * PS, 24)
+
+
+# readings of a run's waveforms
+
+def edge(time, start, length, rising):
+    share = np.clip((time - start) / length, 0, 1)
+    return VDD * (share if rising else 1 - share)
+
+
+@pytest.mark.parametrize("ends_high", [True, False], ids=["rising", "falling"])
+def test_last_crossing_takes_the_last_of_several(ends_high):
+    time = np.linspace(0, 4 * NS, 4001)
+    wave = edge(time, 1 * NS, 0.1 * NS, True) - VDD + edge(time, 2 * NS, 0.1 * NS, False)
+    if ends_high:
+        wave += edge(time, 3 * NS, 0.1 * NS, True)
+    at, rose = last_crossing(time, wave, VDD / 2, 0, 4 * NS)
+    assert at == pytest.approx((3.05 if ends_high else 2.05) * NS, abs=1.1 * PS)
+    assert rose == ends_high
+
+
+def test_resolution_delay_is_clock_to_the_last_crossing():
+    time = np.linspace(0, 4 * NS, 4001)
+    # a glitch up and back, then the resolution at 2.2 ns
+    q = np.clip(edge(time, 2.1 * NS, 0.2 * NS, True)
+                + 0.6 * VDD * ((time > 1.5 * NS) & (time < 1.6 * NS)), 0, VDD)
+    delay = resolution_delay({"time": time, "q": q}, VDD, 1.2 * NS, 4 * NS)
+    assert delay == pytest.approx(1.0 * NS, abs=1.1 * PS)
+
+
+def test_output_that_resolves_low_fails():
+    time = np.linspace(0, 4 * NS, 4001)
+    q = VDD * ((time > 1.5 * NS) & (time < 1.9 * NS))
+    with pytest.raises(MetaError, match="resolved low"):
+        resolution_delay({"time": time, "q": q}, VDD, 1.2 * NS, 4 * NS)
+
+
+@pytest.mark.parametrize("bad", ["missing", "nan", "flat", "short"])
+def test_missing_or_garbled_output_fails(bad):
+    time = np.linspace(0, 4 * NS, 4001)
+    waves = {"time": time, "q": edge(time, 2 * NS, 0.1 * NS, True)}
+    if bad == "missing":
+        del waves["q"]
+    elif bad == "nan":
+        waves["q"][100] = np.nan
+    elif bad == "flat":
+        waves["q"] = np.zeros_like(time)
+    else:
+        waves = {"time": time[:1], "q": waves["q"][:1]}
+    with pytest.raises((MetaError, MeasureError)):
+        resolution_delay(waves, VDD, 1.2 * NS, 4 * NS)
+    if bad != "flat":
+        with pytest.raises((MetaError, MeasureError)):
+            settled_high(waves, VDD, 4 * NS)
+
+
+def test_output_not_cleared_before_the_edge_fails():
+    time = np.linspace(0, 4 * NS, 4001)
+    with pytest.raises(MetaError, match="not cleared"):
+        cleared({"time": time, "q": np.full_like(time, VDD)}, VDD, 1.2 * NS)
+    cleared({"time": time, "q": np.zeros_like(time)}, VDD, 1.2 * NS)
+
+
+# rise and fall balance
+
+def balance_run(rise_delay, fall_delay):
+    """A settled run: CLK at 1 ns captures a 1, D falls at 2 ns, CLK at 3 ns captures a 0."""
+    time = np.linspace(0, 5 * NS, 5001)
+    ramp = 40 * PS
+    q = edge(time, 1 * NS + rise_delay - ramp / 2, ramp, True) \
+        - VDD + edge(time, 3 * NS + fall_delay - ramp / 2, ramp, False)
+    return {"time": time, "q": q}
+
+
+def test_swapped_edges_change_the_sign_of_the_mismatch():
+    rise, fall = edge_delays(balance_run(300 * PS, 330 * PS), VDD, 1 * NS, 2 * NS, 3 * NS,
+                             5 * NS)
+    assert (rise, fall) == (pytest.approx(300 * PS, abs=1 * PS),
+                            pytest.approx(330 * PS, abs=1 * PS))
+    late_fall = fall_excess_pct(rise, fall)
+    rise, fall = edge_delays(balance_run(330 * PS, 300 * PS), VDD, 1 * NS, 2 * NS, 3 * NS,
+                             5 * NS)
+    late_rise = fall_excess_pct(rise, fall)
+    assert late_fall == pytest.approx(200 * 30 / 630, rel=0.01)
+    assert late_rise == pytest.approx(-late_fall, rel=0.01)
+
+
+def test_mismatch_of_unequal_edges_in_both_orders():
+    assert fall_excess_pct(100 * PS, 105 * PS) == pytest.approx(200 * 5 / 205)
+    assert fall_excess_pct(105 * PS, 100 * PS) == pytest.approx(-200 * 5 / 205)
+    with pytest.raises(MetaError):
+        fall_excess_pct(0, 100 * PS)
+
+
+def test_a_figure_that_is_not_a_number_is_not_printed(capsys):
+    print_figures({"tau_ps": 70.0}, None)
+    assert capsys.readouterr().out == "tau_ps = 70\n"
+    with pytest.raises(MetaError, match="tau_agree_pct"):
+        print_figures({"tau_agree_pct": float("nan")}, None)

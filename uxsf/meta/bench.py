@@ -1,0 +1,321 @@
+"""Metastability and balance runs on one extracted cell, in one ngspice session."""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..charz import ports
+from ..charz.measure import MeasureError, crossing, last_crossing, value_at
+from ..spice import Session
+from . import MetaError
+from .fit import (FitError, agreement_pct, bisect, check_offsets, fall_excess_pct, fit,
+                  fit_offsets, tau_between)
+
+NS = 1e-9
+PS = 1e-12
+FF = 1e-15
+
+# 50 ps from 20% to 80% is a straight ramp of 83.3 ps from rail to rail
+RAMP = 50 * PS / 0.6
+LOAD = 5 * FF
+BUFFER_LOAD = 20 * FF
+
+# the clearing pulse, then the tested edge; CLK stays high for the window after it
+CLEAR_START = 0.1 * NS
+CLEAR_END = 0.6 * NS
+EDGE_START = 1.2 * NS
+EDGE = EDGE_START + RAMP / 2
+WINDOW = 3 * NS
+
+# bisection of the data-to-clock offset, D's 50% point before CLK's
+BRACKET = (-200 * PS, 200 * PS)
+STEPS = 24
+
+# D settled this long before an edge for the clock-to-Q balance run
+SETTLE = 0.5 * NS
+HIGH = 1.0 * NS
+FAR = 1e-6
+
+SUPPLIES = {"VPWR", "VPB"}
+GROUNDS = {"VGND", "VNB"}
+
+# Far tighter than characterisation, because the sweep resolves offsets of 1e-15 s. At
+# reltol 1e-5 clock-to-Q of dfxtp_1 scattered by 10 ps at 1e-14 and 1e-15 s, and its
+# fit missed the 5% residual bound.
+OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
+STEP = 1 * PS
+MAX_STEP = 5 * PS
+
+
+def instance(cell, netlist, nodes):
+    words = []
+    for port in ports(netlist, cell):
+        if port in SUPPLIES:
+            words.append("vdd")
+        elif port in GROUNDS:
+            words.append("0")
+        elif port in nodes:
+            words.append(nodes[port])
+        else:
+            raise MetaError(f"port {port} of {cell} has no node in the bench")
+    return "x1 " + " ".join(words) + f" {cell}"
+
+
+@dataclass
+class Record:
+    """Every run of a bench, for its JSON file and the docs' worked example."""
+    cell: str
+    corner: str
+    runs: list = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+    details: dict = field(default_factory=dict)
+
+    def write(self, path, session):
+        data = {"cell": self.cell, "corner": self.corner, "transients": session.transients,
+                "simulated_ns": round(session.simulated_ns, 3), "figures": self.figures,
+                **self.details, "runs": self.runs}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+class FlopBench:
+    """Clock-to-Q against the data-to-clock offset of a rising-edge flop."""
+
+    def __init__(self, cell, header, netlist, vdd, folder, corner=""):
+        self.cell = cell
+        self.vdd = vdd
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.session = Session(folder)
+        self.record = Record(cell, corner)
+        self.warning = ""
+
+    def deck(self):
+        clk = ["0 0"]
+        for index in range(5):
+            level, after = ("0", "{vdd}") if index % 2 == 0 else ("{vdd}", "0")
+            clk += [f"{{c{index}}} {level}", f"{{c{index}+ramp}} {after}"]
+        data = ["0 0", "{d0} 0", "{d0+ramp} {vdd}", "{d1} {vdd}", "{d1+ramp} 0"]
+        defaults = {"ramp": RAMP, **{f"c{index}": (index + 1) * NS for index in range(5)},
+                    "d0": 1.5 * NS, "d1": 2.5 * NS}
+        lines = [
+            f"* {self.cell} metastability bench",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            OPTIONS,
+            ".param " + " ".join(f"{name}={value:.6g}" for name, value in defaults.items()),
+            "vdd vdd 0 {vdd}",
+            "vclk clk 0 pwl(" + " ".join(clk) + ")",
+            "vd d 0 pwl(" + " ".join(data) + ")",
+            instance(self.cell, self.netlist, {"CLK": "clk", "D": "d", "Q": "q"}),
+            f"cq q 0 {LOAD:g}",
+            ".save v(clk) v(d) v(q)",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def load(self):
+        self.session.load(self.deck())
+
+    def run(self, clock, data, stop):
+        values = {f"c{index}": time for index, time in enumerate(clock)}
+        values.update(d0=data[0], d1=data[1])
+        # alterparam keeps six digits, far too few for an offset of 1e-17 s on a 1 ns edge
+        for name, value in values.items():
+            self.session.command(f"alterparam {name}={value:.17g}")
+        self.session.command("reset")
+        return self.session.tran(STEP, stop, MAX_STEP)
+
+    # one capture of a rising D at an offset
+
+    def capture(self, offset):
+        d_start = EDGE - offset - RAMP / 2
+        clock = [CLEAR_START, CLEAR_END, EDGE_START, FAR, 2 * FAR]
+        stop = EDGE + WINDOW
+        waves = self.run(clock, [d_start, FAR], stop)
+        cleared(waves, self.vdd, EDGE_START)
+        return waves, stop
+
+    def captured(self, offset):
+        waves, stop = self.capture(offset)
+        high = settled_high(waves, self.vdd, stop)
+        self.record.runs.append({"step": "bisection", "offset_s": offset, "captured": high})
+        return high
+
+    def delay_at(self, offset, step):
+        waves, stop = self.capture(offset)
+        tcq = resolution_delay(waves, self.vdd, EDGE, stop)
+        self.record.runs.append({"step": step, "offset_s": offset, "tcq_s": tcq})
+        return tcq
+
+    # steps of the bench
+
+    def balance(self):
+        low, high = bisect(self.captured, *BRACKET, STEPS)
+        self.record.details["bracket_s"] = [low, high]
+        return low, high
+
+    def tau(self, low, high):
+        seed = (low + high) / 2
+        offsets = fit_offsets(high)
+        delays = [self.delay_at(offset, "sweep") for offset in offsets]
+        self.record.details["fit_seed_s"] = seed
+        found = fit(offsets, delays, seed)
+        near, far = sorted(check_offsets(found.dt0))
+        tcq_near = self.delay_at(near, "check")
+        tcq_far = self.delay_at(far, "check")
+        check = tau_between(near - found.dt0, far - found.dt0, tcq_near, tcq_far)
+        self.record.details["fit"] = {"a_s": found.a, "tau_s": found.tau, "dt0_s": found.dt0,
+                                      "rms_s": found.rms}
+        return found, check
+
+    def balance_run(self):
+        """Clock-to-Q of a settled rising D at one edge and a settled falling D at the next."""
+        rise_edge = EDGE_START
+        fall_start = rise_edge + RAMP + HIGH
+        fall_d = fall_start + RAMP + 0.3 * NS
+        fall_edge = fall_d + RAMP + SETTLE
+        clock = [CLEAR_START, CLEAR_END, rise_edge, fall_start, fall_edge]
+        d_start = rise_edge - SETTLE - RAMP
+        stop = fall_edge + RAMP / 2 + WINDOW / 2
+        waves = self.run(clock, [d_start, fall_d], stop)
+        rise, fall = edge_delays(waves, self.vdd, rise_edge + RAMP / 2, fall_d,
+                                 fall_edge + RAMP / 2, stop)
+        self.record.runs.append({"step": "balance", "tcq_rise_s": rise, "tcq_fall_s": fall})
+        return rise, fall
+
+    def measure(self):
+        """Every figure that the runs give. A fit that fails leaves out tau and what rests
+        on it, so that their rows fail for want of a figure, and keeps the rest."""
+        self.load()
+        rise, fall = self.balance_run()
+        excess = fall_excess_pct(rise, fall)
+        figures = self.record.figures
+        figures.update(tcq_rise_ps=rise / PS, tcq_fall_ps=fall / PS,
+                       tcq_mismatch_pct=abs(excess), tcq_fall_excess_pct=excess)
+        low, high = self.balance()
+        figures["dt0_bisected_ps"] = (low + high) / 2 / PS
+        try:
+            found, check = self.tau(low, high)
+        except FitError as error:
+            self.record.details["fit_failed"] = str(error)
+            if error.rms_share is not None:
+                figures["fit_rms_pct"] = 100 * error.rms_share
+            self.warning = f"no tau: {error}"
+            return figures
+        figures.update(tau_ps=found.tau / PS, t0_s=found.t0, tau_check_ps=check / PS,
+                       tau_agree_pct=agreement_pct(found.tau, check),
+                       dt0_ps=found.dt0 / PS, fit_rms_pct=100 * found.rms / found.tau)
+        return figures
+
+
+class BufferBench:
+    """Rise and fall delay of a buffer at one load, one transient an edge."""
+
+    def __init__(self, cell, header, netlist, vdd, folder, corner=""):
+        self.cell = cell
+        self.vdd = vdd
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.session = Session(folder)
+        self.record = Record(cell, corner)
+        self.warning = ""
+
+    def deck(self):
+        lines = [
+            f"* {self.cell} delay balance bench",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            OPTIONS,
+            f".param ramp={RAMP:.6g} start=0.5n first=0",
+            "vdd vdd 0 {vdd}",
+            "va a 0 pwl(0 {first*vdd} {start} {first*vdd} {start+ramp} {(1-first)*vdd})",
+            instance(self.cell, self.netlist, {"A": "a", "X": "x"}),
+            f"cx x 0 {BUFFER_LOAD:g}",
+            ".save v(a) v(x)",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def measure(self):
+        self.session.load(self.deck())
+        start = 0.5 * NS
+        stop = start + RAMP + 2 * NS
+        delays = {}
+        for sense, first in (("rise", 0), ("fall", 1)):
+            self.session.command(f"alterparam first={first}")
+            self.session.command("reset")
+            waves = self.session.tran(STEP, stop, MAX_STEP)
+            delays[sense] = buffer_delay(waves, self.vdd, sense == "rise", start + RAMP / 2,
+                                         stop)
+            self.record.runs.append({"step": sense, "tpd_s": delays[sense]})
+        excess = fall_excess_pct(delays["rise"], delays["fall"])
+        self.record.figures.update(tpd_rise_ps=delays["rise"] / PS,
+                                   tpd_fall_ps=delays["fall"] / PS,
+                                   tpd_mismatch_pct=abs(excess), tpd_fall_excess_pct=excess)
+        return self.record.figures
+
+
+# waveform readings, each failing on a wave that is missing or cannot be read
+
+def wave(waves, name):
+    if "time" not in waves or name not in waves:
+        raise MetaError(f"the run has no vector {name}")
+    return waves["time"], waves[name]
+
+
+def cleared(waves, vdd, at):
+    """Q must be low after the clearing edge, when the tested edge starts."""
+    time, q = wave(waves, "q")
+    try:
+        level = value_at(time, q, at)
+    except MeasureError as error:
+        raise MetaError(f"Q before the tested edge: {error}")
+    if level > 0.1 * vdd:
+        raise MetaError(f"Q is at {level:.3g} V before the tested edge, not cleared")
+
+
+def settled_high(waves, vdd, stop):
+    time, q = wave(waves, "q")
+    try:
+        return value_at(time, q, stop) > vdd / 2
+    except MeasureError as error:
+        raise MetaError(f"Q at the window's end: {error}")
+
+
+def resolution_delay(waves, vdd, edge, stop):
+    """CLK's 50% point to Q's last crossing of vdd/2 before the window ends, which must
+    leave Q high."""
+    time, q = wave(waves, "q")
+    try:
+        at, rose = last_crossing(time, q, vdd / 2, edge, stop)
+    except MeasureError as error:
+        raise MetaError(f"Q never resolved after the edge: {error}")
+    if not rose:
+        raise MetaError(f"Q resolved low at {at / NS:.4g} ns, inside the offsets that capture")
+    return at - edge
+
+
+def edge_delays(waves, vdd, rise_edge, fall_d, fall_edge, stop):
+    time, q = wave(waves, "q")
+    try:
+        rise = crossing(time, q, vdd / 2, True, rise_edge, fall_d) - rise_edge
+        fall = crossing(time, q, vdd / 2, False, fall_edge, stop) - fall_edge
+    except MeasureError as error:
+        raise MetaError(f"clock-to-Q with D settled: {error}")
+    return rise, fall
+
+
+def buffer_delay(waves, vdd, rising, edge, stop):
+    time, x = wave(waves, "x")
+    try:
+        return crossing(time, x, vdd / 2, rising, edge - RAMP, stop) - edge
+    except MeasureError as error:
+        raise MetaError(f"X after the input edge: {error}")
+
+
+def print_figures(figures, out):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MetaError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}", file=out)
