@@ -62,6 +62,7 @@ class Cell:
     stages: int = 1
     probe: str = ""             # stage 1's output, where a synchroniser's constraints are taken
     latches: tuple = field(default=())      # master, its inverse, slave, its inverse; a stage each
+    centres: tuple = field(default=())      # (job, coefficients) in place of constraint.CENTRES
 
 
 CELLS = {
@@ -73,6 +74,24 @@ CELLS = {
                        clock="CLK", data="D", stages=2, probe="q1",
                        latches=(("m1", "mb1", "s1", "sb1"), ("m2", "mb2", "s2", "sb2"))),
     "ux_clkbuf_4": Cell("ux_clkbuf_4", "buffer", ("A",), "X", tuple(LOADS_DRIVE_4)),
+}
+
+# Kit cells characterised only to set our figures against the kit's own Liberty. They are
+# kept out of CELLS, so they never reach our Liberty or specify blocks.
+REFERENCE = {
+    # latch nodes by their extracted names in the kit's layout: a_466_413 is the master
+    # (inverted D) and a_634_159 its inverter, a_891_413 the slave (Q) and a_1059_315 its
+    # inverter, which drives the Q buffer
+    "sky130_fd_sc_hd__dfxtp_1": Cell("sky130_fd_sc_hd__dfxtp_1", "flop", ("CLK", "D"), "Q",
+                                     tuple(LOADS_DRIVE_1), clock="CLK", data="D",
+                                     latches=(("a_634_159", "a_466_413", "a_1059_315",
+                                               "a_891_413"),),
+                                     # Its hold_rise falls with the D slew where ours rises,
+                                     # and the common centre missed it by up to 1.0 ns. We
+                                     # fitted these to 13-point sweeps of it at both
+                                     # corners, which they miss by up to 0.12 ns.
+                                     centres=(("hold_rise", (-0.001, 0.062, -0.088, 0.002,
+                                                             -0.124)),)),
 }
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)

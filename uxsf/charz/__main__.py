@@ -2,7 +2,7 @@ import argparse
 import sys
 import time
 
-from . import CELLS, CharzError, corners, result_path, write_result
+from . import CELLS, REFERENCE, CharzError, corners, result_path, write_result
 from ..spice import SimulationError
 from .measure import MeasureError
 
@@ -27,7 +27,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     jobs = _jobs()
     try:
-        cell = CELLS[args.cell]
+        cell = {**CELLS, **REFERENCE}[args.cell]
     except KeyError:
         parser.error(f"unknown cell {args.cell}")
     known = corners()

@@ -516,7 +516,7 @@ class ConstraintJob:
 
     def grid(self, copy, reference):
         key = copy.kind if copy.kind in ("high", "low") else self.job
-        constant, clk, data, both, delay = CENTRES[key]
+        constant, clk, data, both, delay = dict(self.cell.centres).get(key, CENTRES[key])
         rc = copy.rc / NS
         rd = copy.rd / NS
         centre = (constant + clk * rc + data * rd + both * rc * rd + delay * reference / NS) * NS
