@@ -116,3 +116,20 @@ quicklook: cells
 	            || exit 1; \
 	    done; \
 	done
+
+# The kit's sky130_fd_sc_hd__dfxtp_1 through our characterisation, set against the kit's
+# own Liberty. It is left out of all and test for CI time.
+REFERENCE_CELL := sky130_fd_sc_hd__dfxtp_1
+REFERENCE_JOBS := delay setup_rise setup_fall hold_rise hold_fall
+reference_results := $(foreach corner,$(CORNERS),$(foreach job,$(REFERENCE_JOBS),\
+    build/charz/$(corner)/$(REFERENCE_CELL)/$(job).json))
+
+.PHONY: reference
+reference: doc/reference_dfxtp_1.rst
+
+# signoff takes the kit's own layout, so there is no GDS of ours behind it
+build/extracted/$(REFERENCE_CELL).spice:
+	signoff extract signoff/uxsyncflop.toml $(REFERENCE_CELL) > /dev/null
+
+doc/reference_dfxtp_1.rst: $(reference_results) uxsf/views/reference.py
+	$(PYTHON) -m uxsf.views.reference
