@@ -1,4 +1,10 @@
+import json
 import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -241,3 +247,70 @@ def test_a_figure_that_is_not_a_number_is_not_printed(capsys):
     assert capsys.readouterr().out == "tau_ps = 70\n"
     with pytest.raises(MetaError, match="tau_agree_pct"):
         print_figures({"tau_agree_pct": float("nan")}, None)
+
+
+# one tau against plain ngspice decks, written apart from the session code
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def plain_clock_to_q(folder, netlist, past_balance):
+    """Clock-to-Q of dfxtp_1 with D's 50% point past_balance before CLK's, in a batch deck."""
+    ramp = 50e-12 / 0.6
+    clock = 1.2e-9 + ramp / 2
+    d_start = clock - past_balance - ramp / 2
+    lines = [
+        "* dfxtp_1 clock-to-Q near its balance point",
+        f".lib {MODELS} tt",
+        f".include {netlist}",
+        ".temp 25",
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18",
+        "vdd vdd 0 1.8",
+        f"vclk clk 0 pwl(0 0 0.1n 0 {0.1e-9 + ramp!r} 1.8 0.6n 1.8 {0.6e-9 + ramp!r} 0 "
+        f"1.2n 0 {1.2e-9 + ramp!r} 1.8)",
+        f"vd d 0 pwl(0 0 {d_start!r} 0 {d_start + ramp!r} 1.8)",
+        f"x1 clk d 0 0 vdd vdd q {KIT_FLOP}",
+        "cq q 0 5f",
+        ".tran 1p 4.25n 0 5p",
+        ".meas tran tcq trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 cross=LAST",
+        ".end",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output[-2000:]
+    found = re.search(r"^tcq\s*=\s*([-+0-9.e]+)", output, re.M)
+    assert found, output[-2000:]
+    return float(found[1])
+
+
+@pytest.mark.ngspice
+def test_tau_of_dfxtp_1_matches_a_slope_from_two_plain_decks(tmp_path):
+    extract = subprocess.run(["signoff", "extract", "signoff/uxsyncflop.toml", KIT_FLOP],
+                             cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert extract.returncode == 0, extract.stdout + extract.stderr
+    netlist = ROOT / "build/extracted" / f"{KIT_FLOP}.spice"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {MODELS} tt\n.temp 25\n.param vdd=1.8\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path / "bench"), SIGNOFF_VDD="1.8",
+                       SIGNOFF_CORNER="tt_025C_1v80")
+    (tmp_path / "bench").mkdir()
+    done = subprocess.run([sys.executable, "-m", "uxsf.meta", KIT_FLOP], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout + done.stderr
+    record = json.loads((tmp_path / "bench/meta.json").read_text())
+    tau, dt0 = record["fit"]["tau_s"], record["fit"]["dt0_s"]
+
+    # offsets that neither the fit nor the bench's own check used
+    near, far = 10**-14.75, 10**-13.25
+    tcq_near = plain_clock_to_q(tmp_path / "near", netlist, dt0 + near)
+    tcq_far = plain_clock_to_q(tmp_path / "far", netlist, dt0 + far)
+    slope = (tcq_near - tcq_far) / math.log(far / near)
+    assert slope == pytest.approx(tau, rel=0.1)
+    assert 50e-12 < tau < 90e-12
