@@ -100,21 +100,12 @@ test: $(VENV)/.installed
 clean:
 	rm -rf build
 
-# rise and fall balance of the built cells, one ngspice run and folder a deck and corner
-QUICKLOOK_CORNERS := tt:1.8:25 ss:1.6:100
+# rise and fall balance and tau of the built cells, through signoff's own runs of the
+# metastability benches at both corners
+META_BENCHES := meta_ux_dff_tg_1 meta_hd_dfxtp_1 meta_ux_clkbuf_4
 quicklook: cells
-	for deck in benches/quicklook/*.sp; do \
-	    signoff extract signoff/uxsyncflop.toml $$(basename $$deck .sp | cut -d_ -f2-) > /dev/null || exit 1; \
-	    for corner in $(QUICKLOOK_CORNERS); do \
-	        IFS=: read process vdd temp <<< "$$corner"; \
-	        run=build/quicklook/$$(basename $$deck .sp)_$$process; \
-	        mkdir -p $$run; \
-	        sed -e "s#@PDK_ROOT@#$(PDK_ROOT)#" -e "s#@ROOT@#$(CURDIR)#" -e "s#@PROCESS@#$$process#" -e "s#@VDD@#$$vdd#" \
-	            -e "s#@TEMP@#$$temp#" $$deck > $$run/deck.sp; \
-	        (cd $$run && OMP_NUM_THREADS=1 ngspice -b deck.sp) 2>&1 | grep -E "^(tcq|tpd)_" \
-	            | sed "s#^#$$process $$(basename $$deck .sp): #" \
-	            || exit 1; \
-	    done; \
+	for bench in $(META_BENCHES); do \
+	    signoff sim signoff/uxsyncflop.toml $$bench || exit 1; \
 	done
 
 # The kit's sky130_fd_sc_hd__dfxtp_1 through our characterisation, set against the kit's

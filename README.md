@@ -43,8 +43,11 @@ database and GDS are copied to `build/block`, where `signoff run` reads them.
 built, and does not rebuild it. The output of `signoff run` is
 also written to `build/signoff.log`.
 
-`make quicklook` prints the rise and fall balance of the built cells at tt and ss from
-the decks in `benches/quicklook`. `make views` copies the rebuilt LEF into `lef/` and the rebuilt Liberty into `lib/`, and
+`make quicklook` runs the metastability benches (`python -m uxsf.meta`) of ux_dff_tg_1,
+the kit's sky130_fd_sc_hd__dfxtp_1 and ux_clkbuf_4 through `signoff sim` at both corners
+and prints tau, T0 and the rise and fall balance. `make reference` characterises the
+kit's dfxtp_1 with our own jobs and writes `doc/reference_dfxtp_1.rst`, which sets the
+results beside the kit's Liberty. Neither is part of `make` or `make test`. `make views` copies the rebuilt LEF into `lef/` and the rebuilt Liberty into `lib/`, and
 regenerates the specify blocks of `verilog/` from the typical Liberty. These are
 committed. Sign-off compares the committed views with the rebuilt ones, so run it after
 a layout or characterisation change and commit the result. `make clean` removes `build/`.
@@ -94,6 +97,8 @@ The Makefile creates the venv with `python3`. Set `PYTHON3` to use another inter
 | uxsf/cells/ | generators: the flop pieces (clock pair, core, slave loops), the synchroniser, the buffer |
 | uxsf/spice/ | ngspice session through libngspice |
 | uxsf/charz/ | characterisation jobs: delay and energy, capacitance and leakage, setup, hold, pulse width |
+| uxsf/meta/ | metastability bench: balance point, tau and T0 fit, independent slope, rise and fall balance |
+| uxsf/views/ | the comparison of dfxtp_1 by our characterisation with the kit's Liberty |
 | uxsf/liberty.py, uxsf/templates/ | Liberty writer and its jinja2 template |
 | uxsf/specify.py | specify blocks of the Verilog models, from the typical Liberty |
 | cells/ | CDL schematics, written by hand |
