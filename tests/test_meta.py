@@ -249,24 +249,53 @@ def test_a_figure_that_is_not_a_number_is_not_printed(capsys):
         print_figures({"tau_agree_pct": float("nan")}, None)
 
 
-# one tau against plain ngspice decks, written apart from the session code
+# figures against plain ngspice decks, written apart from the session code
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
+FULL_RAMP = 50e-12 / 0.6
 
 
-def plain_clock_to_q(folder, netlist, past_balance):
-    """Clock-to-Q of dfxtp_1 with D's 50% point past_balance before CLK's, in a batch deck."""
-    ramp = 50e-12 / 0.6
-    clock = 1.2e-9 + ramp / 2
-    d_start = clock - past_balance - ramp / 2
-    lines = [
-        "* dfxtp_1 clock-to-Q near its balance point",
+def run_bench(folder, cell, netlist):
+    """The bench's command at tt, as signoff runs it, and the record it leaves."""
+    header = folder / "header.spice"
+    header.write_text(f".lib {MODELS} tt\n.temp 25\n.param vdd=1.8\n")
+    (folder / "bench").mkdir()
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(folder / "bench"), SIGNOFF_VDD="1.8",
+                       SIGNOFF_CORNER="tt_025C_1v80")
+    done = subprocess.run([sys.executable, "-m", "uxsf.meta", cell], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return json.loads((folder / "bench/meta.json").read_text())
+
+
+def plain_deck(folder, lines):
+    """Run a batch deck and return its one measure, in s."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text("\n".join(lines + [".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output[-2000:]
+    found = re.search(r"^(tcq|tpd)\s*=\s*([-+0-9.e]+)", output, re.M)
+    assert found, output[-2000:]
+    return float(found[2])
+
+
+def flop_deck(netlist, d_start, sense):
+    """dfxtp_1 cleared by one CLK pulse, then D rising at d_start ahead of the edge at 1.2 ns."""
+    ramp = FULL_RAMP
+    target = "cross=LAST" if sense == "last" else "rise=1"
+    return [
+        "* dfxtp_1 clock-to-Q",
         f".lib {MODELS} tt",
         f".include {netlist}",
         ".temp 25",
-        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18",
+        OPTIONS,
         "vdd vdd 0 1.8",
         f"vclk clk 0 pwl(0 0 0.1n 0 {0.1e-9 + ramp!r} 1.8 0.6n 1.8 {0.6e-9 + ramp!r} 0 "
         f"1.2n 0 {1.2e-9 + ramp!r} 1.8)",
@@ -274,43 +303,57 @@ def plain_clock_to_q(folder, netlist, past_balance):
         f"x1 clk d 0 0 vdd vdd q {KIT_FLOP}",
         "cq q 0 5f",
         ".tran 1p 4.25n 0 5p",
-        ".meas tran tcq trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 cross=LAST",
-        ".end",
+        f".meas tran tcq trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 {target}",
     ]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output[-2000:]
-    found = re.search(r"^tcq\s*=\s*([-+0-9.e]+)", output, re.M)
-    assert found, output[-2000:]
-    return float(found[1])
 
 
 @pytest.mark.ngspice
-def test_tau_of_dfxtp_1_matches_a_slope_from_two_plain_decks(tmp_path):
+def test_dfxtp_1_on_the_bench_against_plain_decks(tmp_path):
     extract = subprocess.run(["signoff", "extract", "signoff/uxsyncflop.toml", KIT_FLOP],
                              cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert extract.returncode == 0, extract.stdout + extract.stderr
     netlist = ROOT / "build/extracted" / f"{KIT_FLOP}.spice"
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {MODELS} tt\n.temp 25\n.param vdd=1.8\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(tmp_path / "bench"), SIGNOFF_VDD="1.8",
-                       SIGNOFF_CORNER="tt_025C_1v80")
-    (tmp_path / "bench").mkdir()
-    done = subprocess.run([sys.executable, "-m", "uxsf.meta", KIT_FLOP], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=900)
-    assert done.returncode == 0, done.stdout + done.stderr
-    record = json.loads((tmp_path / "bench/meta.json").read_text())
+    record = run_bench(tmp_path, KIT_FLOP, netlist)
     tau, dt0 = record["fit"]["tau_s"], record["fit"]["dt0_s"]
+    clock = 1.2e-9 + FULL_RAMP / 2
 
-    # offsets that neither the fit nor the bench's own check used
+    # the slope between two offsets that neither the fit nor the bench's check used
     near, far = 10**-14.75, 10**-13.25
-    tcq_near = plain_clock_to_q(tmp_path / "near", netlist, dt0 + near)
-    tcq_far = plain_clock_to_q(tmp_path / "far", netlist, dt0 + far)
+    tcq_near = plain_deck(tmp_path / "near",
+                          flop_deck(netlist, clock - dt0 - near - FULL_RAMP / 2, "last"))
+    tcq_far = plain_deck(tmp_path / "far",
+                         flop_deck(netlist, clock - dt0 - far - FULL_RAMP / 2, "last"))
     slope = (tcq_near - tcq_far) / math.log(far / near)
     assert slope == pytest.approx(tau, rel=0.1)
     assert 50e-12 < tau < 90e-12
+
+    # clock-to-Q with D settled half a nanosecond before the edge
+    settled = plain_deck(tmp_path / "settled",
+                         flop_deck(netlist, 1.2e-9 - 0.5e-9 - FULL_RAMP, "first"))
+    assert record["figures"]["tcq_rise_ps"] * PS == pytest.approx(settled, abs=0.5 * PS)
+
+
+@pytest.mark.ngspice
+def test_buffer_delays_on_the_bench_against_plain_decks(tmp_path):
+    netlist = ROOT / "build/extracted/ux_clkbuf_4.spice"
+    assert netlist.is_file(), "build ux_clkbuf_4 and extract it first (make)"
+    figures = run_bench(tmp_path, "ux_clkbuf_4", netlist)["figures"]
+    delays = {}
+    for sense, low, high in (("rise", 0, 1.8), ("fall", 1.8, 0)):
+        delays[sense] = plain_deck(tmp_path / sense, [
+            "* ux_clkbuf_4 delay at 20 fF",
+            f".lib {MODELS} tt",
+            f".include {netlist}",
+            ".temp 25",
+            OPTIONS,
+            "vdd vdd 0 1.8",
+            f"va a 0 pwl(0 {low} 0.5n {low} {0.5e-9 + FULL_RAMP!r} {high})",
+            "x1 a 0 0 vdd vdd x ux_clkbuf_4",
+            "cx x 0 20f",
+            ".tran 1p 2.6n 0 5p",
+            f".meas tran tpd trig v(a) val=0.9 {sense}=1 targ v(x) val=0.9 {sense}=1",
+        ])
+    assert figures["tpd_rise_ps"] * PS == pytest.approx(delays["rise"], abs=0.5 * PS)
+    assert figures["tpd_fall_ps"] * PS == pytest.approx(delays["fall"], abs=0.5 * PS)
+    excess = 200 * (delays["fall"] - delays["rise"]) / (delays["fall"] + delays["rise"])
+    assert figures["tpd_fall_excess_pct"] == pytest.approx(excess, abs=0.1)
