@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from plain import ngspice
 
 from uxsf.charz.measure import MeasureError, last_crossing
 from uxsf.meta import MetaError
@@ -274,16 +275,10 @@ def run_bench(folder, cell, netlist):
 
 def plain_deck(folder, lines):
     """Run a batch deck and return its one measure, in s."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text("\n".join(lines + [".end"]) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output[-2000:]
-    found = re.search(r"^(tcq|tpd)\s*=\s*([-+0-9.e]+)", output, re.M)
-    assert found, output[-2000:]
-    return float(found[2])
+    values = ngspice(folder, lines)
+    found = values.get("tcq", values.get("tpd"))
+    assert found and len(found) == 1, values
+    return found[0]
 
 
 def flop_deck(netlist, d_start, sense):

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..charz import ports
+from ..charz.deck import instance
 from ..charz.measure import MeasureError, crossing, last_crossing, value_at
 from ..spice import Session
 from . import MetaError
@@ -37,29 +37,12 @@ SETTLE = 0.5 * NS
 HIGH = 1.0 * NS
 FAR = 1e-6
 
-SUPPLIES = {"VPWR", "VPB"}
-GROUNDS = {"VGND", "VNB"}
-
 # Far tighter than characterisation, because the sweep resolves offsets of 1e-15 s. At
 # reltol 1e-5 clock-to-Q of dfxtp_1 scattered by 10 ps at 1e-14 and 1e-15 s, and its
 # fit missed the 5% residual bound.
 OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
 STEP = 1 * PS
 MAX_STEP = 5 * PS
-
-
-def instance(cell, netlist, nodes):
-    words = []
-    for port in ports(netlist, cell):
-        if port in SUPPLIES:
-            words.append("vdd")
-        elif port in GROUNDS:
-            words.append("0")
-        elif port in nodes:
-            words.append(nodes[port])
-        else:
-            raise MetaError(f"port {port} of {cell} has no node in the bench")
-    return "x1 " + " ".join(words) + f" {cell}"
 
 
 @dataclass
@@ -78,9 +61,7 @@ class Record:
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
-class FlopBench:
-    """Clock-to-Q against the data-to-clock offset of a rising-edge flop."""
-
+class Bench:
     def __init__(self, cell, header, netlist, vdd, folder, corner=""):
         self.cell = cell
         self.vdd = vdd
@@ -90,6 +71,16 @@ class FlopBench:
         self.record = Record(cell, corner)
         self.warning = ""
 
+    def top(self, title, nodes):
+        """Title, signoff's header and netlist, the bench's options, the supply and the cell."""
+        return [f"* {self.cell} {title}", f".include {self.header}",
+                f".include {self.netlist}", OPTIONS, "vdd vdd 0 {vdd}",
+                instance("1", self.cell, self.netlist, nodes, "vdd")]
+
+
+class FlopBench(Bench):
+    """Clock-to-Q against the data-to-clock offset of a rising-edge flop."""
+
     def deck(self):
         clk = ["0 0"]
         for index in range(5):
@@ -98,16 +89,10 @@ class FlopBench:
         data = ["0 0", "{d0} 0", "{d0+ramp} {vdd}", "{d1} {vdd}", "{d1+ramp} 0"]
         defaults = {"ramp": RAMP, **{f"c{index}": (index + 1) * NS for index in range(5)},
                     "d0": 1.5 * NS, "d1": 2.5 * NS}
-        lines = [
-            f"* {self.cell} metastability bench",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            OPTIONS,
+        lines = self.top("metastability bench", {"CLK": "clk", "D": "d", "Q": "q"}) + [
             ".param " + " ".join(f"{name}={value:.6g}" for name, value in defaults.items()),
-            "vdd vdd 0 {vdd}",
             "vclk clk 0 pwl(" + " ".join(clk) + ")",
             "vd d 0 pwl(" + " ".join(data) + ")",
-            instance(self.cell, self.netlist, {"CLK": "clk", "D": "d", "Q": "q"}),
             f"cq q 0 {LOAD:g}",
             ".save v(clk) v(d) v(q)",
             ".end",
@@ -209,28 +194,13 @@ class FlopBench:
         return figures
 
 
-class BufferBench:
+class BufferBench(Bench):
     """Rise and fall delay of a buffer at one load, one transient an edge."""
 
-    def __init__(self, cell, header, netlist, vdd, folder, corner=""):
-        self.cell = cell
-        self.vdd = vdd
-        self.header = Path(header).resolve()
-        self.netlist = Path(netlist).resolve()
-        self.session = Session(folder)
-        self.record = Record(cell, corner)
-        self.warning = ""
-
     def deck(self):
-        lines = [
-            f"* {self.cell} delay balance bench",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            OPTIONS,
+        lines = self.top("delay balance bench", {"A": "a", "X": "x"}) + [
             f".param ramp={RAMP:.6g} start=0.5n first=0",
-            "vdd vdd 0 {vdd}",
             "va a 0 pwl(0 {first*vdd} {start} {first*vdd} {start+ramp} {(1-first)*vdd})",
-            instance(self.cell, self.netlist, {"A": "a", "X": "x"}),
             f"cx x 0 {BUFFER_LOAD:g}",
             ".save v(a) v(x)",
             ".end",
