@@ -176,7 +176,7 @@ We took two fingers because, with one finger each, a schematic estimate did not 
 the 25 ps slave row at tt, while two fingers did, with little margin. A third lvt
 finger bought nothing in the same estimate, because the output inverter's gate, the
 pass pfet's drain and the wiring dominate the capacitance of S. The metastability bench
-(build step 5) measures the row on the extracted netlist.
+(issue 10) measures the row on the extracted netlist.
 
 The loop sits in an island of its own between the latch and the output inverter. Its
 columns, left to right, are SB, S gate, rail, SB gate, N2 and P2, SB gate, rail, S gate
@@ -289,14 +289,14 @@ Rise and fall balance
 
 The slave pass pfet was widened from 0.42 to 0.80 um and the output pfet narrowed from
 1.0 to 0.84 um after the first layout (commit 170f6e6) showed clock-to-Q falling 17%
-slower than rising at tt on the deck below. ux_clkbuf_4 started with 0.42 um output
-nfets (commit 207c777) and a fall 14% slower than the rise.
-The decks in ``benches/quicklook`` measure the balance on the extracted netlist with
-50% thresholds. They are a quick look for the generators and not the specification's
-benches, which come with the metastability bench (build step 5).
+slower than rising at tt. ux_clkbuf_4 started with 0.42 um output nfets (commit 207c777)
+and a fall 14% slower than the rise. Both were measured then on quick-look decks, which
+the metastability bench has since replaced, so the project has one way to measure
+clock-to-Q.
 
-The ux_dff_tg_1 and ux_clkbuf_4 figures below were printed by ``make quicklook`` on
-commit c6d4a08, and the ux_dff_hard_1 figures by the same target on commit 6e2d76a.
+The bench (next section) takes the balance on the extracted netlist with 50 ps ramps
+(20% to 80%) on CLK, D and A, 50% thresholds, 5 fF on Q and 20 fF on X. The figures
+below come from ``signoff run`` in the CI run on c4e0457.
 
 .. list-table::
    :header-rows: 1
@@ -304,35 +304,35 @@ commit c6d4a08, and the ux_dff_hard_1 figures by the same target on commit 6e2d7
    * - Figure
      - tt, 1.8 V, 25 C
      - ss, 1.6 V, 100 C
-   * - ux_dff_tg_1 tcq rise / fall, 5 fF, 83 ps clock edge
-     - 312.6 / 313.9 ps (0.4%)
-     - 504.4 / 513.4 ps (1.8%)
-   * - ux_clkbuf_4 tpd rise / fall, 20 fF, 75 ps input edge
-     - 156.2 / 163.8 ps (4.8%)
-     - 243.0 / 232.2 ps (4.5%)
-   * - ux_dff_hard_1 tcq rise / fall, 5 fF, 83 ps clock edge
-     - 342.9 / 395.5 ps (14.3%)
-     - 560.9 / 655.3 ps (15.5%)
+   * - ux_dff_tg_1 tcq rise / fall
+     - 312.7 / 313.8 ps (0.4%)
+     - 503.3 / 513.0 ps (1.9%)
+   * - sky130_fd_sc_hd__dfxtp_1 tcq rise / fall
+     - 322.4 / 324.7 ps (0.7%)
+     - 523.0 / 537.3 ps (2.7%)
+   * - ux_clkbuf_4 tpd rise / fall
+     - 158.0 / 166.1 ps (4.99%)
+     - 245.1 / 234.7 ps (4.4%)
 
-Note that the buffer's mismatch changes sign between the corners. The hvt pull-up
-loses more strength than the nfet from tt to ss, so no single p to n ratio is balanced
-at both. The output nfet width of 0.60 um puts the two corners on either side of zero.
-A trial layout with 0.65 um nfets, never committed, gave 2.5% at tt but 7.0% at ss
-on the same deck. The specification's 5% row
-can still fail under the spec bench's own load and edge, and it stays pending until
-that bench runs.
+ux_clkbuf_4 meets the 5% row at tt by 0.01 point, which is no margin at all. Its
+mismatch changes sign between the corners, because the hvt pull-up loses more strength
+than the nfet from tt to ss, so no single p to n ratio is balanced at both. The output
+nfet width of 0.60 um puts the two corners on either side of zero. A trial layout with
+0.65 um nfets, never committed, gave 2.5% at tt but 7.0% at ss on the old quick-look
+deck, so a wider nfet trades the tt margin for an ss miss. A finer step (0.62 um) is the
+next thing to try when the buffer is redrawn.
 
-ux_dff_hard_1 is out of balance because its slave loop loads S with 2.24 um of gate
-where ux_dff_tg_1 has 0.84 um, and S rises through the master's 0.42 um hvt pfet and the
-pass gate. Q therefore falls late. The hard cell keeps every device outside the pair as
-in ux_dff_tg_1, so no other device was resized to win the balance back. That is left to
-the redesign against the specification's bench (build step 5), together with the slave
-tau below.
+ux_dff_hard_1 is out of balance. The quick-look deck gave 14.3% at tt and 15.5% at ss on
+commit 6e2d76a, with Q falling late. Its slave loop loads S with 2.24 um of gate where
+ux_dff_tg_1 has 0.84 um, and S rises through the master's 0.42 um hvt pfet and the pass
+gate. The bench of ux_dff_hard_1 comes with the slave's own tau (issue 10), and the
+resizing outside the loop with the core change (issue 15).
 
 Slave tau of the hard cells
 ---------------------------
 
-The slave tau rows are measured by the metastability bench, which is not built yet.
+The slave tau rows are measured by the second part of the metastability bench (issue 10),
+which is not built yet.
 While drawing, we estimated them on copies of the extracted netlists with a script
 that is not kept in the repository. It holds CLK low, starts S from the slave's own
 balance point plus and minus 0.1 mV, and fits ln|V(S)a - V(S)b| between 20 and 400 mV.
@@ -349,6 +349,167 @@ its stage 1 is slower than ux_dff_hard_1. The tt row therefore needs changes out
 cross-coupled pair, such as wider clocked feedback devices or a lighter output stage,
 and a clock route that keeps off stage 1's island. Those changes belong to the redesign
 against the bench, and the rows stay in ``signoff/pending`` until then.
+
+Metastability bench
+-------------------
+
+The bench gives the figures that a user picks a synchroniser by: the resolution
+constant tau, T0 and the balance of rise and fall clock-to-Q. It is one command,
+``python -m uxsf.meta CELL``, which signoff runs at each corner as the [[bench]]
+meta_CELL of ``signoff/uxsyncflop.toml``. The command includes signoff's
+``$SIGNOFF_HEADER`` (models, temperature and vdd of the corner) and ``$SIGNOFF_NETLIST``
+(signoff's own extraction of the cell) in its deck, works in ``$SIGNOFF_DIR`` and
+prints its figures as ``name = number``. It runs one libngspice session with the models
+loaded once and one thread, and every run differs from the others only in deck
+parameters. The kit's sky130_fd_sc_hd__dfxtp_1, extracted by signoff from the kit's
+layout, runs on the same bench as meta_hd_dfxtp_1, as the reference of the study.
+
+CLK and D are straight ramps of 83.3 ps from rail to rail (50 ps from 20% to 80%), and
+Q drives 5 fF. A first CLK pulse at 0.1 ns with D low clears Q. The tested edge starts at
+1.2 ns, its 50% point at 1.242 ns, and CLK then stays high for a window of 3 ns, so that
+even the slowest resolution settles. The offset dt is the time from D's 50% point to
+CLK's, positive when D comes first. The steps of a flop are:
+
+1. With D settled 0.5 ns before the edge, clock-to-Q rise is taken at the tested edge,
+   and clock-to-Q fall at the next edge after D has fallen.
+2. dt is bisected from -200 to 200 ps over 24 steps, to a bracket of 2.4e-17 s. A run
+   captures when Q is above vdd/2 at the window's end. Both ends of the bracket are run
+   first, and the bench fails unless the lower end leaves Q low and the upper end
+   captures.
+3. Clock-to-Q is taken at the bracket's capturing end plus 10^-k s, for k from 12 to 15 in
+   half decades. It runs from CLK's 50% point to Q's last crossing of vdd/2 before the
+   window ends, which must be a rising one.
+4. tcq = a - tau ln(dt - dt0) is fitted to those seven points by least squares, with dt0
+   as a third parameter that starts at the bisected balance and must stay short of the
+   nearest point. A fit whose RMS residual is above 5% of tau gives no tau.
+5. tau_check is the slope of clock-to-Q between the fitted dt0 + 10^-12.75 s and
+   dt0 + 10^-14.25 s, two more runs that the fit did not use, and tau_agree_pct is
+   ``|tau - tau_check| / tau`` in percent.
+
+The bench is far tighter than characterisation: ``reltol=1e-6``, ``abstol=1e-15``,
+``vntol=1e-9`` and ``chgtol=1e-18``, with a 1 ps print step and a 5 ps step limit. In a
+probe run while the bench was written, reltol 1e-5 left clock-to-Q of dfxtp_1 at tt
+scattered by about 10 ps at 1e-14 and 1e-15 s, and its fit missed the 5% bound (7.2%).
+The offsets are written to the deck with 17 digits, because alterparam's default of six
+would round an offset of 1e-17 s away on a 1.2 ns edge.
+
+T0 follows from the fit as T0 = exp(a / tau), with dt in seconds, so that
+tcq = tau ln(T0 / (dt - dt0)). A D edge that arrives within T0 exp(-t / tau) of the
+balance point, on the capturing side, leaves Q later than t after CLK. The bench measures
+only that side. For an MTBF the window is commonly taken as the same on both sides of
+balance, which doubles it.
+
+As an example, dfxtp_1 at tt in the CI run on c4e0457 fitted tau = 67.81 ps and
+T0 = 7.43e-10 s. At 1e-13 s past balance the fit gives
+tcq = 67.81 ps x ln(7.43e-10 / 1e-13) = 604.5 ps, where the run at that point
+measured 603.2 ps. A clock-to-Q of 1 ns is exceeded for D within
+7.43e-10 s x exp(-1000 / 67.81) = 2.9e-16 s of balance on the capturing side.
+
+A flop's bench is 36 transients (one balance run, the bracket's two ends, 24 bisection
+steps, seven sweep points and two check points) and about 153 ns of simulated time at a
+corner, against the plan's estimate of about 50 transients of 3 ns. Where the fit gives
+no tau, the check points are not run, and the bench is 34 transients and 145 ns.
+meta_ux_clkbuf_4 is two transients a corner, one for each edge of A at 20 fF, and
+prints tpd_mismatch_pct. The run times are given under CI time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - tau_ps, t0_s
+     - the fitted resolution constant and T0
+   * - tau_check_ps, tau_agree_pct
+     - the slope outside the fit, and its distance from tau
+   * - dt0_ps, fit_rms_pct
+     - the fitted balance offset, and the fit's RMS residual as a share of tau
+   * - dt0_bisected_ps
+     - the middle of the bisection's final bracket
+   * - tcq_rise_ps, tcq_fall_ps
+     - clock-to-Q with D settled
+   * - tcq_mismatch_pct, tcq_fall_excess_pct
+     - ``200 |fall - rise| / (fall + rise)``, and the same with its sign, positive when
+       the fall is later
+   * - tpd_rise_ps, tpd_fall_ps, tpd_mismatch_pct, tpd_fall_excess_pct
+     - the same for a buffer
+
+A fit that gives no tau leaves out tau_ps, t0_s, tau_check_ps, tau_agree_pct and dt0_ps
+and keeps the rest, so signoff reports the rows that need tau as not measured while the
+balance rows are still judged. A failed simulation, a Q that is not cleared before the
+tested edge, a bracket that does not hold the balance point or a sweep point that does
+not capture stops the bench with a non-zero exit. Each run's offsets, captures and
+clock-to-Q go to ``meta.json`` in the run folder.
+
+The figures below come from ``signoff run`` in the CI run on c4e0457.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ux_dff_tg_1, tt
+     - dfxtp_1, tt
+     - ux_dff_tg_1, ss
+     - dfxtp_1, ss
+   * - tau
+     - none (fit residual 8.7% of tau)
+     - 67.81 ps
+     - none (fit residual 10.0% of tau)
+     - 163.1 ps
+   * - T0
+     - none
+     - 7.43e-10 s
+     - none
+     - 2.80e-10 s
+   * - tau_check (agreement)
+     - none
+     - 68.68 ps (1.3%)
+     - none
+     - 163.6 ps (0.28%)
+   * - balance offset dt0
+     - -25.41 ps (bisected)
+     - 43.48 ps
+     - -32.88 ps (bisected)
+     - 90.60 ps
+   * - tcq rise / fall
+     - 312.7 / 313.8 ps
+     - 322.4 / 324.7 ps
+     - 503.3 / 513.0 ps
+     - 523.0 / 537.3 ps
+   * - tcq mismatch
+     - 0.36%
+     - 0.71%
+     - 1.9%
+     - 2.7%
+
+The dfxtp_1 figures agree with the plan's probe of the same method (about 70 ps at tt
+and 168 ps at ss). ux_dff_tg_1 gives no tau at either corner, because its clock-to-Q is
+not log-linear over the fitted decades. Between neighbouring sweep points its slope
+grows from 58 to 79 ps at tt and from 164 to 258 ps at ss, where dfxtp_1 holds
+64 to 71 ps and 161 to 166 ps. The slope at the smallest offsets is above the kit's, so the master of
+ux_dff_tg_1 resolves more slowly than dfxtp_1's, and well over the stretch rows of 60
+and 145 ps.
+
+A probe run of this change at tt, not kept, shows where the bend comes from. It took the
+two runs 1e-16 s either side of the bisected balance and followed the difference of
+their master nodes M. The growth of that difference slows as the hung master settles.
+Its local time constant is 63 ps 300 ps after the edge, 85 ps at 500 ps and 91 ps at
+900 ps, while M itself drifts from 0.93 to 0.81 V. A run far from balance leaves while
+the loop is still fast, and a run near balance stays until it is slow, so the sweep
+sees a slope that grows with depth. We have not yet found which node of the master
+settles that slowly. ux_dff_tg_1 also balances with D 25 ps after CLK, where dfxtp_1
+balances with D 43 ps before it, which fits the cell's positive hold for a rising D.
+The core change (issue 15) redraws the master's input and is the place to look again.
+tau_agree_ux_dff_tg_1 stays in ``signoff/pending`` with these values.
+
+``tests/test_meta.py`` holds the bench's tests. The fit returns tau within 2% on
+synthetic curves that flatten at large offsets, carry noise at small ones or have dt0
+5e-16 s away from the seed, and a residual just past 5% of tau fails, as do a bracket
+that does not hold the balance point, a Q that resolves low, and missing or garbled
+waveforms. Swapping the rise and fall edges of a synthetic run changes the sign of the
+mismatch. On ngspice, the tau of dfxtp_1 at tt is compared within 10% with the slope
+between two plain batch decks at 10^-13.25 and 10^-14.75 s past the fitted balance,
+which neither the fit nor the check used, and its settled clock-to-Q and the delays of
+ux_clkbuf_4 are compared within 0.5 ps with plain decks.
 
 Characterisation
 ----------------
@@ -504,9 +665,7 @@ b1c5bd8, from the CI run on 5edf7c2) with the kit's own tt Liberty for sky130_fd
 sky130_fd_sc_hd__clkbuf_4. Both use the same index series at tt, so every figure is the
 same table entry: CLK or A slew 53 ps and load 3.4 fF for the flops (5.1 fF for the
 buffers), entry [2][2], and CLK and D slew 0.5 ns for setup and hold, entry [1][1].
-The kit's figures come from its own characterisation, not from our runs, so a
-difference of a few percent says little. A comparison on one deck, with dfxtp_1 run
-through our characteriser, comes with the metastability bench (build step 5). The ss
+The kit's figures come from its own characterisation, not from our runs. The ss
 Liberty of the kit uses another index series and is left out here.
 
 .. list-table::
@@ -557,6 +716,18 @@ Liberty of the kit uses another index series and is left out here.
      - 0.24 nW
      - 0.48 nW
      - 0.008 nW
+
+To see how far our characterisation sits from the kit's, ``make reference`` runs
+dfxtp_1 itself, on signoff's extraction of the kit's layout, through our delay, setup and
+hold jobs, and ``doc/reference_dfxtp_1.rst`` (written by ``python -m uxsf.views.reference``)
+sets the results beside the kit's Liberty at every entry whose index values both share.
+At tt and the entries above, our jobs give dfxtp_1 a clock-to-Q of 312 / 319 ps against
+the kit's 307 / 297 ps, a Q slew of 54 / 31 ps against 47 / 30 ps, setup 14 and 25 ps
+longer and hold within 3 ps of the kit's. So our characterisation reads dfxtp_1 up to 7%
+slower than the kit does at tt, and our cells' figures in the table above should be set
+against the kit with that in mind. At ss only the smallest entry is shared (0.01 ns and
+0.5 fF), where our jobs give dfxtp_1 455 / 487 ps against the kit's 566 / 524 ps, 20%
+and 7% faster. We have not found where the kit's ss Liberty takes the difference from.
 
 ux_dff_tg_1 matches the kit flop's clock-to-Q and clock energy and is balanced to 1%,
 which the kit flop is not. Its weak points are D's capacitance and hold. D drives the
@@ -665,8 +836,12 @@ Sign-off at this landing
 
 ``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
 arcs, rebuilt and faults for the four cells at both corners, and routed for the block
-gray_ptr. The specification rows are open and listed in ``signoff/pending`` with the
-build step or issue that brings each. The arcs check re-simulates delays, slews, energies, capacitances,
+gray_ptr. Of the specification rows, the benches of issue 9 meet
+tcq_mismatch_ux_dff_tg_1 and tpd_mismatch_ux_clkbuf_4 at both corners, and the
+reference's stretch rows tcq_mismatch_hd_dfxtp_1 and tau_agree_hd_dfxtp_1.
+tau_agree_ux_dff_tg_1 is not measured, because the bench's fit gives ux_dff_tg_1 no tau
+(Metastability bench). The other rows are open and listed in ``signoff/pending`` with
+the issue or build step that brings each. The arcs check re-simulates delays, slews, energies, capacitances,
 leakage, setup, hold and pulse widths of the flops and the buffer, but it notes that
 no input sequence shows the setup and hold of ux_sync2_1 at Q, so it does not simulate
 them. ``tests/test_constraint.py`` runs one setup point of the synchroniser on ngspice
@@ -695,9 +870,9 @@ Two layout faults are planted in copies by signoff's faults check, and both fail
 Parts not built yet
 -------------------
 
-The second and third readings of the plan set rules for the metastability bench, which
-does not exist yet. The bench must follow them when it is written. The cases are S1,
-S2, T1 and T3 to T5 in ``doc/design_review.rst``, with rows plan:review:S1 and so on
+The second and third readings of the plan set rules for the second part of the
+metastability bench (issue 10), which must follow them when it is written. The cases
+are S1, S2, T1 and T5 in ``doc/design_review.rst``, with rows plan:review:S1 and so on
 in ``signoff/pending``.
 
 * The slave tau is fitted only on growth that starts below 20 mV with the slave isolated
@@ -709,9 +884,6 @@ in ``signoff/pending``.
 * Synchroniser skew is taken at the extracted gate terminals of each stage's clocked
   devices, for both clock phases and both edges, as the greatest difference between
   stages. The bench fails if two stages resolve to one node.
-* dt0 is fitted together with tau and T0, seeded from a bisection of 24 steps, because
-  the bisection ends below the solver's floor of about 5e-16 s.
-* A bench is about 50 transients of 3 ns for a flop at a corner.
 * The slave-feedback fault cuts the clocked feedback inverter's output from S and leaves
   its drains on the rails, so the operating point still solves.
 

@@ -12,9 +12,10 @@ plan, section Build order), called build step N below, or to an open issue. Such
 says not built yet and gives the keys under which signoff/pending lists what is missing.
 
 S1 to S4 came from reading the plan and the specification. S3 and S4 are built with the
-characteriser. S1 and S2 concern the metastability bench, which does not exist yet, so
-for them we record the rule that it has to follow. T1 to T5 are listed in their own
-table at the end.
+characteriser. S1 and S2 concern the second part of the metastability bench (issue 10),
+so for them we record the rule that it has to follow. The bench's first part (issue 9)
+measures the balance point, tau, T0 and the rise and fall balance of ux_dff_tg_1, the
+kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end.
 
 .. list-table::
    :header-rows: 1
@@ -57,10 +58,14 @@ table at the end.
      - The fit uses 1e-12 to 1e-15 s in half decades and the check uses
        10^-12.75 and 10^-14.25 s. A fit whose RMS residual is above 5% of tau fails,
        and the bisection has 40 steps.
-     - Not built yet. Pytests of the fit on synthetic curves that flatten at large
-       offsets and carry noise at small ones, and the reference bench on
-       sky130_fd_sc_hd__dfxtp_1, come with build step 5. Pending:
-       plan:part:metastability_bench, plan:spec:tau_agree_hd_dfxtp_1.
+     - Built in issue 9 (``uxsf/meta``), with the 24-step bisection of T3 in place of
+       40 steps. ``tests/test_meta.py`` fits synthetic curves that flatten at large
+       offsets (test_fit_holds_tau_on_a_curve_that_flattens_at_large_offsets) and carry
+       noise at small ones (test_fit_holds_tau_with_noise_at_small_offsets) to within 2%
+       of tau, and fails a residual just past 5%. In ``signoff run`` of the CI run on
+       c4e0457 the reference bench meta_hd_dfxtp_1 gives tau_agree 1.3% at tt and 0.28%
+       at ss. ux_dff_tg_1 is not log-linear even inside the window (fit residual 8.7%
+       and 10.0% of tau), so it gets no tau. Pending: uxsyncflop:spec:tau_agree_ux_dff_tg_1.
    * - R4
      - Characterisation was estimated about five times too low. Bisecting 3 x 3 setup
        and hold tables point by point in 12 steps costs 432 transients (about 13
@@ -79,7 +84,7 @@ table at the end.
        constraint by more than 4 ps against 1e-4. doc/design.rst (CI time) gives the
        transients, simulated time and CPU time of every cell and corner from the CI run
        on 3562722 pinned to two cores, 3760 CPU seconds of jobs and 38 min 20 s for the
-       whole run.
+       whole run. doc/design.rst (CI time) gives the runs with the benches of issue 9.
    * - R5
      - Four area limits were rounded down below their own caps (22 sites is
        27.5264 um² against a max of 27.526), so ux_dff_hard_1, ux_sync2_1,
@@ -221,9 +226,9 @@ Third reading
 -------------
 
 The third reading covered characterisation, the metastability bench, the faults and the
-budget. Nothing was simulated for it. T2 is built with the characteriser. The others
-belong to the metastability bench, whose first part is issue 9 (T3, T4) and whose second
-part is issue 10 (T1, T5), so their rows give the rule and the test that will cover it.
+budget. Nothing was simulated for it. T2 is built with the characteriser, and T3 and T4
+with the first part of the metastability bench (issue 9). T1 and T5 belong to its second
+part (issue 10), so their rows give the rule and the test that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -258,15 +263,18 @@ part is issue 10 (T1, T5), so their rows give the rule and the test that will co
        (test_flop_plan_moves_the_output_at_the_last_stage), and a crossing just past
        its window fails (``tests/test_measure.py``,
        test_crossing_just_past_the_window_end_fails). signoff's arcs check passes at
-       ss_100C_1v60 for all four cells in the CI run on CIRUN.
+       ss_100C_1v60 for all four cells in the CI run on c4e0457.
    * - T3
      - The bisection runs 20 steps below the solver's floor of about 5e-16 s, so dt0 is
        off by up to that floor, and the seven-point fit then leaves an RMS residual of 6
        to 11% of tau and voids intact cells.
      - medium
      - dt0 is fitted as a third parameter, seeded from a bisection of 24 steps.
-     - Not built yet, issue 9. A pytest of the fit on a synthetic curve whose dt0 is
-       5e-16 s away from the bisected one. Pending: plan:part:metastability_bench.
+     - Built in issue 9. ``tests/test_meta.py``
+       (test_fit_finds_a_balance_point_half_a_femtosecond_off) fits curves whose dt0 is
+       5e-16 s after and before the seed, and finds tau within 2% and dt0 within
+       2e-17 s. In the CI run on c4e0457 the fit moved dfxtp_1's balance point by
+       0.13 fs at tt and 0.022 fs at ss from the bisected one.
    * - T4
      - Eight cells at two corners with 100 transients each is 43 to 51 CPU minutes
        against the bench budget of 30, before the synchronisers on their RC netlists.
@@ -274,9 +282,12 @@ part is issue 10 (T1, T5), so their rows give the rule and the test that will co
      - About 50 transients of 3 ns a bench, the slave bisection starting from the
        master's bracket, cost counted in simulated time and devices, and the stage
        budget set from a timed ux_sync3_1 bench at ss.
-     - Not built yet, issue 9. Every issue that adds work writes CI time on all cores
-       and pinned to two in doc/design.rst (CI time). For this landing the CI run on
-       CIRUN gives both. Pending: plan:part:metastability_bench.
+     - Built in part in issue 9. A flop's bench is 36 transients and about 153 ns of
+       simulated time at a corner (34 and 145 ns where the fit gives no tau), and
+       ux_clkbuf_4's is two. doc/design.rst (CI time) gives the benches' run times
+       on eight cores and pinned to two. The stage
+       budget from a timed ux_sync3_1 bench at ss waits for that cell (issue 18).
+       Pending: plan:review:T4.
    * - T5
      - A slave-feedback patch that leaves SB's gates floating in both netlists passes
        lvs but can leave ngspice with a singular operating point, so the run is void
