@@ -912,9 +912,19 @@ reltol 1e-4, and the Liberty it built is the one committed in 94b021a. The run o
      - 798 s
      - 204 s
      - 16 min 46 s
+   * - c4e0457, eight cores, with the benches
+     - 652 s
+     - 312 s
+     - 16 min 10 s
+   * - b3f0afb, two cores, with the benches
+     - 2005 s
+     - 435 s
+     - 40 min 45 s
 
-``make test`` is the pytest run (252 tests, 74 s on two cores) and ``signoff run``,
-which took the other three minutes of it. signoff runs its checks side by side, and the
+Both runs of issue 9 ended SIGNOFF OPEN with only specification rows open, and gave
+the same bench figures to the last printed digit. On 3562722 ``make test`` was the
+pytest run (252 tests, 74 s on two cores) and ``signoff run``, which took the other
+three minutes of it. signoff runs its checks side by side, and the
 longest, arcs, took 172 s. The routed block adds about two minutes to ``make``. Its flow steps sum to under
 a minute, and a separate ``make block`` pinned to two cores took 1 min 49 s.
 
@@ -979,6 +989,50 @@ only that change took 47 min 54 s, with 4730 CPU seconds of jobs. The second is 
 coarse walk of the constraint jobs, which cut each table from 14 transients to 11 or 12
 and the jobs to 3760 CPU seconds. The walk gave a Liberty equal byte for byte to that of
 the full sweep at both corners (the run on 3562722 against the run on 4812f95).
+
+The benches of issue 9 run inside ``signoff run``, each corner of each bench in its
+own process and side by side with the other checks. Their own run times, as each
+bench printed them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Transients a corner
+     - Eight cores (c4e0457), tt / ss
+     - Two cores (b3f0afb), tt / ss
+   * - meta_ux_dff_tg_1
+     - 34
+     - 35 / 30 s
+     - 30 / 31 s
+   * - meta_hd_dfxtp_1
+     - 36
+     - 46 / 37 s
+     - 40 / 39 s
+   * - meta_ux_clkbuf_4
+     - 2
+     - 1 / 2 s
+     - 1 / 1 s
+
+That is 142 CPU seconds on two cores. On b3f0afb the spec check took 123 s and arcs,
+still the longest, 233 s, so ``signoff run`` took about four minutes of the 435 s of
+``make test``. The pytest run grew from 74 s to 192 s (303 tests), mostly by the two
+tests that run the bench of dfxtp_1 and ux_clkbuf_4 beside plain decks, about 90 s.
+The characterisation jobs summed to 3702 CPU seconds on two cores: 2604 s for
+ux_sync2_1, 590 s for ux_dff_hard_1, 467 s for ux_dff_tg_1 and 41 s for ux_clkbuf_4.
+
+For ten cells on two cores we project from these sums. A fresh characterisation is
+about 12,300 CPU seconds: four flops at about 470 to 590 s, three synchronisers at
+about 2600 s (ux_sync2_1), 3900 s (three stages) and 3600 s (with the reset arcs), and
+three small cells at under 50 s each. That is about 100 minutes on two cores before
+anything else, far over the 60-minute limit, which is why issue 17 commits the
+characterisation results as views. The benches come to about 1,800 CPU seconds: five
+flops with dfxtp_1 at about 36 s a corner, three RC synchronisers at about five times
+that, and the two slave-fault entries, before the slave bisection of issue 10 adds its
+own runs. With arcs at about 580 s for ten cells and the rest of ``signoff run``, pytest,
+the cells and the block, a run with committed characterisation results comes to about
+30 minutes on two cores. The slave bisection and the timed ux_sync3_1 bench at ss
+(review case T4) will set the benches' share more firmly.
 
 We also tried merging each supply net of ux_sync2_1 into its port. In the same profile
 it cut the factoring time tenfold and the analysis time threefold, but it moved the
