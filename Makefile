@@ -116,7 +116,8 @@ reference_results := $(foreach corner,$(CORNERS),$(foreach job,$(REFERENCE_JOBS)
     build/charz/$(corner)/$(REFERENCE_CELL)/$(job).json))
 
 .PHONY: reference
-reference: doc/reference_dfxtp_1.rst
+reference: $(VENV)/.installed
+	$(MAKE) -j$(NPROC) doc/reference_dfxtp_1.rst
 
 # signoff takes the kit's own layout, so there is no GDS of ours behind it
 build/extracted/$(REFERENCE_CELL).spice:

@@ -352,3 +352,45 @@ def test_buffer_delays_on_the_bench_against_plain_decks(tmp_path):
     assert figures["tpd_fall_ps"] * PS == pytest.approx(delays["fall"], abs=0.5 * PS)
     excess = 200 * (delays["fall"] - delays["rise"]) / (delays["fall"] + delays["rise"])
     assert figures["tpd_fall_excess_pct"] == pytest.approx(excess, abs=0.1)
+
+
+# what the bench prints with and without a fit
+
+class Steps:
+    """A flop bench whose runs are replaced by fixed results."""
+
+    def __init__(self, fitted):
+        from uxsf.meta.bench import FlopBench, Record
+        from uxsf.meta.fit import Fit
+
+        self.bench = FlopBench.__new__(FlopBench)
+        self.bench.record = Record("cell", "tt")
+        self.bench.warning = ""
+        self.bench.load = lambda: None
+        self.bench.balance_run = lambda: (300 * PS, 310 * PS)
+        self.bench.balance = lambda: (SEED - 1e-17, SEED + 1e-17)
+        if fitted:
+            found = Fit(a=LEVEL, tau=TAU, dt0=SEED, rms=0.01 * TAU)
+            self.bench.tau = lambda low, high: (found, 0.95 * TAU)
+        else:
+            def refuse(low, high):
+                raise FitError("the fit's RMS residual is 8.7% of tau", 0.087)
+            self.bench.tau = refuse
+
+
+def test_bench_without_a_fit_keeps_the_balance_and_leaves_out_tau():
+    bench = Steps(fitted=False).bench
+    figures = bench.measure()
+    assert figures["tcq_mismatch_pct"] == pytest.approx(200 * 10 / 610)
+    assert figures["fit_rms_pct"] == pytest.approx(8.7)
+    assert not {"tau_ps", "t0_s", "tau_check_ps", "tau_agree_pct", "dt0_ps"} & set(figures)
+    assert "8.7%" in bench.warning
+
+
+def test_bench_with_a_fit_prints_tau_and_its_agreement():
+    bench = Steps(fitted=True).bench
+    figures = bench.measure()
+    assert figures["tau_ps"] == pytest.approx(70)
+    assert figures["tau_agree_pct"] == pytest.approx(5)
+    assert figures["t0_s"] == pytest.approx(math.exp(LEVEL / TAU))
+    assert bench.warning == ""
