@@ -721,7 +721,8 @@ To see how far our characterisation sits from the kit's, ``make reference`` runs
 dfxtp_1 itself, on signoff's extraction of the kit's layout, through our delay, setup and
 hold jobs, and ``doc/reference_dfxtp_1.rst`` (written by ``python -m uxsf.views.reference``)
 sets the results beside the kit's Liberty at every entry whose index values both share.
-At tt and the entries above, our jobs give dfxtp_1 a clock-to-Q of 312 / 319 ps against
+The figures here come from a run of ``make reference`` on cce2a22. At tt and the entries
+above, our jobs give dfxtp_1 a clock-to-Q of 312 / 319 ps against
 the kit's 307 / 297 ps, a Q slew of 54 / 31 ps against 47 / 30 ps, setup 14 and 25 ps
 longer and hold within 3 ps of the kit's. So our characterisation reads dfxtp_1 up to 7%
 slower than the kit does at tt, and our cells' figures in the table above should be set
