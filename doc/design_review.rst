@@ -7,7 +7,8 @@ third reading (T1 to T5), from the failing case to the fix and the test or run t
 covers it. At this landing ux_dff_tg_1, ux_clkbuf_4, ux_dff_hard_1 and ux_sync2_1 are
 drawn and characterised, the block gray_ptr is placed and routed with them, and signoff
 judges them for drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and routed.
-Most other covering tests belong to a later step of the build order (uxsyncflop design
+The metastability bench measures ux_dff_tg_1, ux_clkbuf_4 and the kit's dfxtp_1 for the
+specification rows at both corners. Most other covering tests belong to a later step of the build order (uxsyncflop design
 plan, section Build order), called build step N below, or to an open issue. Such a row
 says not built yet and gives the keys under which signoff/pending lists what is missing.
 
