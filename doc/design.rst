@@ -390,8 +390,8 @@ The bench is far tighter than characterisation: ``reltol=1e-6``, ``abstol=1e-15`
 ``vntol=1e-9`` and ``chgtol=1e-18``, with a 1 ps print step and a 5 ps step limit. In a
 probe run while the bench was written, reltol 1e-5 left clock-to-Q of dfxtp_1 at tt
 scattered by about 10 ps at 1e-14 and 1e-15 s, and its fit missed the 5% bound (7.2%).
-The offsets are written to the deck with 17 digits, because alterparam's default of six
-would round an offset of 1e-17 s away on a 1.2 ns edge.
+The offsets are written to the deck with 17 digits, because the session's default of
+six digits would round an offset of 1e-17 s away on a 1.2 ns edge.
 
 T0 follows from the fit as T0 = exp(a / tau), with dt in seconds, so that
 tcq = tau ln(T0 / (dt - dt0)). A D edge that arrives within T0 exp(-t / tau) of the

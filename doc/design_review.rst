@@ -37,7 +37,7 @@ kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end
        the max. S1 tightens this rule.
      - Not built yet. The slave-feedback fault, failing tau_slave_tt and tau_slave_ss
        of ux_dff_hard_1, and a pytest on a synthetic waveform that never grows come
-       with the metastability bench (build step 5). Pending:
+       with the second part of the metastability bench (issue 10). Pending:
        plan:fault:slave_feedback_cut, plan:part:metastability_bench.
    * - R2
      - Stage 2 of ux_sync2_1 samples a stage 1 that has already settled, so
@@ -49,7 +49,8 @@ kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end
      - ``tests/test_netlist.py`` extracts ux_sync2_1 with ``signoff extract`` and finds
        every labelled node (Q1, S1, SB1, CKB, CKP and the other latch nodes) in the RC
        netlist. The meta_ux_sync2_1 bench at both corners is not built yet and comes
-       with build step 5. Pending: plan:part:metastability_bench.
+       with the second part of the metastability bench (issue 10). Pending:
+       plan:part:metastability_bench, uxsyncflop:spec:tau_agree_ux_sync2_1.
    * - R3
      - Offsets where the data ramp is still moving (1e-10 and 3e-11 s) and offsets
        under the node tolerance (1e-16 s) pull the fit to 50 to 62 ps against 70 ps
@@ -174,8 +175,9 @@ kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end
        with the slave isolated. A run with no such growth fails its tau_slave rows.
        It must do so by printing a value above the max rather than by aborting,
        because an aborted run catches no fault.
-     - Not built yet, nothing simulated. Comes with the metastability bench (build
-       step 5), with the slave-feedback fault as its test. Pending: plan:review:S1,
+     - Not built yet, nothing simulated. Comes with the second part of the
+       metastability bench (issue 10), with the slave-feedback fault as its test.
+       Pending: plan:review:S1,
        plan:fault:slave_feedback_cut.
    * - S2
      - Where both stages of ux_sync2_1 hang on one clock net, the schematic name picks
@@ -189,7 +191,8 @@ kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end
        node.
      - Not built yet, nothing simulated. ux_sync2_1 is extracted with RC parasitics,
        and every clocked gate ends on its own piece of CKB or CKP there, but the bench
-       that reads them comes with build step 5. Pending: plan:review:S2.
+       that reads them comes with the second part of the metastability bench
+       (issue 10). Pending: plan:review:S2.
    * - S3
      - A synchroniser written as one ff group (next_state D, clocked on CLK) has the
        pins and function of ux_dff_tg_1. A user's optimiser may then swap a 42-site

@@ -105,10 +105,9 @@ class FlopBench(Bench):
     def run(self, clock, data, stop):
         values = {f"c{index}": time for index, time in enumerate(clock)}
         values.update(d0=data[0], d1=data[1])
-        # alterparam keeps six digits, far too few for an offset of 1e-17 s on a 1 ns edge
-        for name, value in values.items():
-            self.session.command(f"alterparam {name}={value:.17g}")
-        self.session.command("reset")
+        # six digits, the session's default, would round an offset of 1e-17 s away on a
+        # 1.2 ns edge
+        self.session.alter(digits=17, **values)
         return self.session.tran(STEP, stop, MAX_STEP)
 
     # one capture of a rising D at an offset
@@ -213,8 +212,7 @@ class BufferBench(Bench):
         stop = start + RAMP + 2 * NS
         delays = {}
         for sense, first in (("rise", 0), ("fall", 1)):
-            self.session.command(f"alterparam first={first}")
-            self.session.command("reset")
+            self.session.alter(first=first)
             waves = self.session.tran(STEP, stop, MAX_STEP)
             delays[sense] = buffer_delay(waves, self.vdd, sense == "rise", start + RAMP / 2,
                                          stop)

@@ -110,9 +110,9 @@ class Session:
         self.command(f"source {path}")
         return path
 
-    def alter(self, **params):
+    def alter(self, digits=6, **params):
         for name, value in params.items():
-            self.command(f"alterparam {name}={value:.6g}")
+            self.command(f"alterparam {name}={value:.{digits}g}")
         self.command("reset")
 
     def tran(self, step_s, stop_s, max_step_s=None):
