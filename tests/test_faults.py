@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,9 @@ import pytest
 
 from uxsf.build import build_cell
 
-SCRIPT = Path(__file__).parent / "faults" / "hvtp_removed.py"
+ROOT = Path(__file__).parents[1]
+FAULTS = Path(__file__).parent / "faults"
+SCRIPT = FAULTS / "hvtp_removed.py"
 POLY, DIFF, NWELL, HVTP = (66, 20), (65, 20), (64, 20), (78, 44)
 MARGIN_NM = 180
 
@@ -71,8 +74,53 @@ def test_fault_says_it_is_a_test_bug(path):
     assert "deliberate test bug" in path.read_text().splitlines()[0]
 
 
+def apply_patch(name, root, *options):
+    return subprocess.run(["patch", "-p1", "--silent", *options, "-i", str(FAULTS / name)],
+                          cwd=root, capture_output=True, text=True)
+
+
 def test_d_clk_patch_still_applies():
-    patch = Path(__file__).parent / "faults" / "d_clk_swapped.patch"
-    done = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(patch)],
-                          cwd=Path(__file__).parents[1], capture_output=True, text=True)
+    done = apply_patch("d_clk_swapped.patch", ROOT, "--dry-run")
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_slave_feedback_patch_still_applies():
+    done = apply_patch("slave_feedback_cut.patch", ROOT, "--dry-run")
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def cdl_devices(path):
+    """Drain, gate, source and bulk of every device, by instance name."""
+    return {words[0]: words[1:5] for words in map(str.split, path.read_text().splitlines())
+            if words and words[0].startswith("X")}
+
+
+@pytest.mark.ngspice
+def test_slave_feedback_cut_builds_against_its_cdl(tmp_path):
+    for folder in ("uxsf", "cells", "lef"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    done = apply_patch("slave_feedback_cut.patch", tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # the build fails on any DRC error in the tapped row
+    built = subprocess.run([sys.executable, "-m", "uxsf.build", "ux_dff_hard_1"], cwd=tmp_path,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    lef = "lef/ux_dff_hard_1.lef"
+    assert (tmp_path / "build" / lef).read_text() == (tmp_path / lef).read_text()
+
+    devices = cdl_devices(tmp_path / "cells" / "ux_dff_hard_1.cdl")
+    for feedback, clock, stack, rail in (("XMN8", "CKB", "XMN9", "VGND"), ("XMP8", "CKP", "XMP9", "VPWR")):
+        drain, gate, source, _ = devices[feedback]
+        assert "S" not in (drain, source)
+        assert gate == clock
+        assert source in devices[stack][0::2] and rail in devices[stack][0::2]
+        others = [name for name, nodes in devices.items() if name != feedback and drain in nodes]
+        assert others == [], f"{feedback} drain {drain} also on {others}"
+    for slave_pass in ("XMN7", "XMP7"):
+        assert "S" in devices[slave_pass][0::2]
+
+    # every net still reaches a drain or source
+    channel = {node for nodes in devices.values() for node in nodes[0::2]}
+    gates = {nodes[1] for nodes in devices.values()}
+    assert gates - channel <= {"CLK"}
