@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -8,6 +9,7 @@ import pytest
 
 from uxsf.build import build_cell
 
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 ROOT = Path(__file__).parents[1]
 FAULTS = Path(__file__).parent / "faults"
 SCRIPT = FAULTS / "hvtp_removed.py"
@@ -95,17 +97,25 @@ def cdl_devices(path):
             if words and words[0].startswith("X")}
 
 
-@pytest.mark.ngspice
-def test_slave_feedback_cut_builds_against_its_cdl(tmp_path):
-    for folder in ("uxsf", "cells", "lef"):
-        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    done = apply_patch("slave_feedback_cut.patch", tmp_path)
+@pytest.fixture(scope="module")
+def slave_cut(tmp_path_factory):
+    """A copy of the generator, CDL and sign-off set-up with the feedback cut, built."""
+    copy = tmp_path_factory.mktemp("slave_cut")
+    for folder in ("uxsf", "cells", "lef", "signoff"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    done = apply_patch("slave_feedback_cut.patch", copy)
     assert done.returncode == 0, done.stdout + done.stderr
 
     # the build fails on any DRC error in the tapped row
-    built = subprocess.run([sys.executable, "-m", "uxsf.build", "ux_dff_hard_1"], cwd=tmp_path,
+    built = subprocess.run([sys.executable, "-m", "uxsf.build", "ux_dff_hard_1"], cwd=copy,
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
+    return copy
+
+
+@pytest.mark.ngspice
+def test_slave_feedback_cut_builds_against_its_cdl(slave_cut):
+    tmp_path = slave_cut
     lef = "lef/ux_dff_hard_1.lef"
     assert (tmp_path / "build" / lef).read_text() == (tmp_path / lef).read_text()
 
@@ -124,3 +134,36 @@ def test_slave_feedback_cut_builds_against_its_cdl(tmp_path):
     channel = {node for nodes in devices.values() for node in nodes[0::2]}
     gates = {nodes[1] for nodes in devices.values()}
     assert gates - channel <= {"CLK"}
+
+
+# the bench's deck on the patched cell, solved for its operating point alone
+OPERATING_POINT = """
+import sys
+from uxsf.meta.bench import FlopBench
+from uxsf.meta.probes import probes
+bench = FlopBench("ux_dff_hard_1", sys.argv[1], sys.argv[2], 1.8, sys.argv[3], "tt",
+                  probes("ux_dff_hard_1"))
+bench.load()
+for name, value in sorted(bench.session.op().items()):
+    print(name, float(value[0]))
+"""
+
+
+@pytest.mark.ngspice
+def test_slave_feedback_cut_reaches_the_benchs_operating_point(slave_cut):
+    extract = subprocess.run(["signoff", "extract", "signoff/uxsyncflop.toml", "ux_dff_hard_1"],
+                             cwd=slave_cut, capture_output=True, text=True, timeout=300)
+    assert extract.returncode == 0, extract.stdout + extract.stderr
+    netlist = slave_cut / "build/extracted/ux_dff_hard_1.spice"
+    nodes = netlist.read_text().lower()
+    assert " fbn " in nodes and " fbp " in nodes
+
+    header = slave_cut / "header.spice"
+    header.write_text(f".lib {MODELS} tt\n.temp 25\n.param vdd=1.8\n")
+    done = subprocess.run([sys.executable, "-c", OPERATING_POINT, str(header), str(netlist),
+                           str(slave_cut / "op")], cwd=ROOT, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    levels = dict(line.split() for line in done.stdout.splitlines())
+    assert 0 <= float(levels["x1.s"]) <= 1.8
+    assert 0 <= float(levels["x1.sb"]) <= 1.8

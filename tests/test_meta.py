@@ -359,9 +359,10 @@ def test_buffer_delays_on_the_bench_against_plain_decks(tmp_path):
 class Steps:
     """A flop bench whose runs are replaced by fixed results."""
 
-    def __init__(self, fitted):
+    def __init__(self, fitted, slave_fitted=True):
         from uxsf.meta.bench import FlopBench, Record
         from uxsf.meta.fit import Fit
+        from uxsf.meta.slave import Growth, bound
 
         self.bench = FlopBench.__new__(FlopBench)
         self.bench.record = Record("cell", "tt")
@@ -369,6 +370,15 @@ class Steps:
         self.bench.load = lambda: None
         self.bench.balance_run = lambda: (300 * PS, 310 * PS)
         self.bench.balance = lambda: (SEED - 1e-17, SEED + 1e-17)
+        if slave_fitted:
+            pair = Growth(28 * PS, True, 1e-4, grow_from=1 * NS, grow_to=1.1 * NS)
+            ways = [Growth(35 * PS, True, 8e-3), Growth(27 * PS, True, 8e-3)]
+            self.bench.record.details["slave"] = {"pair_falling": True}
+        else:
+            self.bench.record.details["slave"] = {}
+            pair = Growth(bound(3 * NS), False, 0.55, "the runs are 550 mV apart")
+            ways = []
+        self.bench.slave = lambda low, high: (pair, ways)
         if fitted:
             found = Fit(a=LEVEL, tau=TAU, dt0=SEED, rms=0.01 * TAU)
             self.bench.tau = lambda low, high: (found, 0.95 * TAU)
@@ -393,4 +403,20 @@ def test_bench_with_a_fit_prints_tau_and_its_agreement():
     assert figures["tau_ps"] == pytest.approx(70)
     assert figures["tau_agree_pct"] == pytest.approx(5)
     assert figures["t0_s"] == pytest.approx(math.exp(LEVEL / TAU))
+    # the pair's growth is the figure, each direction is printed beside it
+    assert figures["tau_slave_ps"] == pytest.approx(28)
+    assert figures["tau_slave_rise_ps"] == pytest.approx(35)
+    assert figures["tau_slave_fall_ps"] == pytest.approx(27)
+    assert figures["tau_slave_fitted"] == 1 and figures["tau_slave_falling"] == 1
     assert bench.warning == ""
+
+
+def test_bench_whose_slave_does_not_grow_prints_the_bound():
+    bench = Steps(fitted=True, slave_fitted=False).bench
+    figures = bench.measure()
+    assert figures["tau_slave_ps"] == pytest.approx(3000 / math.log(20))
+    assert figures["tau_slave_fitted"] == 0
+    assert "tau_slave_rise_ps" not in figures
+    assert "550 mV" in bench.warning
+    # tau and its agreement are still printed
+    assert figures["tau_ps"] == pytest.approx(70)

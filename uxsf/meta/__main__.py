@@ -9,6 +9,7 @@ from ..charz.measure import MeasureError
 from ..spice import SimulationError
 from . import MetaError
 from .bench import BufferBench, FlopBench, print_figures
+from .probes import probes
 
 
 def environment(name):
@@ -31,7 +32,8 @@ def main(argv=None):
         corner = os.environ.get("SIGNOFF_CORNER", "")
         pins = set(ports(netlist, args.cell))
         if {"CLK", "D", "Q"} <= pins:
-            bench = FlopBench(args.cell, header, netlist, vdd, f"{folder}/meta", corner)
+            bench = FlopBench(args.cell, header, netlist, vdd, f"{folder}/meta", corner,
+                              probes(args.cell))
         elif {"A", "X"} <= pins:
             bench = BufferBench(args.cell, header, netlist, vdd, f"{folder}/meta", corner)
         else:

@@ -10,7 +10,10 @@ from ..charz.measure import MeasureError, crossing, last_crossing, value_at
 from ..spice import Session
 from . import MetaError
 from .fit import (FitError, agreement_pct, bisect, check_offsets, fall_excess_pct, fit,
-                  fit_offsets, tau_between)
+                  fit_offsets, narrow, tau_between)
+from .skew import clock_terminals, greatest_skew
+from .slave import (SlaveRun, balance_trace, leaving, leaving_offsets, one_way, pair_growth,
+                    step_out)
 
 NS = 1e-9
 PS = 1e-12
@@ -32,6 +35,12 @@ WINDOW = 3 * NS
 BRACKET = (-200 * PS, 200 * PS)
 STEPS = 24
 
+# the slave's own balance, halved from the decade where it turns
+SLAVE_STEPS = 16
+
+# the slave is isolated once its gate's clocks are this close to the rails
+ISOLATED = 0.1
+
 # D settled this long before an edge for the clock-to-Q balance run
 SETTLE = 0.5 * NS
 HIGH = 1.0 * NS
@@ -40,7 +49,7 @@ FAR = 1e-6
 # Far tighter than characterisation, because the sweep resolves offsets of 1e-15 s. At
 # reltol 1e-5 clock-to-Q of dfxtp_1 scattered by 10 ps at 1e-14 and 1e-15 s, and its
 # fit missed the 5% residual bound.
-OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
+OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18 klu"
 STEP = 1 * PS
 MAX_STEP = 5 * PS
 
@@ -79,7 +88,39 @@ class Bench:
 
 
 class FlopBench(Bench):
-    """Clock-to-Q against the data-to-clock offset of a rising-edge flop."""
+    """Clock-to-Q against the data-to-clock offset of a rising-edge flop, and the slave's
+    own resolution after CLK falls. A synchroniser is read at stage 1."""
+
+    def __init__(self, cell, header, netlist, vdd, folder, corner="", probes=None):
+        super().__init__(cell, header, netlist, vdd, folder, corner)
+        if probes is None:
+            raise MetaError(f"{cell} has no probe nodes")
+        self.probes = probes
+        self.output = probes.output
+        self.slave_runs = {}
+        positive, negative = probes.clocks
+        if probes.stages > 1:
+            self.terminals = clock_terminals(self.netlist, cell, probes.latches,
+                                             probes.clocks)
+            self.isolating = (sorted(self.terminals[positive][0]),
+                              sorted(self.terminals[negative][0]))
+        else:
+            self.terminals = None
+            self.isolating = ([positive], [negative])
+
+    def saved(self):
+        nodes = [self.probes.slave, self.probes.slave_inverse, *self.isolating[0],
+                 *self.isolating[1]]
+        if self.terminals:
+            nodes += [node for by_stage in self.terminals.values() for stage in by_stage
+                      for node in sorted(stage)]
+        vectors = ["v(clk)", "v(d)", "v(q)"]
+        if self.output != "q":
+            vectors.append(f"v({self.output})")
+        for node in nodes:
+            if f"v(x1.{node})" not in vectors:
+                vectors.append(f"v(x1.{node})")
+        return ".save " + " ".join(vectors)
 
     def deck(self):
         clk = ["0 0"]
@@ -94,7 +135,7 @@ class FlopBench(Bench):
             "vclk clk 0 pwl(" + " ".join(clk) + ")",
             "vd d 0 pwl(" + " ".join(data) + ")",
             f"cq q 0 {LOAD:g}",
-            ".save v(clk) v(d) v(q)",
+            self.saved(),
             ".end",
         ]
         return "\n".join(lines) + "\n"
@@ -117,18 +158,18 @@ class FlopBench(Bench):
         clock = [CLEAR_START, CLEAR_END, EDGE_START, FAR, 2 * FAR]
         stop = EDGE + WINDOW
         waves = self.run(clock, [d_start, FAR], stop)
-        cleared(waves, self.vdd, EDGE_START)
+        cleared(waves, self.vdd, EDGE_START, self.output)
         return waves, stop
 
     def captured(self, offset):
         waves, stop = self.capture(offset)
-        high = settled_high(waves, self.vdd, stop)
+        high = settled_high(waves, self.vdd, stop, self.output)
         self.record.runs.append({"step": "bisection", "offset_s": offset, "captured": high})
         return high
 
     def delay_at(self, offset, step):
         waves, stop = self.capture(offset)
-        tcq = resolution_delay(waves, self.vdd, EDGE, stop)
+        tcq = resolution_delay(waves, self.vdd, EDGE, stop, self.output)
         self.record.runs.append({"step": step, "offset_s": offset, "tcq_s": tcq})
         return tcq
 
@@ -153,6 +194,67 @@ class FlopBench(Bench):
                                       "rms_s": found.rms}
         return found, check
 
+    # the slave's own balance, with CLK high for a pulse only
+
+    def slave_run(self, offset):
+        d_start = EDGE - offset - RAMP / 2
+        fall = EDGE + self.pulse - RAMP / 2
+        clock = [CLEAR_START, CLEAR_END, EDGE_START, fall, FAR]
+        # whole picoseconds, because the session writes the stop time to six digits
+        stop = math.ceil((fall + RAMP + WINDOW) / PS) * PS
+        waves = self.run(clock, [d_start, FAR], stop)
+        cleared(waves, self.vdd, EDGE_START, self.output)
+        return waves, fall, stop
+
+    def slave_captured(self, offset):
+        """Whether the slave holds a captured rising D at the window's end."""
+        waves, fall, stop = self.slave_run(offset)
+        time, level = wave(waves, f"x1.{self.probes.slave}")
+        # the run may end a rounding short of the stop time that it was given
+        if len(time) and stop - STEP < time[-1] < stop:
+            stop = float(time[-1])
+        try:
+            low = value_at(time, level, stop) < self.vdd / 2
+        except MeasureError as error:
+            raise MetaError(f"the slave at the window's end: {error}")
+        start = isolated(waves, self.vdd, self.isolating, fall, stop)
+        self.slave_runs[offset] = SlaveRun(offset, low, time, level, start, stop)
+        self.record.runs.append({"step": "slave", "offset_s": offset, "captured": low,
+                                 "isolated_s": start})
+        return low
+
+    def slave(self, low, high):
+        """The divergence of the two runs at the ends of the slave's final bracket, and for
+        the study the growth of each direction alone from the balance that they trace."""
+        centre = (low + high) / 2
+        outer = step_out(self.slave_captured, centre)
+        low, high = narrow(self.slave_captured, *outer, SLAVE_STEPS)
+        runs = self.slave_runs
+        pair = pair_growth(runs[low], runs[high], WINDOW)
+        details = {"pulse_s": self.pulse, "decade_bracket_s": list(outer),
+                   "bracket_s": [low, high], "pair": pair.record()}
+        self.record.details["slave"] = details
+        if not pair.fitted:
+            return pair, []
+        details["pair_moves_v"], details["pair_falling"] = leaving(runs[low], runs[high], pair)
+
+        rising, falling = leaving_offsets(low, high, pair.start)
+        for offset in (rising, falling):
+            self.slave_captured(offset)
+        try:
+            if runs[rising].captured or not runs[falling].captured:
+                raise MetaError("a run outside the slave's final bracket resolved the other way")
+            trace = balance_trace(runs[low], runs[high])
+        except MetaError as error:
+            details["directions_failed"] = str(error)
+            return pair, []
+        found = []
+        for sense, offset in (("rising", rising), ("falling", falling)):
+            growth = one_way(trace, runs[offset], WINDOW)
+            details[sense] = {"offset_s": offset, **growth.record()}
+            found.append(growth)
+        return pair, found
+
     def balance_run(self):
         """Clock-to-Q of a settled rising D at one edge and a settled falling D at the next."""
         rise_edge = EDGE_START
@@ -164,8 +266,13 @@ class FlopBench(Bench):
         stop = fall_edge + RAMP / 2 + WINDOW / 2
         waves = self.run(clock, [d_start, fall_d], stop)
         rise, fall = edge_delays(waves, self.vdd, rise_edge + RAMP / 2, fall_d,
-                                 fall_edge + RAMP / 2, stop)
+                                 fall_edge + RAMP / 2, stop, self.output)
         self.record.runs.append({"step": "balance", "tcq_rise_s": rise, "tcq_fall_s": fall})
+        if self.terminals:
+            edges = {"rise": (rise_edge, fall_start), "fall": (fall_start, fall_edge)}
+            skew, each = greatest_skew(waves, self.terminals, self.vdd, edges)
+            self.record.details["skew_s"] = each
+            self.record.figures["skew_ps"] = skew / PS
         return rise, fall
 
     def measure(self):
@@ -179,13 +286,31 @@ class FlopBench(Bench):
                        tcq_mismatch_pct=abs(excess), tcq_fall_excess_pct=excess)
         low, high = self.balance()
         figures["dt0_bisected_ps"] = (low + high) / 2 / PS
+
+        # CLK falls as late as a settled D would reach the output
+        self.pulse = (rise + fall) / 2
+        pair, ways = self.slave(low, high)
+        figures["tau_slave_ps"] = pair.tau / PS
+        figures["tau_slave_fitted"] = int(pair.fitted)
+        slave = self.record.details["slave"]
+        if pair.fitted:
+            figures["tau_slave_falling"] = int(slave["pair_falling"])
+        else:
+            self.warning = f"tau_slave is the bound, with no growth of the slave's own: " \
+                           f"{pair.reason}"
+        for sense, growth in zip(("rise", "fall"), ways):
+            if growth.fitted:
+                figures[f"tau_slave_{sense}_ps"] = growth.tau / PS
+        if pair.fitted and len([growth for growth in ways if growth.fitted]) < 2:
+            reason = slave.get("directions_failed", "a direction shows no growth of its own")
+            self.warning = f"no tau_slave of each direction: {reason}"
         try:
             found, check = self.tau(low, high)
         except FitError as error:
             self.record.details["fit_failed"] = str(error)
             if error.rms_share is not None:
                 figures["fit_rms_pct"] = 100 * error.rms_share
-            self.warning = f"no tau: {error}"
+            self.warning = "; ".join(filter(None, (self.warning, f"no tau: {error}")))
             return figures
         figures.update(tau_ps=found.tau / PS, t0_s=found.t0, tau_check_ps=check / PS,
                        tau_agree_pct=agreement_pct(found.tau, check),
@@ -232,9 +357,9 @@ def wave(waves, name):
     return waves["time"], waves[name]
 
 
-def cleared(waves, vdd, at):
+def cleared(waves, vdd, at, node="q"):
     """Q must be low after the clearing edge, when the tested edge starts."""
-    time, q = wave(waves, "q")
+    time, q = wave(waves, node)
     try:
         level = value_at(time, q, at)
     except MeasureError as error:
@@ -243,18 +368,18 @@ def cleared(waves, vdd, at):
         raise MetaError(f"Q is at {level:.3g} V before the tested edge, not cleared")
 
 
-def settled_high(waves, vdd, stop):
-    time, q = wave(waves, "q")
+def settled_high(waves, vdd, stop, node="q"):
+    time, q = wave(waves, node)
     try:
         return value_at(time, q, stop) > vdd / 2
     except MeasureError as error:
         raise MetaError(f"Q at the window's end: {error}")
 
 
-def resolution_delay(waves, vdd, edge, stop):
+def resolution_delay(waves, vdd, edge, stop, node="q"):
     """CLK's 50% point to Q's last crossing of vdd/2 before the window ends, which must
     leave Q high."""
-    time, q = wave(waves, "q")
+    time, q = wave(waves, node)
     try:
         at, rose = last_crossing(time, q, vdd / 2, edge, stop)
     except MeasureError as error:
@@ -264,14 +389,30 @@ def resolution_delay(waves, vdd, edge, stop):
     return at - edge
 
 
-def edge_delays(waves, vdd, rise_edge, fall_d, fall_edge, stop):
-    time, q = wave(waves, "q")
+def edge_delays(waves, vdd, rise_edge, fall_d, fall_edge, stop, node="q"):
+    time, q = wave(waves, node)
     try:
         rise = crossing(time, q, vdd / 2, True, rise_edge, fall_d) - rise_edge
         fall = crossing(time, q, vdd / 2, False, fall_edge, stop) - fall_edge
     except MeasureError as error:
         raise MetaError(f"clock-to-Q with D settled: {error}")
     return rise, fall
+
+
+def isolated(waves, vdd, clocks, start, stop):
+    """When the slave's gate clocks have passed within ISOLATED x vdd of the rails after CLK
+    starts to fall: the positive phase falling, the negative rising."""
+    positive, negative = clocks
+    times = []
+    for nodes, rising, level in ((positive, False, ISOLATED * vdd),
+                                 (negative, True, (1 - ISOLATED) * vdd)):
+        for node in nodes:
+            time, level_wave = wave(waves, f"x1.{node}")
+            try:
+                times.append(crossing(time, level_wave, level, rising, start, stop))
+            except MeasureError as error:
+                raise MetaError(f"clock {node} after CLK falls: {error}")
+    return max(times)
 
 
 def buffer_delay(waves, vdd, rising, edge, stop):

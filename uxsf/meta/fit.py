@@ -47,6 +47,11 @@ def bisect(decide, low, high, steps):
     if decide(low):
         raise MetaError(f"the cell already captures at the bracket's lower end, "
                         f"{low / PS:.1f} ps")
+    return narrow(decide, low, high, steps)
+
+
+def narrow(decide, low, high, steps):
+    """Halve a bracket whose ends are already known to decide False and True."""
     for _ in range(steps):
         middle = (low + high) / 2
         if decide(middle):

@@ -1,0 +1,119 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from uxsf.charz import CELLS
+from uxsf.meta import MetaError
+from uxsf.meta.skew import base, clock_terminals, devices, greatest_skew
+
+CASES = Path(__file__).parent / "cases" / "skew"
+ROOT = Path(__file__).resolve().parents[1]
+LATCHES = CELLS["ux_sync2_1"].latches
+PS = 1e-12
+NS = 1e-9
+VDD = 1.8
+
+
+def test_pieces_are_sorted_into_their_stages():
+    terminals = clock_terminals(CASES / "two_stages.spice", "sync_pieces", LATCHES)
+    assert terminals["ckp"] == [{"ckp__x3", "ckp__x4"}, {"ckp__x7", "ckp__x8"}]
+    # the gate from stage 1's output into M2 belongs to stage 2; the clock pair to none
+    assert terminals["ckb"] == [{"ckb__x2", "ckb__x5"}, {"ckb__x6", "ckb__x9"}]
+
+
+def test_continuation_lines_are_read():
+    assert ("mb2__x1", "ckp__x8", "s2") in devices(CASES / "two_stages.spice", "sync_pieces")
+
+
+def test_stages_on_one_clock_node_fail():
+    with pytest.raises(MetaError, match="resolve to one node"):
+        clock_terminals(CASES / "one_node.spice", "sync_one_node", LATCHES)
+
+
+def test_schematic_of_ux_sync2_1_resolves_to_one_node():
+    with pytest.raises(MetaError, match="stages 1 and 2 .* one node of ckp"):
+        clock_terminals(ROOT / "cells/ux_sync2_1.cdl", "ux_sync2_1", LATCHES)
+
+
+def test_device_between_two_stages_fails():
+    with pytest.raises(MetaError, match="stages \\[1, 2\\]"):
+        clock_terminals(CASES / "crossed.spice", "sync_crossed", LATCHES)
+
+
+def test_flop_has_no_skew():
+    with pytest.raises(MetaError, match="one stage"):
+        clock_terminals(CASES / "two_stages.spice", "sync_pieces", LATCHES[:1])
+
+
+@pytest.mark.parametrize("problem", ["missing", "empty", "no_cell"])
+def test_missing_or_garbled_netlist_fails(tmp_path, problem):
+    path = tmp_path / "netlist.spice"
+    if problem == "empty":
+        path.write_text("* nothing\n")
+    elif problem == "no_cell":
+        path.write_text((CASES / "two_stages.spice").read_text())
+    with pytest.raises(MetaError):
+        clock_terminals(path, "ux_sync2_1" if problem == "no_cell" else "sync_pieces", LATCHES)
+
+
+def test_piece_names_map_to_their_nets():
+    assert base("ckp__label6xt10") == "ckp"
+    assert base("S1") == "s1"
+    assert base("ps1__a_833_413t0") == "ps1"
+
+
+# greatest difference between stages
+
+TERMINALS = {"ckp": [{"ckp__x3", "ckp__x4"}, {"ckp__x7", "ckp__x8"}],
+             "ckb": [{"ckb__x2", "ckb__x5"}, {"ckb__x6", "ckb__x9"}]}
+EDGES = {"rise": (0.5 * NS, 1.5 * NS), "fall": (1.5 * NS, 2.5 * NS)}
+
+
+def clock_waves(delays):
+    """ckp pieces rise at 1 ns and fall at 2 ns, ckb the other way, each late by its delay."""
+    time = np.linspace(0, 3 * NS, 30001)
+    waves = {"time": time}
+    for node in [node for by_stage in TERMINALS.values() for nodes in by_stage
+                 for node in nodes]:
+        late = delays.get(node, 0.0)
+        up = np.clip((time - 1 * NS - late) / (50 * PS) + 0.5, 0, 1)
+        down = np.clip((time - 2 * NS - late) / (50 * PS) + 0.5, 0, 1)
+        level = up - down
+        waves[f"x1.{node}"] = VDD * (level if node.startswith("ckp") else 1 - level)
+    return waves
+
+
+@pytest.mark.parametrize("late", ["ckp__x4", "ckp__x8"])
+def test_greatest_skew_in_either_stage(late):
+    skew, each = greatest_skew(clock_waves({late: 4 * PS, "ckb__x5": 1 * PS}), TERMINALS, VDD,
+                               EDGES)
+    assert skew == pytest.approx(4 * PS, abs=0.05 * PS)
+    assert each["ckp_rise"] == pytest.approx(4 * PS, abs=0.05 * PS)
+    assert each["ckb_fall"] == pytest.approx(1 * PS, abs=0.05 * PS)
+
+
+def test_skew_within_a_stage_alone_is_not_counted():
+    skew, _ = greatest_skew(clock_waves({"ckp__x3": 2 * PS, "ckp__x4": 2 * PS,
+                                         "ckp__x7": 2 * PS, "ckp__x8": 2 * PS}),
+                            TERMINALS, VDD, EDGES)
+    assert skew == pytest.approx(0, abs=0.05 * PS)
+
+
+def test_skew_just_past_three_picoseconds_reads_past_it():
+    skew, _ = greatest_skew(clock_waves({"ckb__x9": 3.05 * PS}), TERMINALS, VDD, EDGES)
+    assert skew / PS > 3
+
+
+def test_missing_clock_vector_fails():
+    waves = clock_waves({})
+    del waves["x1.ckb__x9"]
+    with pytest.raises(MetaError, match="ckb__x9"):
+        greatest_skew(waves, TERMINALS, VDD, EDGES)
+
+
+def test_clock_that_never_switches_fails():
+    waves = clock_waves({})
+    waves["x1.ckp__x7"] = np.zeros_like(waves["time"])
+    with pytest.raises(MetaError, match="ckp__x7 crosses vdd/2 never"):
+        greatest_skew(waves, TERMINALS, VDD, EDGES)
