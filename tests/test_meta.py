@@ -327,6 +327,52 @@ def test_dfxtp_1_on_the_bench_against_plain_decks(tmp_path):
                          flop_deck(netlist, 1.2e-9 - 0.5e-9 - FULL_RAMP, "first"))
     assert record["figures"]["tcq_rise_ps"] * PS == pytest.approx(settled, abs=0.5 * PS)
 
+    # the slave's growth by hand: a plain run at the centre of the slave's final bracket
+    # hangs at its balance level, and one further out on the capturing side leaves it
+    # downwards; two points of the latter, 20 and 400 mV under that level, give tau
+    slave = record["slave"]
+    low, high = slave["bracket_s"]
+    centre = (low + high) / 2
+    settle = max(run["isolated_s"] for run in record["runs"] if run["step"] == "slave") + 50e-12
+    level = slave_deck(tmp_path / "hanging", netlist, centre, slave["pulse_s"],
+                       [f"find v(x1.a_1059_315) at={settle!r}"])["s0"]
+    assert 0.5 < level < 1.3
+    # a run a little past the bracket starts a few mV under that level once the slave is
+    # isolated
+    times = slave_deck(tmp_path / "leaving", netlist, centre + 2.5e-16, slave["pulse_s"],
+                       [f"when v(x1.a_1059_315)={level - drop!r} fall=1 td={settle!r}"
+                        for drop in (0.02, 0.4)] + [f"find v(x1.a_1059_315) at={settle!r}"])
+    assert 0 < level - times["s2"] < 0.02
+    by_hand = (times["s1"] - times["s0"]) / math.log(20)
+    assert 40e-12 < by_hand < 100e-12
+    # dfxtp_1's slave leaves its balance about equally fast both ways, so the pair at the
+    # ends of the bracket must give the same growth
+    assert record["figures"]["tau_slave_ps"] * PS == pytest.approx(by_hand, rel=0.2)
+
+
+def slave_deck(folder, netlist, offset, pulse, measures):
+    """dfxtp_1 after a CLK pulse with D rising offset before its edge, measured once."""
+    ramp = FULL_RAMP
+    edge = 1.2e-9 + ramp / 2
+    d_start = edge - offset - ramp / 2
+    fall = edge + pulse - ramp / 2
+    lines = [
+        "* dfxtp_1 slave after a short CLK pulse",
+        f".lib {MODELS} tt",
+        f".include {netlist}",
+        ".temp 25",
+        OPTIONS,
+        "vdd vdd 0 1.8",
+        f"vclk clk 0 pwl(0 0 0.1n 0 {0.1e-9 + ramp!r} 1.8 0.6n 1.8 {0.6e-9 + ramp!r} 0 "
+        f"1.2n 0 {1.2e-9 + ramp!r} 1.8 {fall!r} 1.8 {fall + ramp!r} 0)",
+        f"vd d 0 pwl(0 0 {d_start!r} 0 {d_start + ramp!r} 1.8)",
+        f"x1 clk d 0 0 vdd vdd q {KIT_FLOP}",
+        "cq q 0 5f",
+        f".tran 1p {fall + 2.5e-9!r} 0 5p",
+    ] + [f".meas tran s{index} {measure}" for index, measure in enumerate(measures)]
+    values = ngspice(folder, lines)
+    return {name: found[0] for name, found in values.items() if re.fullmatch(r"s\d", name)}
+
 
 @pytest.mark.ngspice
 def test_buffer_delays_on_the_bench_against_plain_decks(tmp_path):
@@ -371,14 +417,12 @@ class Steps:
         self.bench.balance_run = lambda: (300 * PS, 310 * PS)
         self.bench.balance = lambda: (SEED - 1e-17, SEED + 1e-17)
         if slave_fitted:
-            pair = Growth(28 * PS, True, 1e-4, grow_from=1 * NS, grow_to=1.1 * NS)
-            ways = [Growth(35 * PS, True, 8e-3), Growth(27 * PS, True, 8e-3)]
-            self.bench.record.details["slave"] = {"pair_falling": True}
+            growth = Growth(28 * PS, True, 1e-4, grow_from=1 * NS, grow_to=1.1 * NS)
+            self.bench.record.details["slave"] = {"falling": True}
         else:
+            growth = Growth(bound(3 * NS), False, 0.55, "the runs are 550 mV apart")
             self.bench.record.details["slave"] = {}
-            pair = Growth(bound(3 * NS), False, 0.55, "the runs are 550 mV apart")
-            ways = []
-        self.bench.slave = lambda low, high: (pair, ways)
+        self.bench.slave = lambda low, high: growth
         if fitted:
             found = Fit(a=LEVEL, tau=TAU, dt0=SEED, rms=0.01 * TAU)
             self.bench.tau = lambda low, high: (found, 0.95 * TAU)
@@ -403,10 +447,7 @@ def test_bench_with_a_fit_prints_tau_and_its_agreement():
     assert figures["tau_ps"] == pytest.approx(70)
     assert figures["tau_agree_pct"] == pytest.approx(5)
     assert figures["t0_s"] == pytest.approx(math.exp(LEVEL / TAU))
-    # the pair's growth is the figure, each direction is printed beside it
     assert figures["tau_slave_ps"] == pytest.approx(28)
-    assert figures["tau_slave_rise_ps"] == pytest.approx(35)
-    assert figures["tau_slave_fall_ps"] == pytest.approx(27)
     assert figures["tau_slave_fitted"] == 1 and figures["tau_slave_falling"] == 1
     assert bench.warning == ""
 
@@ -416,7 +457,7 @@ def test_bench_whose_slave_does_not_grow_prints_the_bound():
     figures = bench.measure()
     assert figures["tau_slave_ps"] == pytest.approx(3000 / math.log(20))
     assert figures["tau_slave_fitted"] == 0
-    assert "tau_slave_rise_ps" not in figures
+    assert "tau_slave_falling" not in figures
     assert "550 mV" in bench.warning
     # tau and its agreement are still printed
     assert figures["tau_ps"] == pytest.approx(70)

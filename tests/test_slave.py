@@ -5,9 +5,8 @@ import pytest
 
 from uxsf.meta import MetaError
 from uxsf.meta.bench import ISOLATED, isolated
-from uxsf.meta.slave import (DECADES, GROW_FROM, GROW_TO, HOLD, LEAVE_FROM, SlaveRun,
-                             balance_trace, bound, decade_offsets, leaving, leaving_offsets,
-                             one_way, pair_growth, slave_tau, step_out)
+from uxsf.meta.slave import (DECADES, GROW_FROM, GROW_TO, SlaveRun, bound, decade_offsets,
+                             leaving, pair_growth, slave_tau, step_out)
 
 PS = 1e-12
 NS = 1e-9
@@ -250,46 +249,3 @@ def test_leaving_names_the_run_that_left_first(captured_first):
 def test_bench_figure_covers_the_slower_direction():
     runs = [slave_run(-1e-19, 40 * PS, 27 * PS), slave_run(4e-16, 40 * PS, 27 * PS)]
     assert pair_growth(*runs, WINDOW).tau >= 0.95 * 40 * PS
-
-
-# each direction alone, for the study
-
-GAIN = 1e11
-
-
-@pytest.mark.parametrize("tau_rise, tau_fall", [(40 * PS, 27 * PS), (27 * PS, 40 * PS)])
-def test_each_direction_is_timed_from_the_balance_trace(tau_rise, tau_fall):
-    low, high = -1e-18, 2e-18
-    ends = [slave_run(low, tau_rise, tau_fall), slave_run(high, tau_rise, tau_fall)]
-    pair = pair_growth(*ends, WINDOW)
-    rising, falling = leaving_offsets(low, high, pair.start)
-    trace = balance_trace(*ends)
-    up = one_way(trace, slave_run(rising, tau_rise, tau_fall), WINDOW)
-    down = one_way(trace, slave_run(falling, tau_rise, tau_fall), WINDOW)
-    assert up.tau == pytest.approx(tau_rise, rel=0.05)
-    assert down.tau == pytest.approx(tau_fall, rel=0.05)
-
-
-def test_leaving_runs_start_near_their_set_level():
-    low, high = -1e-18, 2e-18
-    start = GAIN * (high - low)
-    rising, falling = leaving_offsets(low, high, start)
-    assert rising < low < high < falling
-    assert GAIN * (high - rising) == pytest.approx(LEAVE_FROM, rel=0.3)
-    # never nearer than two bracket widths, however far apart the ends already are
-    near, far = leaving_offsets(low, high, 1.0)
-    assert far - near == pytest.approx(4 * (high - low))
-
-
-def test_trace_of_ends_already_apart_fails():
-    ends = [slave_run(-1e-13, 30 * PS, 30 * PS), slave_run(1e-13, 30 * PS, 30 * PS)]
-    assert GAIN * 2e-13 > HOLD
-    with pytest.raises(MetaError, match="apart when the slave is isolated"):
-        balance_trace(*ends)
-
-
-def test_trace_holds_after_the_ends_part():
-    ends = [slave_run(-1e-18, 30 * PS, 30 * PS), slave_run(1e-18, 30 * PS, 30 * PS)]
-    grid, level = balance_trace(*ends)
-    assert level[-1] == pytest.approx(LEVEL, abs=HOLD)
-    assert np.all(level[-100:] == level[-1])

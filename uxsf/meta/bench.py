@@ -12,8 +12,7 @@ from . import MetaError
 from .fit import (FitError, agreement_pct, bisect, check_offsets, fall_excess_pct, fit,
                   fit_offsets, narrow, tau_between)
 from .skew import clock_terminals, greatest_skew
-from .slave import (SlaveRun, balance_trace, leaving, leaving_offsets, one_way, pair_growth,
-                    step_out)
+from .slave import SlaveRun, leaving, pair_growth, step_out
 
 NS = 1e-9
 PS = 1e-12
@@ -224,36 +223,18 @@ class FlopBench(Bench):
         return low
 
     def slave(self, low, high):
-        """The divergence of the two runs at the ends of the slave's final bracket, and for
-        the study the growth of each direction alone from the balance that they trace."""
+        """The divergence of the two runs at the ends of the slave's final bracket."""
         centre = (low + high) / 2
         outer = step_out(self.slave_captured, centre)
         low, high = narrow(self.slave_captured, *outer, SLAVE_STEPS)
         runs = self.slave_runs
         pair = pair_growth(runs[low], runs[high], WINDOW)
         details = {"pulse_s": self.pulse, "decade_bracket_s": list(outer),
-                   "bracket_s": [low, high], "pair": pair.record()}
+                   "bracket_s": [low, high], **pair.record()}
+        if pair.fitted:
+            details["moves_v"], details["falling"] = leaving(runs[low], runs[high], pair)
         self.record.details["slave"] = details
-        if not pair.fitted:
-            return pair, []
-        details["pair_moves_v"], details["pair_falling"] = leaving(runs[low], runs[high], pair)
-
-        rising, falling = leaving_offsets(low, high, pair.start)
-        for offset in (rising, falling):
-            self.slave_captured(offset)
-        try:
-            if runs[rising].captured or not runs[falling].captured:
-                raise MetaError("a run outside the slave's final bracket resolved the other way")
-            trace = balance_trace(runs[low], runs[high])
-        except MetaError as error:
-            details["directions_failed"] = str(error)
-            return pair, []
-        found = []
-        for sense, offset in (("rising", rising), ("falling", falling)):
-            growth = one_way(trace, runs[offset], WINDOW)
-            details[sense] = {"offset_s": offset, **growth.record()}
-            found.append(growth)
-        return pair, found
+        return pair
 
     def balance_run(self):
         """Clock-to-Q of a settled rising D at one edge and a settled falling D at the next."""
@@ -289,21 +270,14 @@ class FlopBench(Bench):
 
         # CLK falls as late as a settled D would reach the output
         self.pulse = (rise + fall) / 2
-        pair, ways = self.slave(low, high)
-        figures["tau_slave_ps"] = pair.tau / PS
-        figures["tau_slave_fitted"] = int(pair.fitted)
-        slave = self.record.details["slave"]
-        if pair.fitted:
-            figures["tau_slave_falling"] = int(slave["pair_falling"])
+        growth = self.slave(low, high)
+        figures["tau_slave_ps"] = growth.tau / PS
+        figures["tau_slave_fitted"] = int(growth.fitted)
+        if growth.fitted:
+            figures["tau_slave_falling"] = int(self.record.details["slave"]["falling"])
         else:
             self.warning = f"tau_slave is the bound, with no growth of the slave's own: " \
-                           f"{pair.reason}"
-        for sense, growth in zip(("rise", "fall"), ways):
-            if growth.fitted:
-                figures[f"tau_slave_{sense}_ps"] = growth.tau / PS
-        if pair.fitted and len([growth for growth in ways if growth.fitted]) < 2:
-            reason = slave.get("directions_failed", "a direction shows no growth of its own")
-            self.warning = f"no tau_slave of each direction: {reason}"
+                           f"{growth.reason}"
         try:
             found, check = self.tau(low, high)
         except FitError as error:

@@ -16,11 +16,6 @@ GRID = 0.5e-12
 # decades of offset from the master's balance that the slave's bracket is sought over
 DECADES = (16, 15, 14, 13, 12, 11)
 
-# each direction is timed on a run that starts about LEAVE_FROM from the balance, which the
-# final bracket's runs trace until they are HOLD apart
-LEAVE_FROM = 0.008
-HOLD = 0.002
-
 
 
 @dataclass(frozen=True)
@@ -133,35 +128,3 @@ def leaving(low_run, high_run, growth):
         ends = np.interp([growth.grow_from, growth.grow_to], run.time, run.wave)
         moves.append(float(abs(ends[1] - ends[0])))
     return moves, moves[1] > moves[0]
-
-
-def leaving_offsets(low, high, start):
-    """Offsets either side of the final bracket [low, high] whose runs leave the slave's
-    balance from about LEAVE_FROM, where the bracket's own runs were start apart."""
-    reach = max(LEAVE_FROM / start, 2.0) * (high - low)
-    centre = (low + high) / 2
-    return centre - reach, centre + reach
-
-
-def balance_trace(low_run, high_run):
-    """The slave's balance after isolation: the mean of the final bracket's two runs while
-    they are within HOLD of each other, then held at its last value."""
-    start = max(low_run.start, high_run.start)
-    stop = min(low_run.stop, high_run.stop)
-    grid, apart = divergence(low_run.time, low_run.wave, high_run.time, high_run.wave, start,
-                             stop)
-    mean = (np.interp(grid, low_run.time, low_run.wave)
-            + np.interp(grid, high_run.time, high_run.wave)) / 2
-    leave = np.nonzero(apart >= HOLD)[0]
-    if not len(leave) or leave[0] == 0:
-        raise MetaError(f"the final bracket's runs are {1e3 * apart[0]:.2f} mV apart when the "
-                        f"slave is isolated, not under {1e3 * HOLD:g} mV")
-    mean[leave[0]:] = mean[leave[0] - 1]
-    return grid, mean
-
-
-def one_way(trace, run, window):
-    """The growth of a run's S away from the balance trace."""
-    grid, level = trace
-    return slave_tau(grid, level, run.time, run.wave, max(grid[0], run.start),
-                     min(grid[-1], run.stop), window)
