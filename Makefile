@@ -102,7 +102,7 @@ clean:
 
 # rise and fall balance and tau of the built cells, through signoff's own runs of the
 # metastability benches at both corners
-META_BENCHES := meta_ux_dff_tg_1 meta_hd_dfxtp_1 meta_ux_clkbuf_4
+META_BENCHES := meta_ux_dff_tg_1 meta_ux_dff_hard_1 meta_ux_sync2_1 meta_hd_dfxtp_1 meta_ux_clkbuf_4
 quicklook: cells
 	for bench in $(META_BENCHES); do \
 	    signoff sim signoff/uxsyncflop.toml $$bench || exit 1; \

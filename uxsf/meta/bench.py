@@ -35,7 +35,7 @@ BRACKET = (-200 * PS, 200 * PS)
 STEPS = 24
 
 # the slave's own balance, halved from the decade where it turns
-SLAVE_STEPS = 16
+SLAVE_STEPS = 12
 
 # the slave is isolated once its gate's clocks are this close to the rails
 ISOLATED = 0.1
