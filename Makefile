@@ -92,10 +92,15 @@ views: all
 
 # after make: rebuilding the cells here would give new GDS, new extractions and a second
 # characterisation of every cell
+# pytest runs beside signoff, which spends most of its time on the two corners of the
+# synchroniser's bench with the other cores idle
 test: $(VENV)/.installed
-	$(PYTHON) -m pytest -q tests
 	mkdir -p build
-	set -o pipefail; signoff run signoff/uxsyncflop.toml 2>&1 | tee build/signoff.log
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	set -o pipefail; signoff run signoff/uxsyncflop.toml 2>&1 | tee build/signoff.log; \
+	signoff=$$?; wait $$tests; pytest=$$?; \
+	echo "pytest:"; cat build/pytest.log; \
+	test $$pytest -eq 0 && test $$signoff -eq 0
 
 clean:
 	rm -rf build

@@ -39,13 +39,15 @@ OpenROAD-flow-scripts (from `FLOW_HOME`, default `/opt/orfs/flow`) on the sky130
 platform, with our cells beside the kit's. The flow works in `build/block/flow`, and the
 step fails unless the routed database holds every row cell of the library. The routed
 database and GDS are copied to `build/block`, where `signoff run` reads them.
-`make test` runs pytest and then `signoff run signoff/uxsyncflop.toml` on what `make`
-built, and does not rebuild it. The output of `signoff run` is
-also written to `build/signoff.log`.
+`make test` runs pytest and `signoff run signoff/uxsyncflop.toml` side by side on what
+`make` built, and does not rebuild it. It fails if either fails. The output of
+`signoff run` is also written to `build/signoff.log`, and pytest's output goes to
+`build/pytest.log` and is printed after signoff's.
 
-`make quicklook` runs the metastability benches (`python -m uxsf.meta`) of ux_dff_tg_1,
-the kit's sky130_fd_sc_hd__dfxtp_1 and ux_clkbuf_4 through `signoff sim` at both corners
-and prints tau, T0 and the rise and fall balance. `make reference` characterises the
+`make quicklook` runs the metastability benches (`python -m uxsf.meta`) of every built
+flop and synchroniser, the kit's sky130_fd_sc_hd__dfxtp_1 and ux_clkbuf_4 through
+`signoff sim` at both corners and prints tau, tau_slave, T0, the rise and fall balance
+and the synchroniser's skew. `make reference` characterises the
 kit's dfxtp_1 with our own jobs and writes `doc/reference_dfxtp_1.rst`, which sets the
 results beside the kit's Liberty. Neither is part of `make` or `make test`. `make views` copies the rebuilt LEF into `lef/` and the rebuilt Liberty into `lib/`, and
 regenerates the specify blocks of `verilog/` from the typical Liberty. These are
