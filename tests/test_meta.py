@@ -281,23 +281,32 @@ def plain_deck(folder, lines):
     return found[0]
 
 
-def flop_deck(netlist, d_start, sense):
-    """dfxtp_1 cleared by one CLK pulse, then D rising at d_start ahead of the edge at 1.2 ns."""
-    ramp = FULL_RAMP
-    target = "cross=LAST" if sense == "last" else "rise=1"
+# dfxtp_1 cleared by one CLK pulse, then the tested edge from 1.2 ns
+CLOCK = (f"0 0 0.1n 0 {0.1e-9 + FULL_RAMP!r} 1.8 0.6n 1.8 {0.6e-9 + FULL_RAMP!r} 0 "
+         f"1.2n 0 {1.2e-9 + FULL_RAMP!r} 1.8")
+
+
+def kit_flop_deck(title, netlist, clock, d_start, stop):
+    """dfxtp_1 at tt with D rising at d_start and 5 fF on Q."""
     return [
-        "* dfxtp_1 clock-to-Q",
+        f"* dfxtp_1 {title}",
         f".lib {MODELS} tt",
         f".include {netlist}",
         ".temp 25",
         OPTIONS,
         "vdd vdd 0 1.8",
-        f"vclk clk 0 pwl(0 0 0.1n 0 {0.1e-9 + ramp!r} 1.8 0.6n 1.8 {0.6e-9 + ramp!r} 0 "
-        f"1.2n 0 {1.2e-9 + ramp!r} 1.8)",
-        f"vd d 0 pwl(0 0 {d_start!r} 0 {d_start + ramp!r} 1.8)",
+        f"vclk clk 0 pwl({clock})",
+        f"vd d 0 pwl(0 0 {d_start!r} 0 {d_start + FULL_RAMP!r} 1.8)",
         f"x1 clk d 0 0 vdd vdd q {KIT_FLOP}",
         "cq q 0 5f",
-        ".tran 1p 4.25n 0 5p",
+        f".tran 1p {stop!r} 0 5p",
+    ]
+
+
+def flop_deck(netlist, d_start, sense):
+    """Clock-to-Q of the edge at 1.2 ns."""
+    target = "cross=LAST" if sense == "last" else "rise=1"
+    return kit_flop_deck("clock-to-Q", netlist, CLOCK, d_start, 4.25e-9) + [
         f".meas tran tcq trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 {target}",
     ]
 
@@ -351,25 +360,13 @@ def test_dfxtp_1_on_the_bench_against_plain_decks(tmp_path):
 
 
 def slave_deck(folder, netlist, offset, pulse, measures):
-    """dfxtp_1 after a CLK pulse with D rising offset before its edge, measured once."""
-    ramp = FULL_RAMP
-    edge = 1.2e-9 + ramp / 2
-    d_start = edge - offset - ramp / 2
-    fall = edge + pulse - ramp / 2
-    lines = [
-        "* dfxtp_1 slave after a short CLK pulse",
-        f".lib {MODELS} tt",
-        f".include {netlist}",
-        ".temp 25",
-        OPTIONS,
-        "vdd vdd 0 1.8",
-        f"vclk clk 0 pwl(0 0 0.1n 0 {0.1e-9 + ramp!r} 1.8 0.6n 1.8 {0.6e-9 + ramp!r} 0 "
-        f"1.2n 0 {1.2e-9 + ramp!r} 1.8 {fall!r} 1.8 {fall + ramp!r} 0)",
-        f"vd d 0 pwl(0 0 {d_start!r} 0 {d_start + ramp!r} 1.8)",
-        f"x1 clk d 0 0 vdd vdd q {KIT_FLOP}",
-        "cq q 0 5f",
-        f".tran 1p {fall + 2.5e-9!r} 0 5p",
-    ] + [f".meas tran s{index} {measure}" for index, measure in enumerate(measures)]
+    """The slave of dfxtp_1 after a CLK pulse with D rising offset before its edge."""
+    edge = 1.2e-9 + FULL_RAMP / 2
+    fall = edge + pulse - FULL_RAMP / 2
+    clock = f"{CLOCK} {fall!r} 1.8 {fall + FULL_RAMP!r} 0"
+    lines = kit_flop_deck("slave after a short CLK pulse", netlist, clock,
+                          edge - offset - FULL_RAMP / 2, fall + 2.5e-9)
+    lines += [f".meas tran s{index} {measure}" for index, measure in enumerate(measures)]
     values = ngspice(folder, lines)
     return {name: found[0] for name, found in values.items() if re.fullmatch(r"s\d", name)}
 
