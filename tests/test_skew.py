@@ -1,7 +1,11 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from plain import ngspice
 
 from uxsf.charz import CELLS
 from uxsf.meta import MetaError
@@ -117,3 +121,65 @@ def test_clock_that_never_switches_fails():
     waves["x1.ckp__x7"] = np.zeros_like(waves["time"])
     with pytest.raises(MetaError, match="ckp__x7 crosses vdd/2 never"):
         greatest_skew(waves, TERMINALS, VDD, EDGES)
+
+
+# the bench's skew of ux_sync2_1 against a plain batch deck
+
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+BALANCE_RUN = """
+import sys
+from uxsf.meta.bench import FlopBench
+from uxsf.meta.probes import probes
+bench = FlopBench("ux_sync2_1", sys.argv[1], sys.argv[2], 1.8, sys.argv[3], "tt",
+                  probes("ux_sync2_1"))
+bench.load()
+bench.balance_run()
+print(bench.record.figures["skew_ps"])
+"""
+
+
+@pytest.mark.ngspice
+def test_skew_of_ux_sync2_1_against_a_plain_deck(tmp_path):
+    netlist = ROOT / "build/extracted/ux_sync2_1.spice"
+    assert netlist.is_file(), "build ux_sync2_1 and extract it first (make)"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {MODELS} tt\n.temp 25\n.param vdd=1.8\n")
+    done = subprocess.run([sys.executable, "-c", BALANCE_RUN, str(header), str(netlist),
+                           str(tmp_path / "bench")], cwd=ROOT, capture_output=True, text=True,
+                          timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    bench_skew = float(done.stdout.split()[-1])
+
+    # every clocked gate of both stages timed by ngspice itself at a rising and a falling
+    # edge of CLK, with D low
+    terminals = clock_terminals(netlist, "ux_sync2_1", LATCHES)
+    ramp = 50e-12 / 0.6
+    lines = [
+        "* ux_sync2_1 clock gates",
+        f".lib {MODELS} tt",
+        f".include {netlist}",
+        ".temp 25",
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18 klu",
+        "vdd vdd 0 1.8",
+        f"vclk clk 0 pwl(0 0 1n 0 {1e-9 + ramp!r} 1.8 2n 1.8 {2e-9 + ramp!r} 0)",
+        "x1 clk 0 q 0 0 vdd vdd ux_sync2_1",
+        "cq q 0 5f",
+        ".tran 1p 3n 0 5p",
+    ]
+    names = {}
+    for clock, by_stage in terminals.items():
+        for stage, nodes in enumerate(by_stage):
+            for node in sorted(nodes):
+                for edge, window in (("r", "td=0.9n"), ("f", "td=1.9n")):
+                    name = f"t{len(names)}"
+                    names[name] = (clock, edge, stage)
+                    lines.append(f".meas tran {name} when v(x1.{node})=0.9 cross=1 {window}")
+    values = ngspice(tmp_path / "plain", lines)
+    arrivals = {}
+    for name, (clock, edge, stage) in names.items():
+        arrivals.setdefault((clock, edge), ([], []))[stage].append(values[name][0])
+    by_hand = max(abs(a - b) for first, second in arrivals.values() for a in first
+                  for b in second)
+    assert 0.3e-12 < by_hand < 3e-12
+    assert bench_skew * 1e-12 == pytest.approx(by_hand, abs=0.1e-12)
