@@ -175,8 +175,8 @@ its nfets are nfet_01v8_lvt and its pfets pfet_01v8, each with two fingers.
 We took two fingers because, with one finger each, a schematic estimate did not reach
 the 25 ps slave row at tt, while two fingers did, with little margin. A third lvt
 finger bought nothing in the same estimate, because the output inverter's gate, the
-pass pfet's drain and the wiring dominate the capacitance of S. The metastability bench
-(issue 10) measures the row on the extracted netlist.
+pass pfet's drain and the wiring dominate the capacitance of S. On the extracted netlist
+the metastability bench gives 29.1 ps at tt, over the row (Slave tau of the hard cells).
 
 The loop sits in an island of its own between the latch and the output inverter. Its
 columns, left to right, are SB, S gate, rail, SB gate, N2 and P2, SB gate, rail, S gate
@@ -295,8 +295,9 @@ the metastability bench has since replaced, so the project has one way to measur
 clock-to-Q.
 
 The bench (next section) takes the balance on the extracted netlist with 50 ps ramps
-(20% to 80%) on CLK, D and A, 50% thresholds, 5 fF on Q and 20 fF on X. The figures
-below come from ``signoff run`` in the CI run on c4e0457.
+(20% to 80%) on CLK, D and A, 50% thresholds, 5 fF on Q and 20 fF on X. ux_sync2_1 is
+read at stage 1's output Q1. The figures below come from ``signoff run`` in the CI run
+on e403394.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +308,12 @@ below come from ``signoff run`` in the CI run on c4e0457.
    * - ux_dff_tg_1 tcq rise / fall
      - 312.7 / 313.8 ps (0.4%)
      - 503.3 / 513.0 ps (1.9%)
+   * - ux_dff_hard_1 tcq rise / fall
+     - 342.9 / 395.4 ps (14.2%)
+     - 558.5 / 654.5 ps (15.8%)
+   * - ux_sync2_1 tcq rise / fall at Q1
+     - 331.7 / 387.5 ps (15.5%)
+     - 533.3 / 633.0 ps (17.1%)
    * - sky130_fd_sc_hd__dfxtp_1 tcq rise / fall
      - 322.4 / 324.7 ps (0.7%)
      - 523.0 / 537.3 ps (2.7%)
@@ -322,39 +329,64 @@ nfet width of 0.60 um puts the two corners on either side of zero. A trial layou
 deck, so a wider nfet trades the tt margin for an ss miss. A finer step (0.62 um) is the
 next thing to try when the buffer is redrawn.
 
-ux_dff_hard_1 is out of balance. The quick-look deck gave 14.3% at tt and 15.5% at ss on
-commit 6e2d76a, with Q falling late. Its slave loop loads S with 2.24 um of gate where
+ux_dff_hard_1 and ux_sync2_1 are out of balance, with Q (or Q1) falling late by 14% to
+17%. The bench agrees with the old quick-look deck, which gave ux_dff_hard_1 14.3% at
+tt and 15.5% at ss on commit 6e2d76a. The slave loop loads S with 2.24 um of gate where
 ux_dff_tg_1 has 0.84 um, and S rises through the master's 0.42 um hvt pfet and the pass
-gate. The bench of ux_dff_hard_1 comes with the slave's own tau (issue 10), and the
-resizing outside the loop with the core change (issue 15).
+gate. The resizing outside the loop comes with the core change (issue 15).
 
 Slave tau of the hard cells
 ---------------------------
 
-The slave tau rows are measured by the second part of the metastability bench (issue 10),
-which is not built yet.
-While drawing, we estimated them on copies of the extracted netlists with a script
-that is not kept in the repository. It holds CLK low, starts S from the slave's own
-balance point plus and minus 0.1 mV, and fits ln|V(S)a - V(S)b| between 20 and 400 mV.
-Both hard cells met the ss row in that estimate, ux_sync2_1 by about 5%, and both missed
-the tt row of 25 ps, ux_dff_hard_1 by about 13% and stage 1 of ux_sync2_1 by about 27%.
+The bench (Metastability bench, Slave tau) measures the slave of every flop on the
+extracted netlist. In the CI run on e403394 neither hard cell meets its tt row of 25 ps,
+and only ux_sync2_1 meets its ss row of 60 ps:
 
-The same estimate shows where the capacitance of S comes from. The extracted wiring is
-about 2.0 fF (1.5 fF in ux_dff_tg_1), the output inverter's gates about 1.6 fF, and the
-loop's own gates with the clocked feedback drains most of the rest. Narrowing the
-slave pass pfet moved tau by under 1%, halving the output inverter by about 5%, and a
-third lvt finger bought nothing in the sizing estimate. In ux_sync2_1, CKB and
-CKP run over stage 1's island next to S1 and add about 1 fF of coupling, which is why
-its stage 1 is slower than ux_dff_hard_1. The tt row therefore needs changes outside the
-cross-coupled pair, such as wider clocked feedback devices or a lighter output stage,
-and a clock route that keeps off stage 1's island. Those changes belong to the redesign
-against the bench, and the rows stay in ``signoff/pending`` until then.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tau_slave, tt
+     - tau_slave, ss
+   * - ux_dff_hard_1
+     - 29.1 ps
+     - 66.3 ps
+   * - ux_sync2_1, stage 1
+     - 47.6 ps
+     - 52.7 ps
+   * - ux_dff_tg_1
+     - 86.5 ps
+     - 193.2 ps
+   * - sky130_fd_sc_hd__dfxtp_1
+     - 67.8 ps
+     - 176.1 ps
+
+The hardened loop does what it was drawn for. Its slave settles two to three times
+faster than the slave of ux_dff_tg_1 and the kit's. It falls short of the rows for two
+reasons. First, S carries the output inverter's gates (about 1.6 fF), the extracted
+wiring (about 2.0 fF) and the clocked feedback drains beside the loop's own gates, so
+the small-signal constant is about 27 ps at tt. A probe of this issue on copies of the
+extracted netlist of ux_dff_hard_1 (not kept) made the clocked feedback pfet svt and
+twice as wide, and the bench still gave 25.8 ps at tt, with 49.3 ps at ss. Second, the
+slave leaves its balance more slowly upwards than downwards, because the clocked
+feedback pulls S up through a 0.42 um hvt pfet in series with the loop's pfets, and
+the figure depends on which of the two runs leaves first (Metastability bench, Slave
+tau). In ux_sync2_1, CKB and CKP also run over stage 1's island next to S1 and add about
+1 fF of coupling. Its 52.7 ps at ss is met with the captured run leaving first.
+A lighter output stage on the slave and a stronger pull-up in the feedback belong to the
+core change (issue 15), and the rows stay in ``signoff/pending`` until then.
+
+While drawing, we estimated the rows on copies of the extracted netlists with a script
+that held CLK low and started S from the slave's balance plus and minus 0.1 mV. That
+estimate missed the tt row by about 13% for ux_dff_hard_1 and 27% for stage 1 of
+ux_sync2_1, close to what the bench now measures at tt for ux_dff_hard_1.
 
 Metastability bench
 -------------------
 
 The bench gives the figures that a user picks a synchroniser by: the resolution
-constant tau, T0 and the balance of rise and fall clock-to-Q. It is one command,
+constant tau, T0, the slave's own constant tau_slave, the balance of rise and fall
+clock-to-Q, and for a synchroniser the clock skew between its stages. It is one command,
 ``python -m uxsf.meta CELL``, which signoff runs at each corner as the [[bench]]
 meta_CELL of ``signoff/uxsyncflop.toml``. The command includes signoff's
 ``$SIGNOFF_HEADER`` (models, temperature and vdd of the corner) and ``$SIGNOFF_NETLIST``
@@ -385,9 +417,101 @@ CLK's, positive when D comes first. The steps of a flop are:
 5. tau_check is the slope of clock-to-Q between the fitted dt0 + 10^-12.75 s and
    dt0 + 10^-14.25 s, two more runs that the fit did not use, and tau_agree_pct is
    ``|tau - tau_check| / tau`` in percent.
+6. tau_slave is taken from the slave alone (next subsection).
+
+A synchroniser is read at stage 1. Its output Q1 takes the place of Q in every step,
+including the rise and fall balance of step 1, and its S1 and SB1 are the slave nodes,
+because stage 2 samples a settled stage 1 and would hide tau. The load of 5 fF stays on
+Q. The kit's dfxtp_1 has no labels inside, so the bench reads its extracted node names:
+a_1059_315 is its slave node (the inverse of Q) and a_193_47 and a_27_47 are the
+clocks of its slave pass gate.
+
+Slave tau
+~~~~~~~~~
+
+While CLK is high the slave follows the master, so the growth of S after the edge is the
+master's. To see the slave regenerate on its own, the bench gives CLK a short high pulse
+as long as the cell's settled clock-to-Q (the mean of the two figures of step 1). Near
+the master's balance the master is still hung when CLK falls, the slave closes on
+whatever level the master has reached, and the slave resolves from there by itself.
+The slave's own balance is the offset at which it closes exactly on its own switching
+level. A run of this kind lasts 3 ns after CLK has fallen, and it counts as captured when
+S is below vdd/2 at its end.
+
+1. Starting from the middle of the master's final bracket, the offset steps out by
+   decades, 1e-16 to 1e-11 s on both sides, until two neighbouring offsets leave the
+   slave resolved different ways. In the CI run on e403394 the slave's balance lay
+   between 7.7e-14 and 2.2e-12 s past the master's, far outside the master's bracket.
+2. That decade is bisected over 12 steps.
+3. The slave is isolated once CKP has fallen to 10% of vdd and CKB has risen to 90%
+   (for a synchroniser, every clocked gate of stage 1 on the RC netlist). From then on
+   the divergence ``|V(S)a - V(S)b|`` of the two runs at the ends of the final bracket
+   is read on a 0.5 ps grid. If it is already 20 mV or more at isolation, or never
+   reaches 400 mV by the window's end, the slave has shown no growth of its own, and
+   tau_slave is the bound ``3 ns / ln(20) = 1001 ps``, above both rows.
+4. Otherwise ``ln|V(S)a - V(S)b|`` is fitted with a straight line from its last sample
+   under 20 mV to its first at or over 400 mV, and tau_slave is the inverse of the slope.
+
+The divergence of two runs is used, and not ``S - SB`` of one, because the two
+inverters of an intact slave switch at different levels. S and SB then hang some tens
+of millivolts apart, and a fit of their difference would start part way up the curve.
+The bench also prints which of the two runs moved further over the fitted stretch
+(tau_slave_falling is 1 where the captured run, whose S falls, left first).
+
+As an example, dfxtp_1 at tt in the CI run on e403394 settled with clock-to-Q of 322.4
+and 324.7 ps, so CLK was high for 323.6 ps and fell with its 50% point at 1.565 ns. The
+slave resolved the same way at 1e-16, 1e-15, 1e-14 and 1e-13 s either side of the
+master's balance, and turned between 1e-13 and 1e-12 s past it. Twelve steps left a bracket of
+2.2e-16 s, 4.07e-13 s past the master's balance. The slave's clocks had settled 247 ps
+after CLK's 50% point, and the two runs were then 1.2 mV apart. Their divergence passed
+20 mV 183 ps later and 400 mV 386 ps later, so tau_slave = 203 ps / ln(20) = 67.8 ps,
+which is also what the fit gives (67.81 ps). Over that stretch S of the captured run
+moved 328 mV and S of the other 53 mV, so the figure times mostly the captured run
+falling. ``tests/test_meta.py`` checks it by hand with two plain batch decks: one at the
+bracket's centre gives the balance level (0.78 V), and one 2.5e-16 s further on the
+capturing side crosses 20 mV and 400 mV under that level. In a run of the test on
+aa6abb6 the two crossings were 213.5 ps apart, 71.3 ps a neper against the bench's
+67.8 ps, inside the test's 20%.
+
+The pair times mostly the run that leaves first, and the two directions need not be
+equally fast. In a probe of this issue (the bench with two more runs, each starting
+about 8 mV from the balance level traced by the final bracket, not kept), S of
+ux_dff_hard_1 at tt took 55 ps a neper to rise from 20 to 400 mV above its balance and
+27 ps to fall, because the clocked feedback pulls S up through a 0.42 um hvt pfet in
+series with the loop's pfets. dfxtp_1 rose at 65 ps and fell at 68 ps. Which end of the
+final bracket leaves first depends on where the bracket lands, so tau_slave of
+ux_dff_hard_1 moved between 26 and 29 ps at tt, and once 41 ps with 20 bisection steps,
+over the versions of the bench that we ran while writing it. That probe's traced
+balance level proved too fragile for the slow slaves at ss (ux_dff_tg_1 gave a falling
+growth of 91 ps in one run and 184 ps in another), so the bench does not print the two
+directions. The pair's figure is the plan's, and ``tests/test_slave.py`` lists the
+weakness as an expected failure (test_bench_figure_covers_the_slower_direction).
+
+Skew between stages
+~~~~~~~~~~~~~~~~~~~
+
+For a synchroniser, the bench reads the RC netlist that signoff extracts. Every
+transistor whose gate lies on a piece of CKP or CKB (``ckp__*``, ``ckb__*``) belongs to the
+stage whose latch nets (M, MB, S, SB of that stage) its drain or source touches, so the
+input gate from Q1 to M2 counts for stage 2, and the clock pair itself counts for none.
+In the balance run of step 1 each of these gate nodes is timed at vdd/2 on the rising
+and on the falling edge of CLK. skew_ps is the greatest difference between a node of one
+stage and a node of another, over both clocks and both edges. A device that touches the
+latches of two stages stops the bench, and so do two stages whose gates sit on the same
+set of nodes, as they would in a C-only netlist or the schematic, where the comparison
+would read 0 ps.
+
+In the CI run on e403394 the greatest skew of ux_sync2_1 was on CKP at CLK's falling
+edge, 1.13 ps at both corners, against rows of 3 ps (tt) and 5 ps (ss). CKP at the
+rising edge gave 1.07 and 1.05 ps, and CKB 0.72 to 0.93 ps. The skew hardly changes
+between the corners, which fits a difference set by the wire's resistance and
+capacitance between the stages rather than by the drive of the clock pair.
 
 The bench is far tighter than characterisation: ``reltol=1e-6``, ``abstol=1e-15``,
-``vntol=1e-9`` and ``chgtol=1e-18``, with a 1 ps print step and a 5 ps step limit. In a
+``vntol=1e-9`` and ``chgtol=1e-18``, with a 1 ps print step and a 5 ps step limit. It
+solves with KLU, as characterisation does. On the RC netlist of ux_sync2_1 a balance run
+took 18 s with KLU and 54 s with ngspice's default solver in a timing run of this issue,
+and clock-to-Q agreed to 0.0001 ps. In a
 probe run while the bench was written, reltol 1e-5 left clock-to-Q of dfxtp_1 at tt
 scattered by about 10 ps at 1e-14 and 1e-15 s, and its fit missed the 5% bound (7.2%).
 The offsets are written to the deck with 17 digits, because the session's default of
@@ -405,11 +529,11 @@ tcq = 67.81 ps x ln(7.43e-10 / 1e-13) = 604.5 ps, where the run at that point
 measured 603.2 ps. A clock-to-Q of 1 ns is exceeded for D within
 7.43e-10 s x exp(-1000 / 67.81) = 2.9e-16 s of balance on the capturing side.
 
-A flop's bench is 36 transients (one balance run, the bracket's two ends, 24 bisection
-steps, seven sweep points and two check points) and about 153 ns of simulated time at a
-corner, against the plan's estimate of about 50 transients of 3 ns. Where the fit gives
-no tau, the check points are not run, and the bench is 34 transients and 145 ns.
-meta_ux_clkbuf_4 is two transients a corner, one for each edge of A at 20 fF, and
+A flop's bench is 54 to 60 transients and 238 to 269 ns of simulated time at a corner:
+one balance run, the bracket's two ends, 24 bisection steps, seven sweep points, two
+check points where the fit gives a tau, and 18 to 22 slave runs (six to ten in the
+decade search and twelve bisection steps). The plan estimated about 50 transients of
+3 ns. meta_ux_clkbuf_4 is two transients a corner, one for each edge of A at 20 fF, and
 prints tpd_mismatch_pct. The run times are given under CI time.
 
 .. list-table::
@@ -425,6 +549,12 @@ prints tpd_mismatch_pct. The run times are given under CI time.
      - the fitted balance offset, and the fit's RMS residual as a share of tau
    * - dt0_bisected_ps
      - the middle of the bisection's final bracket
+   * - tau_slave_ps, tau_slave_fitted
+     - the slave's own constant, and 1 where it was fitted, 0 where it is the bound
+   * - tau_slave_falling
+     - 1 where S of the captured run moved further over the fitted stretch
+   * - skew_ps
+     - the greatest clock skew between two stages of a synchroniser
    * - tcq_rise_ps, tcq_fall_ps
      - clock-to-Q with D settled
    * - tcq_mismatch_pct, tcq_fall_excess_pct
@@ -435,59 +565,98 @@ prints tpd_mismatch_pct. The run times are given under CI time.
 
 A fit that gives no tau leaves out tau_ps, t0_s, tau_check_ps, tau_agree_pct and dt0_ps
 and keeps the rest, so signoff reports the rows that need tau as not measured while the
-balance rows are still judged. A failed simulation, a Q that is not cleared before the
-tested edge, a bracket that does not hold the balance point or a sweep point that does
-not capture stops the bench with a non-zero exit. Each run's offsets, captures and
-clock-to-Q go to ``meta.json`` in the run folder.
+balance and slave rows are still judged. A slave with no growth of its own prints the
+bound and does not stop the bench, because a stopped bench would catch no fault. A
+failed simulation, a Q that is not cleared before the tested edge, a bracket that does
+not hold the balance point, a sweep point that does not capture, a slave that resolves
+the same way at every decade, a clock that never reaches its rail, and a synchroniser
+whose stages cannot be told apart stop the bench with a non-zero exit. Each run's
+offsets, captures, clock-to-Q and isolation time go to ``meta.json`` in the run folder.
 
-The figures below come from ``signoff run`` in the CI run on c4e0457.
+The figures below come from ``signoff run`` in the CI run on e403394. Where the fit gives
+no tau, its RMS residual as a share of tau is given instead.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - ux_dff_tg_1, tt
-     - dfxtp_1, tt
-     - ux_dff_tg_1, ss
-     - dfxtp_1, ss
-   * - tau
-     - none (fit residual 8.7% of tau)
-     - 67.81 ps
-     - none (fit residual 10.0% of tau)
-     - 163.1 ps
-   * - T0
+   * - Cell
+     - Corner
+     - tau
+     - T0
+     - tau_slave
+     - tcq rise / fall
+     - Skew
+   * - ux_dff_tg_1
+     - tt
+     - none (9.0%)
      - none
-     - 7.43e-10 s
-     - none
-     - 2.80e-10 s
-   * - tau_check (agreement)
-     - none
-     - 68.68 ps (1.3%)
-     - none
-     - 163.6 ps (0.28%)
-   * - balance offset dt0
-     - -25.41 ps (bisected)
-     - 43.48 ps
-     - -32.88 ps (bisected)
-     - 90.60 ps
-   * - tcq rise / fall
+     - 86.5 ps
      - 312.7 / 313.8 ps
-     - 322.4 / 324.7 ps
+     - -
+   * - ux_dff_tg_1
+     - ss
+     - none (11.4%)
+     - none
+     - 193.2 ps
      - 503.3 / 513.0 ps
+     - -
+   * - ux_dff_hard_1
+     - tt
+     - none (9.0%)
+     - none
+     - 29.1 ps
+     - 342.9 / 395.4 ps
+     - -
+   * - ux_dff_hard_1
+     - ss
+     - none (11.4%)
+     - none
+     - 66.3 ps
+     - 558.5 / 654.5 ps
+     - -
+   * - ux_sync2_1, stage 1
+     - tt
+     - none (9.0%)
+     - none
+     - 47.6 ps
+     - 331.7 / 387.5 ps
+     - 1.13 ps
+   * - ux_sync2_1, stage 1
+     - ss
+     - none (10.7%)
+     - none
+     - 52.7 ps
+     - 533.3 / 633.0 ps
+     - 1.13 ps
+   * - sky130_fd_sc_hd__dfxtp_1
+     - tt
+     - 67.89 ps
+     - 7.37e-10 s
+     - 67.8 ps
+     - 322.4 / 324.7 ps
+     - -
+   * - sky130_fd_sc_hd__dfxtp_1
+     - ss
+     - 162.7 ps
+     - 2.85e-10 s
+     - 176.1 ps
      - 523.0 / 537.3 ps
-   * - tcq mismatch
-     - 0.36%
-     - 0.71%
-     - 1.9%
-     - 2.7%
+     - -
+
+tau_check of dfxtp_1 was 68.66 ps at tt and 163.5 ps at ss (tau_agree 1.1% and 0.50%),
+and its fitted balance offsets were 43.48 ps and 90.59 ps. ux_dff_tg_1 balances at
+-25.41 ps (tt) and -32.88 ps (ss), ux_dff_hard_1 at -23.97 and -31.81 ps, and stage 1
+of ux_sync2_1 at -25.62 and -35.52 ps, all bisected. The KLU solver moved tau of dfxtp_1
+from 67.81 ps (CI run on c4e0457) to 67.89 ps at tt, and its clock-to-Q by under
+0.01 ps.
 
 The dfxtp_1 figures agree with the plan's probe of the same method (about 70 ps at tt
-and 168 ps at ss). ux_dff_tg_1 gives no tau at either corner, because its clock-to-Q is
-not log-linear over the fitted decades. Between neighbouring sweep points its slope
-grows from 58 to 79 ps at tt and from 164 to 258 ps at ss, where dfxtp_1 holds
-64 to 71 ps and 161 to 166 ps. The slope at the smallest offsets is above the kit's, so the master of
-ux_dff_tg_1 resolves more slowly than dfxtp_1's, and well over the stretch rows of 60
-and 145 ps.
+and 168 ps at ss). None of our three cells gives a tau at either corner, because their
+clock-to-Q is not log-linear over the fitted decades. They share one master, and its
+slope between neighbouring sweep points grows from 58 to 80 ps at tt and from 158 to
+247 ps at ss, where dfxtp_1 holds 64 to 71 ps and 162 to 165 ps. The slope at the
+smallest offsets is above the kit's, so our master resolves more slowly than dfxtp_1's,
+and well over the stretch rows of 60 and 145 ps.
 
 A probe run of this change at tt, not kept, shows where the bend comes from. It took the
 two runs 1e-16 s either side of the bisected balance and followed the difference of
@@ -499,7 +668,7 @@ sees a slope that grows with depth. We have not yet found which node of the mast
 settles that slowly. ux_dff_tg_1 also balances with D 25 ps after CLK, where dfxtp_1
 balances with D 43 ps before it, which fits the cell's positive hold for a rising D.
 The core change (issue 15) redraws the master's input and is the place to look again.
-tau_agree_ux_dff_tg_1 stays in ``signoff/pending`` with these values.
+The tau_agree rows of the three cells stay in ``signoff/pending`` with these values.
 
 ``tests/test_meta.py`` holds the bench's tests. The fit returns tau within 2% on
 synthetic curves that flatten at large offsets, carry noise at small ones or have dt0
@@ -508,8 +677,26 @@ that does not hold the balance point, a Q that resolves low, and missing or garb
 waveforms. Swapping the rise and fall edges of a synthetic run changes the sign of the
 mismatch. On ngspice, the tau of dfxtp_1 at tt is compared within 10% with the slope
 between two plain batch decks at 10^-13.25 and 10^-14.75 s past the fitted balance,
-which neither the fit nor the check used, and its settled clock-to-Q and the delays of
-ux_clkbuf_4 are compared within 0.5 ps with plain decks.
+which neither the fit nor the check used, its tau_slave within 20% with the hand
+estimate above, and its settled clock-to-Q and the delays of ux_clkbuf_4 within 0.5 ps
+with plain decks.
+
+``tests/test_slave.py`` covers the slave's fit on synthetic pairs of runs. Two runs
+already 550 mV apart at isolation and two that never part print the bound, a pair whose
+S and SB hang 40 mV apart is fitted to its set tau within 5% at S and at SB, a start
+just under 20 mV is fitted and one just over is not, and so is a growth that reaches
+400 mV just inside the window but not one just outside. The decade search finds a
+balance 2e-17 to 5e-12 s either side of the master's and stops at the decade that holds
+it, and a pair that leaves its balance together reads the faster direction. That last
+point is the listed miss test_bench_figure_covers_the_slower_direction, kept as an
+expected failure. ``tests/test_skew.py`` sorts the clocked gates of hand-written
+netlists into stages, fails on stages that share a clock node (as in the schematic of
+ux_sync2_1) and on a device between two stages, and finds the greatest skew whichever
+stage is late. On ngspice it sets the skew of a balance run of ux_sync2_1 at tt
+against the crossings of the same gate nodes that a plain batch deck measures with
+``.meas``, within 0.1 ps. On ce2216a the bench read 1.13 ps and the plain deck gave
+1.04 ps. ``tests/test_probes.py`` finds every node that the bench reads in the
+extractions of our flops, ux_sync2_1 and dfxtp_1.
 
 Characterisation
 ----------------
@@ -836,24 +1023,30 @@ Sign-off at this landing
 ------------------------
 
 ``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
-arcs, rebuilt and faults for the four cells at both corners, and routed for the block
-gray_ptr. Of the specification rows, the benches of issue 9 meet
-tcq_mismatch_ux_dff_tg_1 and tpd_mismatch_ux_clkbuf_4 at both corners, and the
-reference's stretch rows tcq_mismatch_hd_dfxtp_1 and tau_agree_hd_dfxtp_1.
-tau_agree_ux_dff_tg_1 is not measured, because the bench's fit gives ux_dff_tg_1 no tau
-(Metastability bench). The other rows are open and listed in ``signoff/pending`` with
-the issue or build step that brings each. The arcs check re-simulates delays, slews, energies, capacitances,
-leakage, setup, hold and pulse widths of the flops and the buffer, but it notes that
-no input sequence shows the setup and hold of ux_sync2_1 at Q, so it does not simulate
-them. ``tests/test_constraint.py`` runs one setup point of the synchroniser on ngspice
-in their place. The area
-rows of the built cells are open with a 'tool:' reason: spec takes
-``CELL.area_um2`` as the bounding box of every drawn layer, which includes the nwell
-overhang and the rails, so ux_dff_tg_1 reads 27.712 um² against its 22.522 um² row,
-while lvs reports the placement outline of 22.522 um². ``tests/test_area.py`` holds the
-LEF outline of each built cell to its row in the meantime.
+arcs, rebuilt and routed for the four cells at both corners and the block gray_ptr.
+Of the specification rows, the benches meet tcq_mismatch_ux_dff_tg_1,
+tpd_mismatch_ux_clkbuf_4, tau_slave_ss_ux_sync2_1, skew_tt_ux_sync2_1 and
+skew_ss_ux_sync2_1 (CI run on e403394). The rise and fall balance and the tt slave rows
+of the hard cells, and tau_slave_ss_ux_dff_hard_1, are measured and missed (Rise and
+fall balance, Slave tau of the hard cells). The tau_agree rows of our three flops are
+not measured, because the fit gives them no tau (Metastability bench). These rows and
+those of cells not drawn yet are listed in ``signoff/pending`` with their values and the
+issue or build step that brings each. The arcs check re-simulates delays, slews,
+energies, capacitances, leakage, setup, hold and pulse widths of the flops and the
+buffer, but it notes that no input sequence shows the setup and hold of ux_sync2_1 at
+Q, so it does not simulate them. ``tests/test_constraint.py`` runs one setup point of
+the synchroniser on ngspice in their place. The area rows of the built cells are open
+with a 'tool:' reason: spec takes ``CELL.area_um2`` as the bounding box of every drawn
+layer, which includes the nwell overhang and the rails, so ux_dff_tg_1 reads
+27.712 um² against its 22.522 um² row, while lvs reports the placement outline of
+22.522 um². ``tests/test_area.py`` holds the LEF outline of each built cell to its row
+in the meantime.
 
-Two layout faults are planted in copies by signoff's faults check, and both fail lvs:
+Four faults are planted in copies by signoff's faults check. The two layout faults fail
+lvs. The two entries of the cut slave feedback make the bench print the bound of
+1001 ps for tau_slave of ux_dff_hard_1, but signoff counts them as not caught, because
+the intact cell misses the same rows, and they stay in ``signoff/pending`` until the
+core change (issue 15) meets them.
 
 .. list-table::
    :header-rows: 1
@@ -867,26 +1060,24 @@ Two layout faults are planted in copies by signoff's faults check, and both fail
    * - D and CLK swapped in ux_sync2_1
      - ``tests/faults/d_clk_swapped.patch`` on the generator
      - lvs:ux_sync2_1, D on the clock pair's gates and CLK on stage 1's data column
+   * - slave feedback of ux_dff_hard_1 cut (slave_feedback_cut_tt and _ss)
+     - ``tests/faults/slave_feedback_cut.patch`` on the generator and the CDL
+     - not caught yet: spec:tau_slave_tt and tau_slave_ss of ux_dff_hard_1 read
+       1001 ps with the fault and 29.1 and 66.3 ps without it
+
+The patch splits the latch diffusion between the S contacts and the clocked feedback
+gate, so the drains of MN8 and MP8 sit on nets of their own (FBN and FBP in the
+patched CDL) that reach the rails only through MN9 and MP9. S then floats while CLK is
+low. The patched copy is clean in DRC and LVS, and its committed LEF is replaced by the
+rebuilt one, so only the bench can see the fault. ``tests/test_faults.py`` builds the
+patched copy, checks its CDL, extracts it and solves the bench's operating point on it.
 
 Parts not built yet
 -------------------
 
-The second and third readings of the plan set rules for the second part of the
-metastability bench (issue 10), which must follow them when it is written. The cases
-are S1, S2, T1 and T5 in ``doc/design_review.rst``, with rows plan:review:S1 and so on
-in ``signoff/pending``.
-
-* The slave tau is fitted only on growth that starts below 20 mV with the slave isolated
-  after CLK has fallen, from an offset bisected to the slave's own balance. The growth
-  is the divergence ``ln|V(S)a - V(S)b|`` of the two runs at the ends of the slave
-  bisection's final bracket, fitted from 20 to 400 mV, because S and SB of an intact
-  slave can hang some 40 mV apart. A run with no such growth prints a value above the
-  row's max.
-* Synchroniser skew is taken at the extracted gate terminals of each stage's clocked
-  devices, for both clock phases and both edges, as the greatest difference between
-  stages. The bench fails if two stages resolve to one node.
-* The slave-feedback fault cuts the clocked feedback inverter's output from S and leaves
-  its drains on the rails, so the operating point still solves.
+The stage budget of review case T4 is to be set from a timed bench of ux_sync3_1 at ss,
+which comes with that cell (issue 18). The slave-feedback fault entries wait for an
+intact ux_dff_hard_1 that meets its tau_slave rows (issue 15).
 
 CI time
 -------
@@ -921,6 +1112,14 @@ reltol 1e-4, and the Liberty it built is the one committed in 94b021a. The run o
      - 2005 s
      - 435 s
      - 40 min 45 s
+   * - e403394, eight cores, with the slave and synchroniser benches
+     - 934 s
+     - 1066 s
+     - 33 min 24 s
+   * - 5657139, two cores, the same with pytest beside signoff
+     - 2591 s
+     - 1488 s
+     - 68 min 3 s
 
 Both runs of issue 9 ended SIGNOFF OPEN with only specification rows open, and gave
 the same bench figures to the last printed digit. On 3562722 ``make test`` was the
@@ -991,49 +1190,72 @@ coarse walk of the constraint jobs, which cut each table from 14 transients to 1
 and the jobs to 3760 CPU seconds. The walk gave a Liberty equal byte for byte to that of
 the full sweep at both corners (the run on 3562722 against the run on 4812f95).
 
-The benches of issue 9 run inside ``signoff run``, each corner of each bench in its
-own process and side by side with the other checks. Their own run times, as each
-bench printed them:
+The run on e403394 failed only because ``signoff/pending`` still held
+tau_slave_ss_ux_sync2_1, which the bench met; 5657139 removed the row and ended SIGNOFF
+OPEN with only specification rows and the two slave-fault entries open. Both runs gave
+the same bench figures to the last printed digit. Commits after 5657139 add the skew
+test against a plain deck (about 55 s), tidy a test and change the docs.
+
+The two-core run took 68 minutes, over the 60-minute limit, and we list it in
+``signoff/pending`` as plan:ci:two_core_time. ``make`` alone took 2591 s, against 2005 s
+on b3f0afb with the same characteriser and cells, so this machine ran about 30% slower
+than in issue 9 (the eight-core ``make`` grew from 652 to 934 s in the same way). The
+characterisation jobs summed to 4788 CPU seconds on two cores: 2864 s for ux_sync2_1,
+1040 s for ux_dff_hard_1, 814 s for ux_dff_tg_1 and 70 s for ux_clkbuf_4. The committed
+characterisation results of issue 17 take these out of a steady CI run.
+
+The benches run inside ``signoff run``, each corner of each bench in its own process and
+side by side with the other checks, and since 5657139 pytest runs beside them. Their
+own run times, as each bench printed them:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Transients a corner
-     - Eight cores (c4e0457), tt / ss
-     - Two cores (b3f0afb), tt / ss
+     - Transients, tt / ss
+     - Eight cores (e403394), tt / ss
+     - Two cores (5657139), tt / ss
    * - meta_ux_dff_tg_1
-     - 34
-     - 35 / 30 s
-     - 30 / 31 s
+     - 56 / 58
+     - 85 / 79 s
+     - 106 / 157 s
+   * - meta_ux_dff_hard_1
+     - 54 / 56
+     - 95 / 88 s
+     - 135 / 179 s
+   * - meta_ux_sync2_1
+     - 56 / 56
+     - 609 / 553 s
+     - 693 / 696 s
    * - meta_hd_dfxtp_1
-     - 36
-     - 46 / 37 s
-     - 40 / 39 s
+     - 58 / 60
+     - 101 / 94 s
+     - 99 / 95 s
    * - meta_ux_clkbuf_4
-     - 2
-     - 1 / 2 s
+     - 2 / 2
+     - 1 / 1 s
      - 1 / 1 s
 
-That is 142 CPU seconds on two cores. On b3f0afb the spec check took 123 s and arcs,
-still the longest, 233 s, so ``signoff run`` took about four minutes of the 435 s of
-``make test``. The pytest run grew from 74 s to 192 s (303 tests), mostly by the two
-tests that run the bench of dfxtp_1 and ux_clkbuf_4 beside plain decks, about 90 s.
-The characterisation jobs summed to 3702 CPU seconds on two cores: 2604 s for
-ux_sync2_1, 590 s for ux_dff_hard_1, 467 s for ux_dff_tg_1 and 41 s for ux_clkbuf_4.
+That is 2162 CPU seconds on two cores, against 142 in issue 9: the slave's bisection
+adds about 20 runs to each flop, and ux_sync2_1, on its RC netlist, costs about six
+times a flop. On two cores the spec check took 1277 s and arcs 1370 s, side by side with
+pytest (361 tests, 639 s), so ``signoff run`` and pytest together took the 1488 s of
+``make test``. The faults check took 114 s. It reuses the clean run's spec rows and runs
+the bench of ux_dff_hard_1 once for each slave-fault entry. On eight cores the spec
+check took 621 s, of which the bench of ux_sync2_1 at tt was 609 s.
 
 For ten cells on two cores we project from these sums. A fresh characterisation is
-about 12,300 CPU seconds: four flops at about 470 to 590 s, three synchronisers at
-about 2600 s (ux_sync2_1), 3900 s (three stages) and 3600 s (with the reset arcs), and
-three small cells at under 50 s each. That is about 100 minutes on two cores before
-anything else, far over the 60-minute limit, which is why issue 17 commits the
-characterisation results as views. The benches come to about 1,800 CPU seconds: five
-flops with dfxtp_1 at about 36 s a corner, three RC synchronisers at about five times
-that, and the two slave-fault entries, before the slave bisection of issue 10 adds its
-own runs. With arcs at about 580 s for ten cells and the rest of ``signoff run``, pytest,
-the cells and the block, a run with committed characterisation results comes to about
-30 minutes on two cores. The slave bisection and the timed ux_sync3_1 bench at ss
-(review case T4) will set the benches' share more firmly.
+about 15,000 CPU seconds: four flops at about 800 to 1040 s, three synchronisers at
+about 2900 s (ux_sync2_1), 4300 s (three stages) and 4000 s (with the reset arcs), and
+three small cells at under 70 s each. That is over two hours on two cores, which is why
+issue 17 commits the characterisation results as views. The benches come to about
+6,700 CPU seconds: five flops with dfxtp_1 at 190 to 320 s for both corners, ux_sync2_1
+at 1390 s, ux_sync3_1 at about 2100 s and ux_syncr2_1 at about 1600 s, and the two
+slave-fault entries at about 100 s each. That alone is about 56 minutes on two cores. With
+arcs, the rest of ``signoff run``, pytest, the cells and the block, a run with committed
+characterisation results would take about 70 minutes on two cores, still over the
+limit. The benches of the synchronisers are the largest share, and review case T4 sets
+their budget from a timed ux_sync3_1 bench at ss (issue 18).
 
 We also tried merging each supply net of ux_sync2_1 into its port. In the same profile
 it cut the factoring time tenfold and the analysis time threefold, but it moved the

@@ -7,16 +7,16 @@ third reading (T1 to T5), from the failing case to the fix and the test or run t
 covers it. At this landing ux_dff_tg_1, ux_clkbuf_4, ux_dff_hard_1 and ux_sync2_1 are
 drawn and characterised, the block gray_ptr is placed and routed with them, and signoff
 judges them for drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and routed.
-The metastability bench measures ux_dff_tg_1, ux_clkbuf_4 and the kit's dfxtp_1 for the
-specification rows at both corners. Most other covering tests belong to a later step of the build order (uxsyncflop design
+The metastability bench measures ux_dff_tg_1, ux_dff_hard_1, ux_sync2_1 (at stage 1),
+ux_clkbuf_4 and the kit's dfxtp_1 for the specification rows at both corners. Most other covering tests belong to a later step of the build order (uxsyncflop design
 plan, section Build order), called build step N below, or to an open issue. Such a row
 says not built yet and gives the keys under which signoff/pending lists what is missing.
 
 S1 to S4 came from reading the plan and the specification. S3 and S4 are built with the
-characteriser. S1 and S2 concern the second part of the metastability bench (issue 10),
-so for them we record the rule that it has to follow. The bench's first part (issue 9)
-measures the balance point, tau, T0 and the rise and fall balance of ux_dff_tg_1, the
-kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end.
+characteriser, and S1 and S2 with the second part of the metastability bench (issue 10),
+which adds the slave's own tau, stage-1 probing of synchronisers and the skew between
+stages to the balance point, tau, T0 and rise and fall balance of its first part
+(issue 9). T1 to T5 are listed in their own table at the end.
 
 .. list-table::
    :header-rows: 1
@@ -35,10 +35,14 @@ kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end
      - tau_slave comes from the growth of ``ln|V(S) - V(SB)|`` after CLK falls. A slave
        that never reaches 400 mV prints the bound ``window / ln(20)``, which is above
        the max. S1 tightens this rule.
-     - Not built yet. The slave-feedback fault, failing tau_slave_tt and tau_slave_ss
-       of ux_dff_hard_1, and a pytest on a synthetic waveform that never grows come
-       with the second part of the metastability bench (issue 10). Pending:
-       plan:fault:slave_feedback_cut, plan:part:metastability_bench.
+     - Built in issue 10, with S1's rule. ``tests/test_slave.py``
+       (test_runs_that_never_diverge_print_the_bound) prints the bound for two runs
+       that never part, in both orders. The fault entries slave_feedback_cut_tt and
+       slave_feedback_cut_ss plant ``tests/faults/slave_feedback_cut.patch``, and in
+       the CI run on e403394 the patched ux_dff_hard_1 printed the bound, 1001 ps, at both
+       corners. They catch nothing yet, because the intact cell misses both rows too
+       (29.1 ps at tt and 66.3 ps at ss), so signoff lists them as not caught. Pending:
+       uxsyncflop:faults:slave_feedback_cut_tt and _ss, plan:review:S1.
    * - R2
      - Stage 2 of ux_sync2_1 samples a stage 1 that has already settled, so
        clock-to-Q at Q does not move with the offset. The fitted tau is about zero and
@@ -48,9 +52,11 @@ kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end
        SB. These are named in the CDL and labelled in the top cell.
      - ``tests/test_netlist.py`` extracts ux_sync2_1 with ``signoff extract`` and finds
        every labelled node (Q1, S1, SB1, CKB, CKP and the other latch nodes) in the RC
-       netlist. The meta_ux_sync2_1 bench at both corners is not built yet and comes
-       with the second part of the metastability bench (issue 10). Pending:
-       plan:part:metastability_bench, uxsyncflop:spec:tau_agree_ux_sync2_1.
+       netlist, and ``tests/test_probes.py`` finds every node that the bench reads in
+       the extractions of the flops, ux_sync2_1 and dfxtp_1. Built in issue 10: the
+       meta_ux_sync2_1 bench reads Q1, S1 and SB1 at both corners (CI run on e403394).
+       Its clock-to-Q is not log-linear at stage 1 either (fit residual 9.0% of tau at tt and 10.7% at ss), so
+       tau_agree is not measured. Pending: uxsyncflop:spec:tau_agree_ux_sync2_1.
    * - R3
      - Offsets where the data ramp is still moving (1e-10 and 3e-11 s) and offsets
        under the node tolerance (1e-16 s) pull the fit to 50 to 62 ps against 70 ps
@@ -175,10 +181,13 @@ kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end
        with the slave isolated. A run with no such growth fails its tau_slave rows.
        It must do so by printing a value above the max rather than by aborting,
        because an aborted run catches no fault.
-     - Not built yet, nothing simulated. Comes with the second part of the
-       metastability bench (issue 10), with the slave-feedback fault as its test.
-       Pending: plan:review:S1,
-       plan:fault:slave_feedback_cut.
+     - Built in issue 10 (``uxsf/meta/slave.py``, doc/design.rst, Slave tau). A second
+       bisection after a short CLK pulse finds the slave's balance, and only growth
+       from under 20 mV after isolation is fitted. ``tests/test_slave.py`` prints the
+       bound for runs already 550 mV apart at isolation, and a start just under 20 mV
+       is fitted where one just over is not. The two fault entries print the bound
+       with the feedback cut, but catch nothing until the intact cell meets its rows
+       (see R1). Pending: plan:review:S1.
    * - S2
      - Where both stages of ux_sync2_1 hang on one clock net, the schematic name picks
        one RC subnode and the bench compares it with itself (0 ps), while stage 2 can
@@ -189,10 +198,14 @@ kit's dfxtp_1 and ux_clkbuf_4. T1 to T5 are listed in their own table at the end
        clocked devices, on both clock phases and both edges, and print the greatest
        difference between stages. The bench fails if two stages resolve to the same
        node.
-     - Not built yet, nothing simulated. ux_sync2_1 is extracted with RC parasitics,
-       and every clocked gate ends on its own piece of CKB or CKP there, but the bench
-       that reads them comes with the second part of the metastability bench
-       (issue 10). Pending: plan:review:S2.
+     - Built in issue 10 (``uxsf/meta/skew.py``). The bench sorts the clocked gates of
+       the RC netlist into stages by the latch nets their devices touch and times every
+       gate node on both edges. ``tests/test_skew.py`` fails on hand-written netlists
+       whose stages share one clock node and on the schematic of ux_sync2_1, and
+       ``tests/test_probes.py`` finds separate pieces for the two stages in the
+       extraction. On ngspice, ``tests/test_skew.py`` compares the bench's skew with
+       the crossings that a plain batch deck measures on the same nodes, within 0.1 ps. skew_tt and skew_ss of ux_sync2_1 are met in the CI run on e403394
+       (1.13 ps at both corners, against 3 and 5 ps).
    * - S3
      - A synchroniser written as one ff group (next_state D, clocked on CLK) has the
        pins and function of ux_dff_tg_1. A user's optimiser may then swap a 42-site
@@ -232,7 +245,7 @@ Third reading
 The third reading covered characterisation, the metastability bench, the faults and the
 budget. Nothing was simulated for it. T2 is built with the characteriser, and T3 and T4
 with the first part of the metastability bench (issue 9). T1 and T5 belong to its second
-part (issue 10), so their rows give the rule and the test that will cover it.
+part, built in issue 10.
 
 .. list-table::
    :header-rows: 1
@@ -250,10 +263,13 @@ part (issue 10), so their rows give the rule and the test that will cover it.
      - high
      - Fit the divergence of the two runs at the ends of the slave bisection's final
        bracket, ``ln|V(S)a - V(S)b|``, from 20 to 400 mV.
-     - Not built yet, issue 10. A pytest on a pair of runs that hang 40 mV apart and on
-       one that diverges through zero, and the intact ux_dff_hard_1 passing
-       tau_slave while its two fault entries fail. Pending:
-       plan:part:metastability_bench, plan:fault:slave_feedback_cut.
+     - Built in issue 10. ``tests/test_slave.py`` fits a slave whose S and SB hang
+       40 mV apart to its set tau within 5%, read at S or at SB, and a growth that
+       reaches 400 mV just inside the window, but not one just outside. On ngspice,
+       ``tests/test_meta.py`` compares tau_slave of dfxtp_1 at tt within 20% with a
+       hand estimate from two crossings of a plain batch run. The intact
+       ux_dff_hard_1 misses its tau_slave rows (29.1 ps at tt and 66.3 ps at ss in the CI run on e403394),
+       so its fault entries cannot show the rule yet. Pending: plan:review:T1.
    * - T2
      - At ss the kit's dfxtp_1 tables reach 5 ns of slew and 4.1 ns of delay, so a
        fixed 3 ns run holds no edge, and a measurement either fails or takes a short
@@ -286,12 +302,13 @@ part (issue 10), so their rows give the rule and the test that will cover it.
      - About 50 transients of 3 ns a bench, the slave bisection starting from the
        master's bracket, cost counted in simulated time and devices, and the stage
        budget set from a timed ux_sync3_1 bench at ss.
-     - Built in part in issue 9. A flop's bench is 36 transients and about 153 ns of
-       simulated time at a corner (34 and 145 ns where the fit gives no tau), and
-       ux_clkbuf_4's is two. doc/design.rst (CI time) gives the benches' run times
-       on eight cores and pinned to two. The stage
-       budget from a timed ux_sync3_1 bench at ss waits for that cell (issue 18).
-       Pending: plan:review:T4.
+     - Built in part in issues 9 and 10. With the slave's bisection, a flop's bench is
+       54 to 60 transients and 238 to 269 ns of simulated time at a corner, and
+       ux_clkbuf_4's is two. ux_sync2_1's bench is 56 transients on its RC netlist and
+       took 609 s at tt and 553 s at ss in the CI run on e403394, six times a flop's.
+       doc/design.rst (CI time) gives the benches' run times on eight cores and pinned
+       to two. The stage budget from a timed ux_sync3_1 bench at ss waits for that cell
+       (issue 18). Pending: plan:review:T4.
    * - T5
      - A slave-feedback patch that leaves SB's gates floating in both netlists passes
        lvs but can leave ngspice with a singular operating point, so the run is void
@@ -299,5 +316,9 @@ part (issue 10), so their rows give the rule and the test that will cover it.
      - medium
      - The patch cuts the clocked feedback inverter's output from S, so its drains stay
        on the rails.
-     - Not built yet, issue 10. The fault's pytest reaches the bench's operating point
-       on the patched netlist. Pending: plan:fault:slave_feedback_cut.
+     - Built in issue 10. ``tests/faults/slave_feedback_cut.patch`` leaves the drains of
+       the clocked feedback devices on nets of their own (FBN, FBP) that reach the rails
+       through the loop's stacks. ``tests/test_faults.py`` builds the patched copy clean
+       in DRC, checks its CDL, extracts it with ``signoff extract`` and solves the
+       bench's operating point on it. In the CI run on e403394 both fault entries ran the
+       bench to its bound, so neither run was void.
