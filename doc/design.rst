@@ -1120,6 +1120,10 @@ reltol 1e-4, and the Liberty it built is the one committed in 94b021a. The run o
      - 2591 s
      - 1488 s
      - 68 min 3 s
+   * - 5f694d1, eight cores, with pytest beside signoff
+     - 861 s
+     - 800 s
+     - 27 min 47 s
 
 Both runs of issue 9 ended SIGNOFF OPEN with only specification rows open, and gave
 the same bench figures to the last printed digit. On 3562722 ``make test`` was the
@@ -1194,7 +1198,10 @@ The run on e403394 failed only because ``signoff/pending`` still held
 tau_slave_ss_ux_sync2_1, which the bench met; 5657139 removed the row and ended SIGNOFF
 OPEN with only specification rows and the two slave-fault entries open. Both runs gave
 the same bench figures to the last printed digit. Commits after 5657139 add the skew
-test against a plain deck (about 55 s), tidy a test and change the docs.
+test against a plain deck (about 55 s), tidy a test and change the docs. The run on
+5f694d1 ended SIGNOFF OPEN as well, with the same bench figures. With pytest (362 tests,
+443 s) beside signoff, ``make test`` took 800 s on eight cores against 1066 s on
+e403394.
 
 The two-core run took 68 minutes, over the 60-minute limit, and we list it in
 ``signoff/pending`` as plan:ci:two_core_time. ``make`` alone took 2591 s, against 2005 s
