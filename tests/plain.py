@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+from pathlib import Path
 
 
 def ngspice(folder, lines):
@@ -22,3 +24,34 @@ def ngspice(folder, lines):
                                   re.M | re.I):
         values.setdefault(name.lower(), []).append(float(value))
     return values
+
+
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def tt_header(folder):
+    """The lines that signoff's header gives a bench at tt, 1.8 V and 25 C."""
+    header = folder / "header.spice"
+    header.write_text(f".lib {MODELS} tt\n.temp 25\n.param vdd=1.8\n")
+    return header
+
+
+# a flop bench at tt, loaded in a process of its own, as libngspice allows one session each
+BENCH = """
+import sys
+from uxsf.meta.bench import FlopBench
+from uxsf.meta.probes import probes
+bench = FlopBench(sys.argv[3], sys.argv[1], sys.argv[2], 1.8, sys.argv[4], "tt",
+                  probes(sys.argv[3]))
+bench.load()
+"""
+
+
+def bench_steps(folder, cell, netlist, steps, timeout=600):
+    """Run the bench's own steps on a netlist at tt and return what they print."""
+    done = subprocess.run([sys.executable, "-c", BENCH + steps, str(tt_header(folder)),
+                           str(netlist), cell, str(folder / "bench")], cwd=ROOT,
+                          capture_output=True, text=True, timeout=timeout)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout

@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -6,15 +5,21 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from plain import bench_steps
 
 from uxsf.build import build_cell
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 ROOT = Path(__file__).parents[1]
 FAULTS = Path(__file__).parent / "faults"
 SCRIPT = FAULTS / "hvtp_removed.py"
 POLY, DIFF, NWELL, HVTP = (66, 20), (65, 20), (64, 20), (78, 44)
 MARGIN_NM = 180
+
+# the bench's deck on a cell, solved for its operating point alone
+OPERATING_POINT = """
+for name, value in sorted(bench.session.op().items()):
+    print(name, float(value[0]))
+"""
 
 
 def read_layers(path):
@@ -136,19 +141,6 @@ def test_slave_feedback_cut_builds_against_its_cdl(slave_cut):
     assert gates - channel <= {"CLK"}
 
 
-# the bench's deck on the patched cell, solved for its operating point alone
-OPERATING_POINT = """
-import sys
-from uxsf.meta.bench import FlopBench
-from uxsf.meta.probes import probes
-bench = FlopBench("ux_dff_hard_1", sys.argv[1], sys.argv[2], 1.8, sys.argv[3], "tt",
-                  probes("ux_dff_hard_1"))
-bench.load()
-for name, value in sorted(bench.session.op().items()):
-    print(name, float(value[0]))
-"""
-
-
 @pytest.mark.ngspice
 def test_slave_feedback_cut_reaches_the_benchs_operating_point(slave_cut):
     extract = subprocess.run(["signoff", "extract", "signoff/uxsyncflop.toml", "ux_dff_hard_1"],
@@ -158,12 +150,7 @@ def test_slave_feedback_cut_reaches_the_benchs_operating_point(slave_cut):
     nodes = netlist.read_text().lower()
     assert " fbn " in nodes and " fbp " in nodes
 
-    header = slave_cut / "header.spice"
-    header.write_text(f".lib {MODELS} tt\n.temp 25\n.param vdd=1.8\n")
-    done = subprocess.run([sys.executable, "-c", OPERATING_POINT, str(header), str(netlist),
-                           str(slave_cut / "op")], cwd=ROOT, capture_output=True, text=True,
-                          timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    levels = dict(line.split() for line in done.stdout.splitlines())
+    printed = bench_steps(slave_cut, "ux_dff_hard_1", netlist, OPERATING_POINT, timeout=300)
+    levels = dict(line.split() for line in printed.splitlines())
     assert 0 <= float(levels["x1.s"]) <= 1.8
     assert 0 <= float(levels["x1.sb"]) <= 1.8

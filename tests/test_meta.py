@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from plain import ngspice
+from plain import MODELS, ngspice, tt_header
 
 from uxsf.charz.measure import MeasureError, last_crossing
 from uxsf.meta import MetaError
@@ -253,7 +253,6 @@ def test_a_figure_that_is_not_a_number_is_not_printed(capsys):
 # figures against plain ngspice decks, written apart from the session code
 
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
 FULL_RAMP = 50e-12 / 0.6
@@ -261,8 +260,7 @@ FULL_RAMP = 50e-12 / 0.6
 
 def run_bench(folder, cell, netlist):
     """The bench's command at tt, as signoff runs it, and the record it leaves."""
-    header = folder / "header.spice"
-    header.write_text(f".lib {MODELS} tt\n.temp 25\n.param vdd=1.8\n")
+    header = tt_header(folder)
     (folder / "bench").mkdir()
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder / "bench"), SIGNOFF_VDD="1.8",

@@ -1,4 +1,3 @@
-import re
 import subprocess
 from pathlib import Path
 
@@ -6,7 +5,8 @@ import pytest
 
 from uxsf.charz import CELLS
 from uxsf.meta.probes import probes
-from uxsf.meta.skew import base, clock_terminals, devices
+from uxsf.meta.skew import clock_terminals
+from uxsf.netlist import missing_nodes
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build/extracted"
@@ -24,27 +24,13 @@ def netlist(cell):
     return path
 
 
-def nets(path, cell):
-    """Every net of the subcircuit, an rc extraction's pieces by the net they belong to."""
-    found = set()
-    for drain, gate, source in devices(path, cell):
-        found |= {base(drain), base(gate), base(source)}
-    return found
-
-
 @pytest.mark.parametrize("cell", STATEFUL + [KIT_FLOP])
 def test_probe_nodes_keep_their_names_in_the_extraction(cell):
-    path = netlist(cell)
-    found = nets(path, cell)
     probe = probes(cell)
     wanted = {probe.slave, probe.slave_inverse, *probe.clocks}
     if probe.output != "q":
         wanted.add(probe.output.removeprefix("x1."))
-    assert wanted <= found, sorted(wanted - found)
-    # the bench reads each of them as a node of its own, not only as pieces
-    text = path.read_text().lower()
-    for node in wanted:
-        assert re.search(rf"\s{re.escape(node)}(\s|$)", text, re.M), node
+    assert missing_nodes(netlist(cell), cell, wanted) == []
 
 
 def test_synchroniser_reads_stage_1():

@@ -1,11 +1,8 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
-from plain import ngspice
+from plain import MODELS, bench_steps, ngspice
 
 from uxsf.charz import CELLS
 from uxsf.meta import MetaError
@@ -125,15 +122,7 @@ def test_clock_that_never_switches_fails():
 
 # the bench's skew of ux_sync2_1 against a plain batch deck
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
 BALANCE_RUN = """
-import sys
-from uxsf.meta.bench import FlopBench
-from uxsf.meta.probes import probes
-bench = FlopBench("ux_sync2_1", sys.argv[1], sys.argv[2], 1.8, sys.argv[3], "tt",
-                  probes("ux_sync2_1"))
-bench.load()
 bench.balance_run()
 print(bench.record.figures["skew_ps"])
 """
@@ -143,13 +132,7 @@ print(bench.record.figures["skew_ps"])
 def test_skew_of_ux_sync2_1_against_a_plain_deck(tmp_path):
     netlist = ROOT / "build/extracted/ux_sync2_1.spice"
     assert netlist.is_file(), "build ux_sync2_1 and extract it first (make)"
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {MODELS} tt\n.temp 25\n.param vdd=1.8\n")
-    done = subprocess.run([sys.executable, "-c", BALANCE_RUN, str(header), str(netlist),
-                           str(tmp_path / "bench")], cwd=ROOT, capture_output=True, text=True,
-                          timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    bench_skew = float(done.stdout.split()[-1])
+    bench_skew = float(bench_steps(tmp_path, "ux_sync2_1", netlist, BALANCE_RUN).split()[-1])
 
     # every clocked gate of both stages timed by ngspice itself at a rising and a falling
     # edge of CLK, with D low

@@ -59,6 +59,26 @@ def subckt_nodes(text, cell):
     raise NetlistError(f"no subcircuit {cell}")
 
 
+def subckt_transistors(text, cell):
+    """Drain, gate and source of every sky130 transistor of .subckt cell."""
+    found, inside = [], False
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x" and "sky130_fd_pr__" in line:
+            nodes = _element_nodes(words)
+            if len(nodes) < 4:
+                raise NetlistError(f"{words[0]} has fewer than four nodes")
+            found.append(tuple(nodes[:3]))
+    if not found:
+        raise NetlistError(f"no transistors in a subcircuit {cell}")
+    return found
+
+
 def missing_nodes(path, cell, names):
     """The names, in their own spelling, that are not nodes of the cell's netlist."""
     path = Path(path)

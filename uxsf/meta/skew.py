@@ -1,16 +1,14 @@
 """Clock skew between the stages of a synchroniser, at its clocked devices' gates."""
 
-import re
 from itertools import combinations
 from pathlib import Path
 
 from ..charz.measure import MeasureError, crossing
+from ..netlist import NetlistError, subckt_transistors
 from . import MetaError
 
 # the local clock pair of our synchronisers, as the CDL names it
 CLOCK_NETS = ("ckp", "ckb")
-
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 
 
 def base(node):
@@ -21,34 +19,9 @@ def base(node):
 def devices(path, cell):
     """Drain, gate and source of every transistor in the cell's subcircuit."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MetaError(f"cannot read the netlist: {error}")
-    lines = []
-    inside = False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
-        lines.append(line)
-    found = []
-    for line in lines:
-        head = SUBCKT.match(line)
-        if head:
-            inside = head.group(1) == cell
-            continue
-        if line.lower().startswith(".ends"):
-            inside = False
-            continue
-        if inside and line[:1] in "Xx" and "sky130_fd_pr__" in line:
-            fields = line.split()
-            if len(fields) < 6:
-                raise MetaError(f"cannot read the device line: {line}")
-            found.append((fields[1], fields[2], fields[3]))
-    if not found:
-        raise MetaError(f"{path} has no transistors in a subcircuit {cell}")
-    return found
+        return subckt_transistors(Path(path).read_text(), cell)
+    except (OSError, NetlistError) as error:
+        raise MetaError(f"cannot read the transistors of {cell} in {path}: {error}")
 
 
 def clock_terminals(path, cell, latches, clocks=CLOCK_NETS):

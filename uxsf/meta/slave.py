@@ -17,7 +17,6 @@ GRID = 0.5e-12
 DECADES = (16, 15, 14, 13, 12, 11)
 
 
-
 @dataclass(frozen=True)
 class Growth:
     tau: float              # s; the bound where nothing grew inside the window
