@@ -5,9 +5,12 @@ XMN1 CKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP1 CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN2 CKP CKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2 CKP CKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* D inverter
+XMN0 DB D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP0 DB D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * master, transparent while CLK is low
-XMN3 D CKB M VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP3 D CKP M VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN3 DB CKB M VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3 DB CKP M VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN4 M CKP N1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN5 N1 MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP4 M CKB P1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -24,6 +27,6 @@ XMP9 P2 SB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN10 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP10 SB S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output
-XMN11 Q S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP11 Q S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMN11 Q SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP11 Q SB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ENDS ux_dff_tg_1

@@ -41,6 +41,9 @@ HVTP_GATE_SPACE = 0.18
 # mirrored above it at an offset (hvtp.1 and hvtp.2 across the shared rail).
 HVTP_STRIP = 0.38
 
+# Diffusion keeps half the diffusion spacing from a side edge, so abutted cells keep all of it
+EDGE_DIFF_SPACE = 0.135
+
 PIN_LAYER = "li1"
 
 

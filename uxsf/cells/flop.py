@@ -1,17 +1,21 @@
-"""Master-slave flop pieces: the local clock pair, the latch core and the output inverter.
+"""Master-slave flop pieces: the input and clock inverters, the latch core and the output stage.
 
-The clock tracks run on met1 with CKB at y = 0.93 and CKP at y = 1.74, M and S share the
-track at y = 1.36 in the latch, and the crossed clock gates of each latch are joined in
-poly over the M and S contact columns. A tg core keeps its slave loop in the latch
-diffusion. A hard core moves the loop into an island of two-finger lvt nfets and svt
-pfets under a hole in hvtp, with SB on a li1 bus through the island's channel and S,
-N2 and P2 on met1.
+A single flop starts with the CLK inverter and the D inverter on one rail column, the D
+inverter's drain being the master's input column, and ends with the CKB inverter and the
+output inverter on another. The clock tracks run on met1 with CKB at y = 0.93 and CKP at
+y = 1.74, M and S share the track at y = 1.36 in the latch, and the crossed clock gates
+of each latch are joined in poly over the M and S contact columns. A tg core keeps its
+slave loop in the latch diffusion. A hard core moves the loop into an island of two-finger
+lvt nfets and svt pfets under a hole in hvtp, with SB on a li1 bus through the island's
+channel and S, N2 and P2 on met1.
 """
 
 import math
 
 from uxsf import layout, template
 from uxsf.layout import Row
+
+R = template.RULES
 
 N_LOW = 0.235
 P_HIGH = 2.485
@@ -26,21 +30,32 @@ LABEL_Y = 1.15
 END = 0.125
 
 # Contact and gate columns, left to right, as steps from the previous column
-CLOCK = [("a0", 0.0), ("a1", 0.34), ("a2", 0.23), ("a3", 0.23), ("a4", 0.34)]
-CLOCK_TO_CORE = 0.52
+# front: CKB, CLK gate, rail, D gate, then the latch from b0
+FRONT = [("a0", 0.0), ("a1", 0.34), ("a2", 0.23), ("d1", 0.28), ("b0", 0.34)]
 LATCH = [("b0", 0.0), ("b1", 0.34), ("b2", 0.42), ("b3", 0.42), ("b4", 0.42), ("b5", 0.23),
          ("b6", 0.23), ("b7", 0.34), ("b8", 0.34), ("b9", 0.42), ("b10", 0.42)]
 TG_LOOP = [("b11", 0.42), ("b12", 0.23), ("b13", 0.31), ("b14", 0.34)]
 # hard loop: SB contact, S gate, rail, SB gate, N2/P2, SB gate, rail, S gate, SB contact
 HARD_LOOP = [("n2", 0.23), ("p0", 0.52), ("p1", 0.23), ("p2", 0.23), ("p3", 0.42), ("p4", 0.23),
              ("p5", 0.23), ("p6", 0.42), ("p7", 0.23), ("p8", 0.23)]
-OUTPUT = [("c0", 0.52), ("c1", 0.30), ("c2", 0.34)]
+# back: CKP, CKB gate, rail, output gate, Q
+BACK = [("c0", 0.52), ("c1", 0.34), ("c2", 0.25), ("c3", 0.23), ("c4", 0.34)]
 
 WIDTHS = {
     "clock": {"n": 0.42, "p": 0.64},
+    "input": {"n": 0.42, "p": 0.42},
     "latch": {"n": 0.42, "p": 0.42},
-    "output": {"n": 0.65, "p": 0.84},
+    "inner": {"n": 0.42, "p": 0.42},
+    "output": {"n": 0.65, "p": 1.00},
 }
+
+CLK_Y = 1.40
+D_Y = 1.40
+# Beside the output's wide diffusion a gate contact only fits at y = 1.165, so the rail
+# column between two such gates keeps its cuts where both diffusions overlap.
+OUT_GATE_Y = 1.165
+SB_HIGH_Y = 2.20
+CKB_LOW_Y = 0.84
 
 # The slave's input pfet (b8) is widened so that Q falls as fast as it rises.
 SLAVE_PASS_P = 0.80
@@ -71,8 +86,13 @@ def span(steps):
     return round(sum(step for _, step in steps[1:]) + 2 * END, 3)
 
 
+def reach(steps):
+    """Distance from the column before the first step to the last column."""
+    return round(sum(step for _, step in steps), 3)
+
+
 def core_steps(slave):
-    return LATCH + (HARD_LOOP if slave == "hard" else TG_LOOP) + OUTPUT
+    return LATCH + (HARD_LOOP if slave == "hard" else TG_LOOP)
 
 
 def core_span(slave):
@@ -90,26 +110,77 @@ def hvtp_hole(gate_left, gate_right, gate_top):
     return round(gate_left - margin, 3), round(gate_right + margin, 3)
 
 
-def clock_pair(cell, x0):
-    """CLK to CKB to CKP, one finger each; returns the columns."""
-    col = columns(CLOCK, x0)
-    nrow = Row(cell, "n", N_LOW, N_LOW + WIDTHS["clock"]["n"])
-    prow = Row(cell, "p", P_HIGH - WIDTHS["clock"]["p"], P_HIGH)
-    device_rows(cell, nrow, prow, col["a0"], col["a4"], [col["a1"], col["a3"]])
+def inverter(cell, col, rail, gate, out, widths, device="scpmoshvt", short=False):
+    """One inverter's rows from its rail column to its drain column, either way round.
 
-    nrow.contacts(col["a2"], li_to=0.0)
-    prow.contacts(col["a2"], li_to=2.72)
-    for key in ("a0", "a4"):
-        signal_column(cell, nrow, prow, col[key])
+    A short inverter's diffusion stops just past the diffusion extension beyond its gate,
+    short of the rail's cuts, to keep poly space from the next gate over the rail.
+    """
+    beyond = {col[rail]: END, col[out]: END}
+    if short:
+        extension = R["diff_extension"] + R["poly_width"] / 2
+        beyond[col[rail]] = round(extension - abs(col[gate] - col[rail]), 3)
+    left, right = sorted((col[rail], col[out]))
+    nrow = Row(cell, "n", N_LOW, N_LOW + widths["n"])
+    prow = Row(cell, "p", P_HIGH - widths["p"], P_HIGH)
+    for row, kind in ((nrow, "scnmos"), (prow, device)):
+        row.diffusion(left - beyond[left], right + beyond[right])
+        row.device(col[gate], kind)
+    layout.gate_poly(cell, col[gate], N_LOW - 0.13, P_HIGH + 0.13)
+    return nrow, prow
 
-    layout.poly_contact(cell, col["a1"], 1.40)
-    layout.pin(cell, "CLK", col["a1"], 1.40, "input")
-    layout.poly_contact(cell, col["a3"], 0.95)
+
+def rail_column(cell, x, widths, over=max):
+    """Both rails' contacts at x, over the widest (or with min, the common) diffusion."""
+    nrow = Row(cell, "n", N_LOW, N_LOW + over(w["n"] for w in widths))
+    prow = Row(cell, "p", P_HIGH - over(w["p"] for w in widths), P_HIGH)
+    nrow.contacts(x, li_to=0.0)
+    prow.contacts(x, li_to=2.72)
+
+
+def front(cell, x0):
+    """CLK inverter to CKB and D inverter into b0, sharing the rail column a2."""
+    col = columns(FRONT, x0)
+    clock = inverter(cell, col, "a2", "a1", "a0", WIDTHS["clock"])
+    inverter(cell, col, "a2", "d1", "b0", WIDTHS["input"])
+    rail_column(cell, col["a2"], [WIDTHS["clock"], WIDTHS["input"]])
+    signal_column(cell, *clock, col["a0"])
+
+    layout.poly_contact(cell, col["a1"], CLK_Y)
+    layout.pin(cell, "CLK", col["a1"], CLK_Y, "input")
+    layout.poly_contact(cell, col["d1"], D_Y)
+    layout.pin(cell, "D", col["d1"], D_Y, "input")
     layout.mcon(cell, col["a0"], CKB_Y)
-    layout.mcon(cell, col["a3"], CKB_Y)
-    layout.mcon(cell, col["a4"], CKP_Y)
     layout.node(cell, "CKB", col["a0"], LABEL_Y)
-    layout.node(cell, "CKP", col["a4"], LABEL_Y)
+    return col
+
+
+def back(cell, x0, sb_at):
+    """CKB inverter to CKP and the output inverter on SB, sharing the rail column c2.
+
+    x0 is the last column of the core and sb_at the (x, y) where SB leaves it on met1.
+    """
+    col = columns(BACK, x0)
+    clock = inverter(cell, col, "c2", "c1", "c0", WIDTHS["clock"])
+    output = inverter(cell, col, "c2", "c3", "c4", WIDTHS["output"], short=True)
+    rail_column(cell, col["c2"], [WIDTHS["clock"], WIDTHS["output"]], over=min)
+    signal_column(cell, *clock, col["c0"])
+    signal_column(cell, *output, col["c4"])
+
+    layout.poly_contact(cell, col["c1"], OUT_GATE_Y)
+    layout.li(cell, col["c1"] - 0.085, CKB_Y - 0.085, col["c1"] + 0.085, OUT_GATE_Y)
+    layout.mcon(cell, col["c1"], CKB_Y)
+    layout.mcon(cell, col["c0"], CKP_Y)
+    layout.node(cell, "CKP", col["c0"], LABEL_Y)
+
+    # SB to the output gate
+    pad = col["c3"]
+    layout.poly_contact(cell, pad, OUT_GATE_Y)
+    layout.mcon(cell, pad, OUT_GATE_Y, met1_along="y")
+    x, y = sb_at
+    layout.mcon(cell, x, y)
+    layout.met1_path(cell, [(x, y), (pad, y), (pad, OUT_GATE_Y)])
+    layout.pin(cell, "Q", col["c4"], MID_Y, "output")
     return col
 
 
@@ -135,11 +206,12 @@ def signal_column(cell, nrow, prow, x):
     layout.li(cell, x - 0.085, (nrow.y0 + nrow.y1) / 2, x + 0.085, (prow.y0 + prow.y1) / 2)
 
 
-def core(cell, x0, slave, names):
-    """Latch pair and output inverter with b0 at x0; returns the columns and any hvtp hole.
+def core(cell, x0, slave, names, neighbour, s_to=None):
+    """Latch pair and slave loop with b0 at x0; returns the columns and any hvtp hole.
 
-    names maps the nets D, M, MB, S, SB and Q to the names written into the cell. A name
-    that is None gets no label; D and Q are labelled as pins when names["pins"] is true.
+    names maps the nets IN, M, MB, S and SB to the labels written into the cell, a missing
+    name getting none. neighbour is the x of the first gate right of the core, and s_to the
+    x of a gate contact outside the core that S reaches on its low met1 track.
     """
     col = columns(core_steps(slave), x0)
 
@@ -157,24 +229,17 @@ def core(cell, x0, slave, names):
             else:
                 row.device(col[gate], device)
 
-    # output rows
-    nout = Row(cell, "n", N_LOW, N_LOW + WIDTHS["output"]["n"])
-    pout = Row(cell, "p", P_HIGH - WIDTHS["output"]["p"], P_HIGH)
-    device_rows(cell, nout, pout, col["c0"], col["c2"], [col["c1"]])
-
     # full gates, n to p
     for gate in ("b4", "b6"):
         layout.gate_poly(cell, col[gate], nlatch.y0 - 0.13, platch.y1 + 0.13)
 
-    # rails, the output's keeping one n cut clear of the S contact at c1
+    # rail
     nlatch.contacts(col["b5"], li_to=0.0)
     platch.contacts(col["b5"], li_to=2.72)
-    nout.contacts(col["c0"], y1=0.6, li_to=0.0)
-    pout.contacts(col["c0"], li_to=2.72)
 
     # signal columns joined n to p through the channel
     for nrow, prow, key in ((nlatch, platch, "b0"), (nlatch, platch, "b2"), (nlatch, platch, "b7"),
-                            (nlatch, platch, "b9"), (nout, pout, "c2")):
+                            (nlatch, platch, "b9")):
         signal_column(cell, nrow, prow, col[key])
 
     # master and slave clock gates: one straight split gate and one crossed
@@ -212,24 +277,18 @@ def core(cell, x0, slave, names):
     layout.poly_contact(cell, col["b4"], CKP_Y)
     layout.li(cell, col["b4"] - 0.085, CKP_Y - 0.085, col["b7"] + 0.085, CKP_Y + 0.085)
 
-    # S into the output inverter, then the slave loop
-    layout.poly_contact(cell, col["c1"], 1.165)
+    # slave loop
     layout.mcon(cell, col["b9"], MID_Y)
     if slave == "hard":
-        hole = _hard_loop(cell, col, nlatch, platch)
+        hole = _hard_loop(cell, col, nlatch, platch, neighbour, s_to)
         sb_key = "p0"
     else:
         _tg_loop(cell, col, nlatch, platch)
         hole, sb_key = None, "b14"
 
-    # pins and probe nodes
-    if names.get("pins"):
-        layout.pin(cell, names["D"], col["b0"], MID_Y, "input")
-        layout.pin(cell, names["Q"], col["c2"], MID_Y, "output")
-    else:
-        for net, key in (("D", "b0"), ("Q", "c2")):
-            if names.get(net):
-                layout.node(cell, names[net], col[key], MID_Y)
+    # probe nodes
+    if names.get("IN"):
+        layout.node(cell, names["IN"], col["b0"], MID_Y)
     for net, key in (("M", "b2"), ("MB", "b7"), ("S", "b9"), ("SB", sb_key)):
         if names.get(net):
             layout.node(cell, names[net], col[key], LABEL_Y)
@@ -247,12 +306,10 @@ def _tg_loop(cell, col, nlatch, platch):
     platch.contacts(col["b12"], li_to=2.72)
     signal_column(cell, nlatch, platch, col["b14"])
 
-    # S: b9 to the slave inverter b13 and the output inverter c1 on met1
+    # S: b9 to the slave inverter b13 on met1
     layout.poly_contact(cell, col["b13"], INNER_Y)
     layout.mcon(cell, col["b13"], MID_Y)
-    layout.mcon(cell, col["c1"], 1.165, met1_along="y")
-    layout.met1_path(cell, [(col["b9"], MID_Y), (col["c1"], MID_Y)])
-    layout.met1_path(cell, [(col["c1"], MID_Y), (col["c1"], 1.165)], width=0.23)
+    layout.met1_path(cell, [(col["b9"], MID_Y), (col["b13"], MID_Y)])
 
     # SB: contact column b14 to the feedback gate b11, pad moved off b10's pads
     layout.poly_contact(cell, col["b11"] + 0.06, MID_Y)
@@ -260,7 +317,7 @@ def _tg_loop(cell, col, nlatch, platch):
     layout.li(cell, col["b11"] - 0.025, CKP_Y - 0.085, col["b14"] + 0.085, CKP_Y + 0.085)
 
 
-def _hard_loop(cell, col, nlatch, platch):
+def _hard_loop(cell, col, nlatch, platch, neighbour, s_to):
     """Slave loop island of lvt nfets and svt pfets; returns its hvtp hole as a box."""
     s_gates, sb_gates = ("p1", "p7"), ("p3", "p5")
     nloop = Row(cell, "n", *LOOP_N)
@@ -287,15 +344,17 @@ def _hard_loop(cell, col, nlatch, platch):
     layout.poly_contact(cell, col["p4"], LOOP_POLY_Y, li_along="x", poly_along="y")
     layout.li(cell, col["p4"] - 0.085, LOOP_POLY_Y, col["p4"] + 0.085, SB_BUS_Y[1])
 
-    # S: gate contacts over the rail columns, on met1 from b9 through the island to c1
+    # S: gate contacts over the rail columns, on met1 from b9 into the island
     for gate, pad in (("p1", "p2"), ("p7", "p6")):
         fill_to_pad(cell, col[gate], col[pad], LOOP_POLY_Y)
         layout.poly_contact(cell, col[pad], LOOP_POLY_Y, li_along="x", poly_along="y")
         layout.mcon(cell, col[pad], S_LOW_Y)
-    layout.mcon(cell, col["c1"], S_LOW_Y)
     # the drop to the island's track keeps met1 space from b10's CKB and CKP pads
     drop = round(col["b10"] + 0.36, 3)
-    layout.met1_path(cell, [(col["b9"], MID_Y), (drop, MID_Y), (drop, S_LOW_Y), (col["c1"], S_LOW_Y)])
+    end = col["p6"] if s_to is None else s_to
+    if s_to is not None:
+        layout.mcon(cell, s_to, S_LOW_Y)
+    layout.met1_path(cell, [(col["b9"], MID_Y), (drop, MID_Y), (drop, S_LOW_Y), (end, S_LOW_Y)])
 
     # feedback stack to the island: N2 on met1 low, P2 on met1 high
     for own, y in ((nlatch, N2_Y), (platch, P2_Y)):
@@ -309,15 +368,15 @@ def _hard_loop(cell, col, nlatch, platch):
     # hvtp hole: around the lvt gates, closed an hvtp width below the top
     left, right = hvtp_hole(col["p1"] - 0.075, col["p7"] + 0.075, nloop.y1)
     top = round(ploop.y1 + template.HVTP_GATE_SPACE, 3)
-    check_hole(col, (left, right), top)
+    check_hole(col, (left, right), top, neighbour)
     return (left, template.HVTP_Y[0], right, top)
 
 
-def check_hole(col, hole, top):
+def check_hole(col, hole, top, neighbour):
     """Refuse a hole that hvt neighbours close or reach into, or that runs too near the top."""
     left, right = hole
     inner_left, inner_right = col["p1"] - 0.075, col["p7"] + 0.075
-    neighbour_left, neighbour_right = col["b10"] + 0.075, col["c1"] - 0.075
+    neighbour_left, neighbour_right = col["b10"] + 0.075, neighbour - 0.075
     template.check_hvtp_hole(inner_left - neighbour_left, inner_right - inner_left,
                              neighbour_right - inner_right)
     grow = template.HVTP_GROW
@@ -336,15 +395,32 @@ def clock_tracks(cell, ckb_points, ckp_points):
 
 
 def single(name, sites, slave):
-    """One flop: the clock pair on the left, the core on its right, centred in the cell."""
+    """One flop: front inverters, core and back inverters, centred in the cell."""
     cell = layout.new_cell(name, sites)
-    total = span(CLOCK) - 2 * END + CLOCK_TO_CORE + core_span(slave)
-    start = round((cell.width - total) / 2 + END, 2)
-    clock = clock_pair(cell, start)
-    nets = {"pins": True, "D": "D", "Q": "Q", "M": "M", "MB": "MB", "S": "S", "SB": "SB"}
-    col, hole = core(cell, round(clock["a4"] + CLOCK_TO_CORE, 3), slave, nets)
-    clock_tracks(cell, [(clock["a0"], CKB_Y), (col["b10"], CKB_Y)],
-                 [(clock["a4"], CKP_Y), (col["b10"], CKP_Y)])
+    total = reach(FRONT) + core_span(slave) + reach(BACK)
+    margin = (cell.width - total) / 2
+    if margin < template.EDGE_DIFF_SPACE - 1e-9:
+        raise template.TemplateError(
+            f"{name}: {total:.3f} um of columns leaves {margin:.3f} um to each edge")
+    start = layout.snap(margin + END)
+    head = front(cell, start)
+    core_end = "p8" if slave == "hard" else "b14"
+    steps = core_steps(slave)
+    col = columns(steps, head["b0"])
+    tail_x = round(col[core_end] + BACK[0][1], 3)
+    nets = {"M": "M", "MB": "MB", "S": "S", "SB": "SB"}
+    col, hole = core(cell, head["b0"], slave, nets, neighbour=round(tail_x + BACK[1][1], 3))
+    sb_at = (col["p8"], MID_Y) if slave == "hard" else (col["b14"], SB_HIGH_Y)
+    tail = back(cell, col[core_end], sb_at)
+
+    # CKB passes under the island's S track and rises again before the back inverters
+    if slave == "hard":
+        rise = round((col["p8"] + tail["c0"]) / 2, 3)
+        ckb = [(head["a0"], CKB_Y), (col["b10"], CKB_Y), (col["b10"], CKB_LOW_Y),
+               (rise, CKB_LOW_Y), (rise, CKB_Y), (tail["c1"], CKB_Y)]
+    else:
+        ckb = [(head["a0"], CKB_Y), (tail["c1"], CKB_Y)]
+    clock_tracks(cell, ckb, [(col["b1"], CKP_Y), (tail["c0"], CKP_Y)])
     if hole:
         layout.cut_hvtp(cell, [hole])
     return cell

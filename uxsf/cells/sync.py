@@ -1,24 +1,30 @@
-"""ux_sync2_1: two hard flop cores on one shared clock pair placed between them.
+"""ux_sync2_1: two hard flop cores right of one shared clock pair.
 
-CKB and CKP run on met1 from stage 1's b1 to stage 2's b10. Over stage 1's loop island
-and output, CKB drops to y = 0.84 to pass under the S wire. Q1 reaches stage 2's D over
-the clock pair on met1 at y = 2.2.
+The D inverter shares the clock pair's right rail and drains into stage 1's input column,
+and stage 1's minimum inverter on S1 drains into stage 2's input column. Stage 2 ends with
+a minimum inverter on S2 and the output inverter. CKB and CKP run on met1 from the clock
+pair to stage 2's b10, with CKB dropped to y = 0.84 under stage 1's S wire.
 """
 
-from uxsf import layout
+from uxsf import layout, template
 from uxsf.cells import flop
-from uxsf.cells.flop import CKB_Y, CKP_Y, END, LABEL_Y, MID_Y, N_LOW, P_HIGH
+from uxsf.cells.flop import CKB_LOW_Y, CKB_Y, CKP_Y, END, LABEL_Y, MID_Y, N_LOW, P_HIGH, WIDTHS
 from uxsf.layout import Row
 
-# Shared clock pair, two fingers a stage: rails r, CLK gates g1 g2, CKB gates g3 g4
+# Shared clock pair, two fingers a stage: rails r, CLK gates g1 g2, CKB gates g3 g4, then
+# the D gate; the D gate keeps a poly space from the CKB pad over r2
 CLOCK = [("r0", 0.0), ("g1", 0.23), ("k0", 0.23), ("g2", 0.23), ("r1", 0.23), ("g3", 0.23),
-         ("k1", 0.23), ("g4", 0.23), ("r2", 0.23)]
+         ("k1", 0.23), ("g4", 0.23), ("r2", 0.23), ("d1", 0.42), ("b0", 0.34)]
+# stage 1 to stage 2: rail, S1 gate, stage 2's b0
+HANDOFF = [("h0", 0.52), ("h1", 0.30), ("b0", 0.34)]
+# output: X, S2 gate, rail, X gate, Q
+BUFFER = [("e0", 0.52), ("e1", 0.34), ("e2", 0.25), ("e3", 0.23), ("e4", 0.34)]
 CLOCK_N = 0.42
 CLOCK_P = 0.64
 CLK_Y = 1.40
 CKB_GATE_Y = 0.95
-CKB_LOW_Y = 0.84
-Q1_Y = 2.20
+D_Y = 1.50
+X_Y = 2.20
 SITES = 42
 
 
@@ -51,34 +57,77 @@ def clock_pair(cell, x0):
     layout.mcon(cell, col["k1"], CKP_Y)
     layout.node(cell, "CKB", col["k0"], LABEL_Y)
     layout.node(cell, "CKP", col["k1"], LABEL_Y)
+
+    # D inverter into stage 1's input column
+    flop.inverter(cell, col, "r2", "d1", "b0", WIDTHS["input"])
+    layout.poly_contact(cell, col["d1"], D_Y)
+    layout.pin(cell, "D", col["d1"], D_Y, "input")
+    return col
+
+
+def handoff(cell, x0):
+    """Stage 1's minimum inverter on S1, drained into stage 2's input column."""
+    col = flop.columns(HANDOFF, x0)
+    flop.inverter(cell, col, "h0", "h1", "b0", WIDTHS["inner"])
+    flop.rail_column(cell, col["h0"], [WIDTHS["inner"]])
+    layout.poly_contact(cell, col["h1"], flop.S_LOW_Y)
+    return col
+
+
+def buffer(cell, x0):
+    """Minimum inverter on S2 into X, and the output inverter from X to Q."""
+    col = flop.columns(BUFFER, x0)
+    inner = flop.inverter(cell, col, "e2", "e1", "e0", WIDTHS["inner"])
+    output = flop.inverter(cell, col, "e2", "e3", "e4", WIDTHS["output"], short=True)
+    flop.rail_column(cell, col["e2"], [WIDTHS["inner"], WIDTHS["output"]], over=min)
+    flop.signal_column(cell, *inner, col["e0"])
+    flop.signal_column(cell, *output, col["e4"])
+    layout.poly_contact(cell, col["e1"], flop.S_LOW_Y)
+
+    # X over the S2 gate on met1 to the output gate
+    pad = col["e3"]
+    layout.poly_contact(cell, pad, flop.OUT_GATE_Y)
+    layout.mcon(cell, pad, flop.OUT_GATE_Y, met1_along="y")
+    layout.mcon(cell, col["e0"], X_Y)
+    layout.met1_path(cell, [(col["e0"], X_Y), (pad, X_Y), (pad, flop.OUT_GATE_Y)])
+    layout.pin(cell, "Q", col["e4"], MID_Y, "output")
     return col
 
 
 def generate(name="ux_sync2_1"):
     cell = layout.new_cell(name, SITES)
     core = flop.core_span("hard") - 2 * END
-    clock = flop.span(CLOCK) - 2 * END
-    total = 2 * core + 2 * flop.CLOCK_TO_CORE + clock + 2 * END
-    start = round((cell.width - total) / 2 + END, 2)
+    total = (flop.reach(CLOCK) + core + flop.reach(HANDOFF) + core + flop.reach(BUFFER)
+             + 2 * END)
+    margin = (cell.width - total) / 2
+    if margin < template.EDGE_DIFF_SPACE - 1e-9:
+        raise template.TemplateError(
+            f"{name}: {total:.3f} um of columns leaves {margin:.3f} um to each edge")
+    tree = clock_pair(cell, layout.snap(margin + END))
 
-    stage1 = {"pins": False, "Q": "Q1", "M": "M1", "MB": "MB1", "S": "S1", "SB": "SB1"}
-    col1, hole1 = flop.core(cell, start, "hard", stage1)
-    layout.pin(cell, "D", col1["b0"], MID_Y, "input")
-    tree = clock_pair(cell, round(col1["c2"] + flop.CLOCK_TO_CORE, 3))
-    stage2 = {"pins": False, "M": "M2", "MB": "MB2", "S": "S2", "SB": "SB2"}
-    col2, hole2 = flop.core(cell, round(tree["r2"] + flop.CLOCK_TO_CORE, 3), "hard", stage2)
-    layout.pin(cell, "Q", col2["c2"], MID_Y, "output")
+    # stage 1, handing S1 to stage 2 through the minimum inverter
+    steps = flop.core_steps("hard")
+    end1 = flop.columns(steps, tree["b0"])["p8"]
+    link = flop.columns(HANDOFF, end1)
+    stage1 = {"M": "M1", "MB": "MB1", "S": "S1", "SB": "SB1"}
+    col1, hole1 = flop.core(cell, tree["b0"], "hard", stage1, neighbour=link["h1"],
+                            s_to=link["h1"])
+    handoff(cell, end1)
+    layout.node(cell, "Q1", link["b0"], MID_Y)
+
+    # stage 2 and the output stage
+    end2 = flop.columns(steps, link["b0"])["p8"]
+    tail = flop.columns(BUFFER, end2)
+    stage2 = {"M": "M2", "MB": "MB2", "S": "S2", "SB": "SB2"}
+    col2, hole2 = flop.core(cell, link["b0"], "hard", stage2, neighbour=tail["e1"],
+                            s_to=tail["e1"])
+    buffer(cell, end2)
     layout.cut_hvtp(cell, [hole1, hole2])
 
-    # clock tracks, CKB under stage 1's S wire between its b10 and the clock pair
-    rise = round((col1["c2"] + tree["r0"]) / 2, 3)
+    # clock tracks from the pair, CKB under stage 1's S wire up to stage 2's b1
+    rise = col2["b1"]
     flop.clock_tracks(cell,
-                      [(col1["b1"], CKB_Y), (col1["b10"], CKB_Y), (col1["b10"], CKB_LOW_Y),
+                      [(tree["k0"], CKB_Y), (col1["b10"], CKB_Y), (col1["b10"], CKB_LOW_Y),
                        (rise, CKB_LOW_Y), (rise, CKB_Y), (col2["b10"], CKB_Y)],
-                      [(col1["b1"], CKP_Y), (col2["b10"], CKP_Y)])
-
-    # Q1 over the clock pair to stage 2's D
-    layout.mcon(cell, col1["c2"], Q1_Y)
-    layout.mcon(cell, col2["b0"], Q1_Y)
-    layout.met1_path(cell, [(col1["c2"], Q1_Y), (col2["b0"], Q1_Y)])
+                      [(tree["k1"], CKP_Y), (col2["b10"], CKP_Y)])
     return cell
