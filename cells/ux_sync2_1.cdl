@@ -28,8 +28,8 @@ XMP1_9 PS1 SB1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 m=2
 XMN1_10 SB1 S1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 m=2
 XMP1_10 SB1 S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 m=2
 * stage 1: minimum inverter into stage 2
-XMN1_11 Q1 S1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1_11 Q1 S1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN1_11 Q1 SB1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1_11 Q1 SB1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * stage 2: master, transparent while CLK is low
 XMN2_3 Q1 CKB M2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2_3 Q1 CKP M2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -49,9 +49,9 @@ XMN2_9 NS2 SB2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 m=2
 XMP2_9 PS2 SB2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 m=2
 XMN2_10 SB2 S2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 m=2
 XMP2_10 SB2 S2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 m=2
-* stage 2: minimum inverter on S2, then the output
-XMN2_11 X2 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP2_11 X2 S2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* stage 2: minimum inverter on SB2, then the output
+XMN2_11 X2 SB2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2_11 X2 SB2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN2_12 Q X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP2_12 Q X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ENDS ux_sync2_1

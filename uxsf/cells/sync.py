@@ -1,8 +1,8 @@
 """ux_sync2_1: two hard flop cores right of one shared clock pair.
 
 The D inverter shares the clock pair's right rail and drains into stage 1's input column,
-and stage 1's minimum inverter on S1 drains into stage 2's input column. Stage 2 ends with
-a minimum inverter on S2 and the output inverter. CKB and CKP run on met1 from the clock
+and stage 1's minimum inverter on SB1 drains into stage 2's input column. Stage 2 ends with
+a minimum inverter on SB2 and the output inverter. CKB and CKP run on met1 from the clock
 pair to stage 2's b10, with CKB dropped to y = 0.84 under stage 1's S wire.
 """
 
@@ -15,9 +15,9 @@ from uxsf.layout import Row
 # the D gate; the D gate keeps a poly space from the CKB pad over r2
 CLOCK = [("r0", 0.0), ("g1", 0.23), ("k0", 0.23), ("g2", 0.23), ("r1", 0.23), ("g3", 0.23),
          ("k1", 0.23), ("g4", 0.23), ("r2", 0.23), ("d1", 0.42), ("b0", 0.34)]
-# stage 1 to stage 2: rail, S1 gate, stage 2's b0
+# stage 1 to stage 2: rail, SB1 gate, stage 2's b0
 HANDOFF = [("h0", 0.52), ("h1", 0.30), ("b0", 0.34)]
-# output: X, S2 gate, rail, X gate, Q
+# output: X, SB2 gate, rail, X gate, Q
 BUFFER = [("e0", 0.52), ("e1", 0.34), ("e2", 0.25), ("e3", 0.23), ("e4", 0.34)]
 CLOCK_N = 0.42
 CLOCK_P = 0.64
@@ -66,25 +66,33 @@ def clock_pair(cell, x0):
 
 
 def handoff(cell, x0):
-    """Stage 1's minimum inverter on S1, drained into stage 2's input column."""
+    """Stage 1's minimum inverter on SB1, drained into stage 2's input column.
+
+    SB1 comes on li from the island's last column over the rail column's gap.
+    """
     col = flop.columns(HANDOFF, x0)
     flop.inverter(cell, col, "h0", "h1", "b0", WIDTHS["inner"])
     flop.rail_column(cell, col["h0"], [WIDTHS["inner"]])
-    layout.poly_contact(cell, col["h1"], flop.S_LOW_Y)
+    layout.poly_contact(cell, col["h1"], flop.OUT_GATE_Y)
+    layout.li(cell, x0 - 0.085, flop.OUT_GATE_Y - 0.085, col["h1"], flop.OUT_GATE_Y + 0.085)
     return col
 
 
 def buffer(cell, x0):
-    """Minimum inverter on S2 into X, and the output inverter from X to Q."""
+    """Minimum inverter on SB2 into X, and the output inverter from X to Q."""
     col = flop.columns(BUFFER, x0)
     inner = flop.inverter(cell, col, "e2", "e1", "e0", WIDTHS["inner"])
     output = flop.inverter(cell, col, "e2", "e3", "e4", WIDTHS["output"], short=True)
     flop.rail_column(cell, col["e2"], [WIDTHS["inner"], WIDTHS["output"]], over=min)
     flop.signal_column(cell, *inner, col["e0"])
     flop.signal_column(cell, *output, col["e4"])
-    layout.poly_contact(cell, col["e1"], flop.S_LOW_Y)
+    # SB2 from the island's last column on met1
+    layout.poly_contact(cell, col["e1"], flop.OUT_GATE_Y)
+    layout.mcon(cell, col["e1"], flop.OUT_GATE_Y, met1_along="y")
+    layout.mcon(cell, x0, MID_Y)
+    layout.met1_path(cell, [(x0, MID_Y), (col["e1"], MID_Y), (col["e1"], flop.OUT_GATE_Y)])
 
-    # X over the S2 gate on met1 to the output gate
+    # X over the SB2 gate on met1 to the output gate
     pad = col["e3"]
     layout.poly_contact(cell, pad, flop.OUT_GATE_Y)
     layout.mcon(cell, pad, flop.OUT_GATE_Y, met1_along="y")
@@ -105,13 +113,12 @@ def generate(name="ux_sync2_1"):
             f"{name}: {total:.3f} um of columns leaves {margin:.3f} um to each edge")
     tree = clock_pair(cell, layout.snap(margin + END))
 
-    # stage 1, handing S1 to stage 2 through the minimum inverter
+    # stage 1, handing SB1 to stage 2 through the minimum inverter
     steps = flop.core_steps("hard")
     end1 = flop.columns(steps, tree["b0"])["p8"]
     link = flop.columns(HANDOFF, end1)
     stage1 = {"M": "M1", "MB": "MB1", "S": "S1", "SB": "SB1"}
-    col1, hole1 = flop.core(cell, tree["b0"], "hard", stage1, neighbour=link["h1"],
-                            s_to=link["h1"])
+    col1, hole1 = flop.core(cell, tree["b0"], "hard", stage1, neighbour=link["h1"])
     handoff(cell, end1)
     layout.node(cell, "Q1", link["b0"], MID_Y)
 
@@ -119,8 +126,7 @@ def generate(name="ux_sync2_1"):
     end2 = flop.columns(steps, link["b0"])["p8"]
     tail = flop.columns(BUFFER, end2)
     stage2 = {"M": "M2", "MB": "MB2", "S": "S2", "SB": "SB2"}
-    col2, hole2 = flop.core(cell, link["b0"], "hard", stage2, neighbour=tail["e1"],
-                            s_to=tail["e1"])
+    col2, hole2 = flop.core(cell, link["b0"], "hard", stage2, neighbour=tail["e1"])
     buffer(cell, end2)
     layout.cut_hvtp(cell, [hole1, hole2])
 

@@ -66,13 +66,15 @@ class Cell:
 
 
 CELLS = {
+    # D reaches the master through an inverter, so MB follows D and SB is the slave
+    # node that falls once a 1 is captured; stage 2 of ux_sync2_1 takes Q1 = D uninverted
     "ux_dff_tg_1": Cell("ux_dff_tg_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
-                        clock="CLK", data="D", latches=(("m", "mb", "s", "sb"),)),
+                        clock="CLK", data="D", latches=(("mb", "m", "sb", "s"),)),
     "ux_dff_hard_1": Cell("ux_dff_hard_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
-                          clock="CLK", data="D", latches=(("m", "mb", "s", "sb"),)),
+                          clock="CLK", data="D", latches=(("mb", "m", "sb", "s"),)),
     "ux_sync2_1": Cell("ux_sync2_1", "sync", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
                        clock="CLK", data="D", stages=2, probe="q1",
-                       latches=(("m1", "mb1", "s1", "sb1"), ("m2", "mb2", "s2", "sb2"))),
+                       latches=(("mb1", "m1", "sb1", "s1"), ("m2", "mb2", "s2", "sb2"))),
     "ux_clkbuf_4": Cell("ux_clkbuf_4", "buffer", ("A",), "X", tuple(LOADS_DRIVE_4)),
 }
 
