@@ -16,7 +16,7 @@ XMN5 N1 MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP4 M CKB P1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP5 P1 MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN6 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP6 MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP6 MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.53 l=0.15
 * slave, transparent while CLK is high
 XMN7 MB CKP S VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP7 MB CKB S VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15

@@ -16,7 +16,7 @@ XMN1_5 NM1 MB1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP1_4 M1 CKB PM1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP1_5 PM1 MB1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN1_6 MB1 M1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1_6 MB1 M1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP1_6 MB1 M1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.53 l=0.15
 * stage 1: slave, transparent while CLK is high
 XMN1_7 MB1 CKP S1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP1_7 MB1 CKB S1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
@@ -38,7 +38,7 @@ XMN2_5 NM2 MB2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2_4 M2 CKB PM2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP2_5 PM2 MB2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN2_6 MB2 M2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP2_6 MB2 M2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP2_6 MB2 M2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.53 l=0.15
 * stage 2: slave, transparent while CLK is high
 XMN2_7 MB2 CKP S2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2_7 MB2 CKB S2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15

@@ -55,10 +55,19 @@ D_Y = 1.40
 # column between two such gates keeps its cuts where both diffusions overlap.
 OUT_GATE_Y = 1.165
 SB_HIGH_Y = 2.20
+
 CKB_LOW_Y = 0.84
 
-# The slave's input pfet (b8) is widened so that Q falls as fast as it rises.
-SLAVE_PASS_P = 0.80
+# Widened pfets that balance Q's rise and fall: the slave's pass pfet in both cores, the
+# tg slave inverter that drives the output gate from SB, and the hard master inverter,
+# which pulls MB and then S up against the loop's gates
+WIDE_P = {
+    "tg": {"b8": 0.80, "b13": 0.68},
+    "hard": {"b8": 0.80, "b6": 0.53},
+}
+# a widened diffusion reaches this far either side of its gate
+WIDE_REACH = 0.325
+MB_CLEAR = 0.175
 
 # Hard loop island: lvt nfets in the lvt band, svt pfets low in the p region
 LOOP_N = template.LVT_BAND_Y
@@ -222,10 +231,14 @@ def core(cell, x0, slave, names, neighbour, s_to=None):
     for row, device in ((nlatch, "scnmos"), (platch, "scpmoshvt")):
         row.diffusion(col["b0"] - END, col[latch_end] + END)
         for gate in ("b1", "b3", "b4", "b6", "b8", "b10"):
-            if row is platch and gate == "b8":
-                wide_low = P_HIGH - SLAVE_PASS_P
-                row.diffusion(col[gate] - 0.325, col[gate] + 0.325, y0=wide_low)
-                row.device(col[gate], device, y0=wide_low)
+            if row is platch and gate in WIDE_P[slave]:
+                # b6 and b8 share the widened diffusion over b7, so no notch is left
+                if gate == "b6":
+                    # the widened part stops short of b5 to keep clear of b4's MB contact
+                    widen(row, col[gate], WIDE_P[slave][gate], device, col["b8"] - col[gate],
+                          MB_CLEAR)
+                else:
+                    widen(row, col[gate], WIDE_P[slave][gate], device)
             else:
                 row.device(col[gate], device)
 
@@ -295,11 +308,20 @@ def core(cell, x0, slave, names, neighbour, s_to=None):
     return col, hole
 
 
+def widen(row, x, width, device, right=WIDE_REACH, left=WIDE_REACH):
+    low = P_HIGH - width
+    row.diffusion(x - left, x + right, y0=low)
+    row.device(x, device, y0=low)
+
+
 def _tg_loop(cell, col, nlatch, platch):
     """Slave loop in the latch diffusion, hvt like the rest."""
     for row, device in ((nlatch, "scnmos"), (platch, "scpmoshvt")):
         for gate in ("b11", "b13"):
-            row.device(col[gate], device)
+            if row is platch and gate in WIDE_P["tg"]:
+                widen(row, col[gate], WIDE_P["tg"][gate], device)
+            else:
+                row.device(col[gate], device)
     for gate in ("b11", "b13"):
         layout.gate_poly(cell, col[gate], nlatch.y0 - 0.13, platch.y1 + 0.13)
     nlatch.contacts(col["b12"], li_to=0.0)
