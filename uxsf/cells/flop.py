@@ -215,12 +215,11 @@ def signal_column(cell, nrow, prow, x):
     layout.li(cell, x - 0.085, (nrow.y0 + nrow.y1) / 2, x + 0.085, (prow.y0 + prow.y1) / 2)
 
 
-def core(cell, x0, slave, names, neighbour, s_to=None):
+def core(cell, x0, slave, names, neighbour):
     """Latch pair and slave loop with b0 at x0; returns the columns and any hvtp hole.
 
     names maps the nets IN, M, MB, S and SB to the labels written into the cell, a missing
-    name getting none. neighbour is the x of the first gate right of the core, and s_to the
-    x of a gate contact outside the core that S reaches on its low met1 track.
+    name getting none. neighbour is the x of the first gate right of the core.
     """
     col = columns(core_steps(slave), x0)
 
@@ -293,7 +292,7 @@ def core(cell, x0, slave, names, neighbour, s_to=None):
     # slave loop
     layout.mcon(cell, col["b9"], MID_Y)
     if slave == "hard":
-        hole = _hard_loop(cell, col, nlatch, platch, neighbour, s_to)
+        hole = _hard_loop(cell, col, nlatch, platch, neighbour)
         sb_key = "p0"
     else:
         _tg_loop(cell, col, nlatch, platch)
@@ -339,7 +338,7 @@ def _tg_loop(cell, col, nlatch, platch):
     layout.li(cell, col["b11"] - 0.025, CKP_Y - 0.085, col["b14"] + 0.085, CKP_Y + 0.085)
 
 
-def _hard_loop(cell, col, nlatch, platch, neighbour, s_to):
+def _hard_loop(cell, col, nlatch, platch, neighbour):
     """Slave loop island of lvt nfets and svt pfets; returns its hvtp hole as a box."""
     s_gates, sb_gates = ("p1", "p7"), ("p3", "p5")
     nloop = Row(cell, "n", *LOOP_N)
@@ -373,10 +372,7 @@ def _hard_loop(cell, col, nlatch, platch, neighbour, s_to):
         layout.mcon(cell, col[pad], S_LOW_Y)
     # the drop to the island's track keeps met1 space from b10's CKB and CKP pads
     drop = round(col["b10"] + 0.36, 3)
-    end = col["p6"] if s_to is None else s_to
-    if s_to is not None:
-        layout.mcon(cell, s_to, S_LOW_Y)
-    layout.met1_path(cell, [(col["b9"], MID_Y), (drop, MID_Y), (drop, S_LOW_Y), (end, S_LOW_Y)])
+    layout.met1_path(cell, [(col["b9"], MID_Y), (drop, MID_Y), (drop, S_LOW_Y), (col["p6"], S_LOW_Y)])
 
     # feedback stack to the island: N2 on met1 low, P2 on met1 high
     for own, y in ((nlatch, N2_Y), (platch, P2_Y)):
