@@ -61,14 +61,17 @@ GRID_STEP = 250 * PS
 STEPS = 8
 
 # Each copy's grid is centred on c0 + c1 rc + c2 rd + c3 rc rd + c4 tcq, with the full
-# CLK and D ramps and the reference clock-to-Q in ns. We fitted the coefficients to wide
-# sweeps of ux_dff_tg_1 and ux_dff_hard_1 at both corners, which they miss by up to
-# 0.22 ns, and the grid reaches 0.5 ns to either side of its centre.
+# CLK and D ramps and the reference clock-to-Q in ns, and the grid reaches 0.5 ns to
+# either side of its centre. We fitted the setup and pulse coefficients to wide sweeps of
+# ux_dff_tg_1 and ux_dff_hard_1 at both corners, which they miss by up to 0.22 ns. The
+# buffered D moved hold by up to 1 ns, so the hold coefficients are fitted again to
+# 13-point sweeps of ux_dff_tg_1, ux_dff_hard_1 and ux_sync2_1 on the buffered-D core at
+# both corners, which they miss by up to 0.12 ns.
 CENTRES = {
     "setup_rise": (0.006, -0.104, 0.184, 0.006, -0.025),
     "setup_fall": (0.086, -0.061, 0.274, -0.01, -0.039),
-    "hold_rise": (-0.131, 0.044, 0.206, -0.077, 0.449),
-    "hold_fall": (-0.072, 0.023, -0.073, -0.038, 0.169),
+    "hold_rise": (-0.030, 0.059, -0.086, 0.001, -0.033),
+    "hold_fall": (-0.083, 0.089, -0.201, -0.010, 0.126),
     "high": (-0.176, 0.056, 0.0, 0.0, 0.912),
     "low": (0.008, 0.234, 0.0, 0.0, 0.613),
 }

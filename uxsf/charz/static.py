@@ -194,8 +194,10 @@ class StaticJob:
         for pin, senses in sides.items():
             rise_side, rise = worst(senses["rise"])
             fall_side, fall = worst(senses["fall"])
+            states = {side: {sense: senses[sense][side] for sense in ("rise", "fall")}
+                      for side in senses["rise"]}
             result[pin] = {"rise": rise, "fall": fall, "rise_side": rise_side,
-                           "fall_side": fall_side}
+                           "fall_side": fall_side, "states": states}
         return result
 
 
