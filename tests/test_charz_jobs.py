@@ -51,8 +51,8 @@ def test_ramp_refuses_overlapping_or_missing_edges():
 
 def test_window_follows_the_previous_row():
     ramp = full_ramp(0.5 * NS)
-    assert output_window(0.5, (0.4 * NS, 0.2 * NS)) == pytest.approx(ramp + 1.4 * NS)
-    assert output_window(0.5, None) == pytest.approx(ramp + FIRST_WINDOW)
+    assert output_window(0.5, (0.4 * NS, 0.2 * NS)) == pytest.approx(ramp + 1.4 * NS, rel=1e-6, abs=0)
+    assert output_window(0.5, None) == pytest.approx(ramp + FIRST_WINDOW, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("stages", [1, 2])
@@ -67,10 +67,10 @@ def test_flop_plan_moves_the_output_at_the_last_stage(stages):
     # the output window starts at the clock edge after stages - 1 quiet cycles
     d_rise = windows["d_rise"][0]
     quiet = 0.1 * NS + QUIET
-    assert windows["q_rise"][0] == pytest.approx(d_rise + quiet * (1 + 2 * (stages - 1)))
-    assert windows["q_rise"][1] - windows["q_rise"][0] == pytest.approx(window)
+    assert windows["q_rise"][0] == pytest.approx(d_rise + quiet * (1 + 2 * (stages - 1)), rel=1e-6, abs=0)
+    assert windows["q_rise"][1] - windows["q_rise"][0] == pytest.approx(window, rel=1e-6, abs=0)
     assert windows["q_fall"][0] > windows["q_rise"][1]
-    assert plan.now == pytest.approx(windows["clk_fall"][1])
+    assert plan.now == pytest.approx(windows["clk_fall"][1], rel=1e-6, abs=0)
 
 
 # static cases

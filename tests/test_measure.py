@@ -44,8 +44,8 @@ def test_crossing_before_the_window_start_is_skipped():
 def test_rising_and_falling_sense_pick_their_own_edge():
     time = np.array([0, 1, 2, 3, 4, 5]) * NS
     wave = np.array([0, 0, VDD, VDD, 0, 0])
-    assert crossing(time, wave, VDD / 2, True, 0, 5 * NS) == pytest.approx(1.5 * NS)
-    assert crossing(time, wave, VDD / 2, False, 0, 5 * NS) == pytest.approx(3.5 * NS)
+    assert crossing(time, wave, VDD / 2, True, 0, 5 * NS) == pytest.approx(1.5 * NS, rel=1e-6, abs=0)
+    assert crossing(time, wave, VDD / 2, False, 0, 5 * NS) == pytest.approx(3.5 * NS, rel=1e-6, abs=0)
     with pytest.raises(MeasureError, match="no falling crossing"):
         crossing(time, wave, VDD / 2, False, 0, 3 * NS)
 
@@ -67,7 +67,7 @@ def test_charge_of_a_constant_current():
     time = np.sort(np.concatenate(([0, 5 * NS], np.random.default_rng(7).uniform(0, 5 * NS, 40))))
     current = np.full_like(time, 2e-3)
     assert charge(time, current, 1.03 * NS, 3.53 * NS) == pytest.approx(2e-3 * 2.5 * NS,
-                                                                         rel=1e-9)
+                                                                         rel=1e-9, abs=0)
 
 
 def test_charge_window_outside_the_run_fails():

@@ -40,8 +40,8 @@ def curve(offsets, dt0, tau=TAU, level=LEVEL, knee=None):
 def test_fit_gives_tau_and_t0_of_an_exact_curve():
     offsets = fit_offsets(SEED)
     found = fit(offsets, curve(offsets, SEED), SEED - 1e-17)
-    assert found.tau == pytest.approx(TAU, rel=1e-4)
-    assert found.t0 == pytest.approx(math.exp(LEVEL / TAU), rel=1e-3)
+    assert found.tau == pytest.approx(TAU, rel=1e-4, abs=0)
+    assert found.t0 == pytest.approx(math.exp(LEVEL / TAU), rel=1e-3, abs=0)
     assert found.tcq(SEED + 1e-13) == pytest.approx(LEVEL - TAU * math.log(1e-13), abs=0.01 * PS)
 
 
@@ -49,7 +49,7 @@ def test_fit_holds_tau_on_a_curve_that_flattens_at_large_offsets():
     offsets = fit_offsets(SEED)
     delays = curve(offsets, SEED, knee=3e-11)
     # the largest offset sits 3% of tau above the straight line
-    assert delays[0] - (LEVEL - TAU * math.log(1e-12)) == pytest.approx(0.033 * TAU, rel=0.05)
+    assert delays[0] - (LEVEL - TAU * math.log(1e-12)) == pytest.approx(0.033 * TAU, rel=0.05, abs=0)
     assert fit(offsets, delays, SEED).tau == pytest.approx(TAU, rel=0.02)
 
 
@@ -120,7 +120,7 @@ def test_fit_window_is_one_to_a_thousand_femtoseconds_in_half_decades():
 def test_slope_between_two_offsets_is_tau_on_an_exact_curve():
     near, far = 10**-14.25, 10**-12.75
     tcq_near, tcq_far = curve([SEED + near, SEED + far], SEED)
-    assert tau_between(near, far, tcq_near, tcq_far) == pytest.approx(TAU, rel=1e-9)
+    assert tau_between(near, far, tcq_near, tcq_far) == pytest.approx(TAU, rel=1e-9, abs=0)
     with pytest.raises(MetaError):
         tau_between(far, near, tcq_far, tcq_near)
 
@@ -142,7 +142,7 @@ def test_bisection_closes_on_the_balance_point():
 
     low, high = bisect(decide, -200 * PS, 200 * PS, 24)
     assert low < balance <= high
-    assert high - low == pytest.approx(400 * PS / 2**24)
+    assert high - low == pytest.approx(400 * PS / 2**24, rel=1e-6, abs=0)
     assert len(runs) == 26
 
 
@@ -441,7 +441,7 @@ def test_bench_with_a_fit_prints_tau_and_its_agreement():
     figures = bench.measure()
     assert figures["tau_ps"] == pytest.approx(70)
     assert figures["tau_agree_pct"] == pytest.approx(5)
-    assert figures["t0_s"] == pytest.approx(math.exp(LEVEL / TAU))
+    assert figures["t0_s"] == pytest.approx(math.exp(LEVEL / TAU), rel=1e-6, abs=0)
     assert figures["tau_slave_ps"] == pytest.approx(28)
     assert figures["tau_slave_fitted"] == 1 and figures["tau_slave_falling"] == 1
     assert bench.warning == ""

@@ -51,7 +51,7 @@ def test_slave_whose_s_and_sb_hang_40_mv_apart_is_fitted_to_its_tau():
     assert growth.tau == pytest.approx(35 * PS, rel=0.05)
     # the same runs read at SB give the same constant
     at_sb = slave_tau(time, sb_upper, time, sb_lower, START, STOP, WINDOW)
-    assert at_sb.tau == pytest.approx(growth.tau, rel=1e-6)
+    assert at_sb.tau == pytest.approx(growth.tau, rel=1e-6, abs=0)
 
 
 def test_runs_550_mv_apart_when_isolated_print_the_bound():
@@ -60,7 +60,7 @@ def test_runs_550_mv_apart_when_isolated_print_the_bound():
     low = np.full_like(time, 0.8)
     growth = slave_tau(time, high, time, low, START, STOP, WINDOW)
     assert not growth.fitted
-    assert growth.tau == pytest.approx(WINDOW / math.log(20))
+    assert growth.tau == pytest.approx(WINDOW / math.log(20), rel=1e-6, abs=0)
     assert "550 mV apart" in growth.reason
 
 
