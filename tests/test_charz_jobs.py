@@ -84,20 +84,24 @@ def test_leakage_states_of_a_flop():
         assert case.when == "&".join(pin if level else f"!{pin}" for pin, level in
                                      (("CLK", case.inputs["CLK"]), ("D", case.inputs["D"]),
                                       ("Q", case.out)))
-        # the slave holds the inverse of Q, and an open master follows D
-        assert case.nodes["s"] == 1 - case.out and case.nodes["sb"] == case.out
+        # D reaches the master through an inverter, so MB follows an open master's D and
+        # S carries Q's level
+        assert case.nodes["sb"] == 1 - case.out and case.nodes["s"] == case.out
         held = case.out if case.inputs["CLK"] else case.inputs["D"]
-        assert case.nodes["m"] == held and case.nodes["mb"] == 1 - held
+        assert case.nodes["mb"] == held and case.nodes["m"] == 1 - held
 
 
 def test_latch_levels_of_a_synchroniser():
     cell = CELLS["ux_sync2_1"]
-    # CLK low: stage 1's master follows D, stage 2's follows stage 1's output
+    # CLK low: stage 1's master follows D through the D inverter, stage 2's follows Q1,
+    # which has D's level
     levels = latch_levels(cell, 0, 1, [0, 1])
-    assert levels["m1"] == 1 and levels["s1"] == 1 and levels["m2"] == 0 and levels["s2"] == 0
+    assert levels["mb1"] == 1 and levels["m1"] == 0
+    assert levels["sb1"] == 1 and levels["s1"] == 0
+    assert levels["m2"] == 0 and levels["s2"] == 0 and levels["sb2"] == 1
     # CLK high: each master holds its own stage's output
     levels = latch_levels(cell, 1, 1, [0, 1])
-    assert levels["m1"] == 0 and levels["m2"] == 1
+    assert levels["mb1"] == 0 and levels["m1"] == 1 and levels["m2"] == 1
     with pytest.raises(CharzError, match="2 stages"):
         latch_levels(cell, 0, 0, [0])
 
