@@ -330,9 +330,19 @@ def test_pin_capacitance_matches_an_ac_sweep(capacitance_run, cell, pin, sweep):
         assert near(ours[sense], theirs, 0.15)
 
 
-def test_flop_d_capacitance_takes_the_clock_low_side(capacitance_run):
-    # with CLK high D sees only the off transmission gate, well under the worst side
-    ours = result("ux_dff_tg_1", "static")["capacitance"]["D"]
-    print(f"D with CLK high: ac sweep {capacitance_run['cvd1'] * 1e3:.4f} fF")
-    assert ours["rise_side"] == ours["fall_side"] == "CLK=0"
-    assert capacitance_run["cvd1"] < 0.5 * capacitance_run["cvd0"]
+@pytest.mark.parametrize("clock, sweep", [(0, "cvd0"), (1, "cvd1")])
+def test_flop_d_capacitance_in_each_clock_state_matches_an_ac_sweep(capacitance_run, clock,
+                                                                    sweep):
+    ours = result("ux_dff_tg_1", "static")["capacitance"]["D"]["states"][f"CLK={clock}"]
+    theirs = capacitance_run[sweep]
+    for sense in ("rise", "fall"):
+        print(f"D {sense} with CLK={clock}: ours {ours[sense] * 1e3:.4f} fF, ac sweep "
+              f"{theirs * 1e3:.4f} fF")
+        assert near(ours[sense], theirs, 0.15)
+
+
+def test_buffered_d_sees_the_same_load_in_both_clock_states(capacitance_run):
+    # D drives only the input inverter, whatever the master's pass gate does
+    low, high = capacitance_run["cvd0"], capacitance_run["cvd1"]
+    print(f"D ac sweep: {low * 1e3:.4f} fF with CLK low, {high * 1e3:.4f} fF with CLK high")
+    assert near(high, low, 0.15)

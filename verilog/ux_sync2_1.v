@@ -20,16 +20,16 @@ module ux_sync2_1 (
 
     specify
         // cell_rise and cell_fall at CLK slew 0.0531329 ns and load 0.0034346 pF, entry [2][2]
-        (posedge CLK => (Q +: D)) = (0.3507738, 0.4038508);
+        (posedge CLK => (Q +: D)) = (0.4193546, 0.4270499);
 
         // setup_rising and hold_rising, the larger of rise_constraint and fall_constraint
         // at CLK slew 0.5 ns and D slew 0.5 ns, entry [1][1]
-        $setup(D, posedge CLK, 0.193);
-        $hold(posedge CLK, D, 0.132);
+        // $setup and $hold take no negative limit, so both go in one $setuphold
+        $setuphold(posedge CLK, D, 0.257, -0.059);
 
         // min_pulse_width, rise_constraint high and fall_constraint low, at CLK slew 0.5 ns, entry [1]
-        $width(posedge CLK, 0.332);
-        $width(negedge CLK, 0.5);
+        $width(posedge CLK, 0.313);
+        $width(negedge CLK, 0.508);
     endspecify
 endmodule
 `endcelldefine
