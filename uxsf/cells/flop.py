@@ -58,13 +58,14 @@ SB_HIGH_Y = 2.20
 
 CKB_LOW_Y = 0.84
 
-# Widened pfets that balance Q's rise and fall: the slave's pass pfet in both cores, the
-# tg slave inverter that drives the output gate from SB, and the hard master inverter,
-# which pulls MB and then S up against the loop's gates
+# Widened devices that balance Q's rise and fall: the slave's pass pfet in both cores, the
+# tg slave inverter, which drives the output gate from SB, and the hard master inverter's
+# pfet, which pulls MB and then S up against the loop's gates
 WIDE_P = {
-    "tg": {"b8": 0.80, "b13": 0.68},
+    "tg": {"b8": 0.80, "b13": 0.80},
     "hard": {"b8": 0.80, "b6": 0.53},
 }
+WIDE_N = {"b13": 0.50}
 # a widened diffusion reaches this far either side of its gate
 WIDE_REACH = 0.325
 MB_CLEAR = 0.175
@@ -308,9 +309,12 @@ def core(cell, x0, slave, names, neighbour):
 
 
 def widen(row, x, width, device, right=WIDE_REACH, left=WIDE_REACH):
-    low = P_HIGH - width
-    row.diffusion(x - left, x + right, y0=low)
-    row.device(x, device, y0=low)
+    if row.kind == "p":
+        y0, y1 = P_HIGH - width, row.y1
+    else:
+        y0, y1 = row.y0, N_LOW + width
+    row.diffusion(x - left, x + right, y0=y0, y1=y1)
+    row.device(x, device, y0=y0, y1=y1)
 
 
 def _tg_loop(cell, col, nlatch, platch):
@@ -319,6 +323,8 @@ def _tg_loop(cell, col, nlatch, platch):
         for gate in ("b11", "b13"):
             if row is platch and gate in WIDE_P["tg"]:
                 widen(row, col[gate], WIDE_P["tg"][gate], device)
+            elif row is nlatch and gate in WIDE_N:
+                widen(row, col[gate], WIDE_N[gate], device)
             else:
                 row.device(col[gate], device)
     for gate in ("b11", "b13"):
