@@ -24,7 +24,7 @@ XMN8 S CKB N2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN9 N2 SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP8 S CKP P2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP9 P2 SB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN10 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN10 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.62 l=0.15
 XMP10 SB S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
 * output
 XMN11 Q SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -65,7 +65,7 @@ WIDE_P = {
     "tg": {"b8": 0.80, "b13": 0.80},
     "hard": {"b8": 0.80, "b6": 0.53},
 }
-WIDE_N = {"b13": 0.50}
+WIDE_N = {"b13": 0.62}
 # a widened diffusion reaches this far either side of its gate
 WIDE_REACH = 0.325
 MB_CLEAR = 0.175
