@@ -223,10 +223,14 @@ def test_clkbuf_energy_matches_a_plain_deck(clkbuf_run, sense, column):
 # leakage
 
 def flop_nodes(clock, data, out):
-    """Every storage node of the flop in the given state, for .nodeset."""
+    """Every storage node of the flop in the given state, for .nodeset.
+
+    D reaches the master through an inverter, so M holds the inverse of the master's
+    value and S carries Q's level.
+    """
     master = data if clock == 0 else out
-    return {"m": master, "mb": 1 - master, "s": 1 - out, "sb": out, "ckp": clock,
-            "ckb": 1 - clock}
+    return {"db": 1 - data, "m": 1 - master, "mb": master, "s": out, "sb": 1 - out,
+            "ckp": clock, "ckb": 1 - clock}
 
 
 LEAK_STATES = [("ux_clkbuf_4", "!A"), ("ux_clkbuf_4", "A")] + [

@@ -135,10 +135,10 @@ def test_slave_feedback_cut_builds_against_its_cdl(slave_cut):
     for slave_pass in ("XMN7", "XMP7"):
         assert "S" in devices[slave_pass][0::2]
 
-    # every net still reaches a drain or source
+    # every net but the two inputs still reaches a drain or source
     channel = {node for nodes in devices.values() for node in nodes[0::2]}
     gates = {nodes[1] for nodes in devices.values()}
-    assert gates - channel <= {"CLK"}
+    assert gates - channel <= {"CLK", "D"}
 
 
 @pytest.mark.ngspice

@@ -3,8 +3,9 @@ import pytest
 from uxsf.cells import flop
 from uxsf.template import TemplateError
 
-# columns of a hard core around its loop island, in um
-COLUMNS = {"b10": 0.0, "p1": 0.98, "p7": 2.42, "c1": 3.47}
+# columns of a hard core around its loop island, and the first gate past it, in um
+COLUMNS = {"b10": 0.0, "p1": 0.98, "p7": 2.42}
+NEIGHBOUR = 3.47
 HOLE = flop.hvtp_hole(0.905, 2.495, 0.89)
 
 
@@ -26,21 +27,25 @@ def test_hole_reaches_the_lvt_spacing():
 
 
 def test_hvt_neighbours_at_their_limit_accepted():
-    columns = dict(COLUMNS, b10=HOLE[0] - 0.255, c1=HOLE[1] + 0.255)
-    flop.check_hole(columns, HOLE, 2.34)
+    columns = dict(COLUMNS, b10=HOLE[0] - 0.255)
+    flop.check_hole(columns, HOLE, 2.34, HOLE[1] + 0.255)
 
 
-@pytest.mark.parametrize("side", ["b10", "c1"])
+@pytest.mark.parametrize("side", ["b10", "neighbour"])
 def test_hvt_neighbour_5nm_into_hole_refused(side):
-    columns = dict(COLUMNS, b10=HOLE[0] - 0.255, c1=HOLE[1] + 0.255)
-    columns[side] += 0.005 if side == "b10" else -0.005
+    columns = dict(COLUMNS, b10=HOLE[0] - 0.255)
+    neighbour = HOLE[1] + 0.255
+    if side == "b10":
+        columns["b10"] += 0.005
+    else:
+        neighbour -= 0.005
     with pytest.raises(TemplateError, match="reach into"):
-        flop.check_hole(columns, HOLE, 2.34)
+        flop.check_hole(columns, HOLE, 2.34, neighbour)
 
 
 def test_hole_top_5nm_past_the_strip_refused():
     with pytest.raises(TemplateError, match="above it"):
-        flop.check_hole(COLUMNS, HOLE, 2.345)
+        flop.check_hole(COLUMNS, HOLE, 2.345, NEIGHBOUR)
 
 
 @pytest.mark.parametrize("step, refused", [(0.385, False), (0.38, True)])

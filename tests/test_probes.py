@@ -36,7 +36,8 @@ def test_probe_nodes_keep_their_names_in_the_extraction(cell):
 def test_synchroniser_reads_stage_1():
     probe = probes("ux_sync2_1")
     assert probe.output == "x1.q1"
-    assert (probe.slave, probe.slave_inverse) == ("s1", "sb1")
+    # with D buffered, SB1 is the slave node that falls once a 1 is captured
+    assert (probe.slave, probe.slave_inverse) == ("sb1", "s1")
     assert probe.stages == 2
 
 

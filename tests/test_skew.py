@@ -129,6 +129,10 @@ print(bench.record.figures["skew_ps"])
 
 
 @pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="on the buffered-D core (d89e069) the bench gives "
+                   "1.145 ps against 0.980 ps from this deck, 0.165 ps apart against the 0.1 ps "
+                   "allowed: this deck holds D low, where the bench's balance run captures a 1 "
+                   "and then a 0, so the latches switch during the timed edges")
 def test_skew_of_ux_sync2_1_against_a_plain_deck(tmp_path):
     netlist = ROOT / "build/extracted/ux_sync2_1.spice"
     assert netlist.is_file(), "build ux_sync2_1 and extract it first (make)"
@@ -164,5 +168,59 @@ def test_skew_of_ux_sync2_1_against_a_plain_deck(tmp_path):
         arrivals.setdefault((clock, edge), ([], []))[stage].append(values[name][0])
     by_hand = max(abs(a - b) for first, second in arrivals.values() for a in first
                   for b in second)
+    assert 0.3e-12 < by_hand < 3e-12
+    assert bench_skew * 1e-12 == pytest.approx(by_hand, abs=0.1e-12)
+
+
+@pytest.mark.ngspice
+def test_skew_of_ux_sync2_1_against_a_plain_deck_with_the_benchs_edges(tmp_path):
+    netlist = ROOT / "build/extracted/ux_sync2_1.spice"
+    assert netlist.is_file(), "build ux_sync2_1 and extract it first (make)"
+    bench_skew = float(bench_steps(tmp_path, "ux_sync2_1", netlist, BALANCE_RUN).split()[-1])
+
+    # the balance run's edges: a clearing pulse, D rising 0.5 ns before the tested edge,
+    # CLK high for 1 ns, D falling 0.3 ns later and the next edge 0.5 ns after that
+    ramp = 50e-12 / 0.6
+    tested = 1.2e-9
+    fall_start = tested + ramp + 1e-9
+    fall_d = fall_start + ramp + 0.3e-9
+    next_edge = fall_d + ramp + 0.5e-9
+    d_rise = tested - 0.5e-9 - ramp
+    clock = [0.1e-9, 0.6e-9, tested, fall_start, next_edge]
+    clk_points = ["0 0"]
+    for index, start in enumerate(clock):
+        low, high = (0, 1.8) if index % 2 == 0 else (1.8, 0)
+        clk_points += [f"{start!r} {low}", f"{start + ramp!r} {high}"]
+    d_points = ["0 0", f"{d_rise!r} 0", f"{d_rise + ramp!r} 1.8", f"{fall_d!r} 1.8",
+                f"{fall_d + ramp!r} 0"]
+    terminals = clock_terminals(netlist, "ux_sync2_1", LATCHES)
+    lines = [
+        "* ux_sync2_1 clock gates with the bench's edges",
+        f".lib {MODELS} tt",
+        f".include {netlist}",
+        ".temp 25",
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18 klu",
+        "vdd vdd 0 1.8",
+        f"vclk clk 0 pwl({' '.join(clk_points)})",
+        f"vd d 0 pwl({' '.join(d_points)})",
+        "x1 clk d q 0 0 vdd vdd ux_sync2_1",
+        "cq q 0 5f",
+        f".tran 1p {next_edge + 1.5e-9!r} 0 5p",
+    ]
+    names = {}
+    for clock_net, by_stage in terminals.items():
+        for stage, nodes in enumerate(by_stage):
+            for node in sorted(nodes):
+                for edge, start in (("r", tested), ("f", fall_start)):
+                    name = f"t{len(names)}"
+                    names[name] = (clock_net, edge, stage)
+                    lines.append(f".meas tran {name} when v(x1.{node})=0.9 cross=1 td={start!r}")
+    values = ngspice(tmp_path / "plain", lines)
+    arrivals = {}
+    for name, (clock_net, edge, stage) in names.items():
+        arrivals.setdefault((clock_net, edge), ([], []))[stage].append(values[name][0])
+    by_hand = max(abs(a - b) for first, second in arrivals.values() for a in first
+                  for b in second)
+    print(f"bench {bench_skew:.3f} ps, plain deck {by_hand / 1e-12:.3f} ps")
     assert 0.3e-12 < by_hand < 3e-12
     assert bench_skew * 1e-12 == pytest.approx(by_hand, abs=0.1e-12)
