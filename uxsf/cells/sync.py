@@ -25,6 +25,10 @@ CLK_Y = 1.40
 CKB_GATE_Y = 0.95
 D_Y = 1.50
 X_Y = 2.20
+# The CLK contact sits over the left rail column, and the kit's cells draw npc to their
+# side edges, so the diffusion starts this far in to keep the contact's npc 0.27 um from
+# the edge (npc.2 across the abutment).
+CLK_EDGE_CLEAR = 0.33
 SITES = 42
 
 
@@ -107,11 +111,12 @@ def generate(name="ux_sync2_1"):
     core = flop.core_span("hard") - 2 * END
     total = (flop.reach(CLOCK) + core + flop.reach(HANDOFF) + core + flop.reach(BUFFER)
              + 2 * END)
-    margin = (cell.width - total) / 2
-    if margin < template.EDGE_DIFF_SPACE - 1e-9:
+    left = max((cell.width - total) / 2, CLK_EDGE_CLEAR)
+    right = cell.width - total - left
+    if right < template.EDGE_DIFF_SPACE - 1e-9:
         raise template.TemplateError(
-            f"{name}: {total:.3f} um of columns leaves {margin:.3f} um to each edge")
-    tree = clock_pair(cell, layout.snap(margin + END))
+            f"{name}: {total:.3f} um of columns leaves {right:.3f} um to the right edge")
+    tree = clock_pair(cell, layout.snap(left + END))
 
     # stage 1, handing SB1 to stage 2 through the minimum inverter
     steps = flop.core_steps("hard")
