@@ -59,10 +59,11 @@ diffusion, or two separate halves where the n and p gates are on different nets.
 * ``poly_contact``, ``mcon``, ``li`` and ``met1_path`` join the nets.
 * ``cut_hvtp`` redraws the hvtp hint with holes over svt loop devices.
 
-The flops share ``uxsf/cells/flop.py``. It draws the local clock pair and a core (the
-master and slave latches and the output inverter) at a given x, so ux_dff_tg_1 and
-ux_dff_hard_1 differ only in the slave loop that the core is given, and ux_sync2_1
-places two hard cores around a shared clock pair (``uxsf/cells/sync.py``).
+The flops share ``uxsf/cells/flop.py``. It draws the front inverters (CLK and D), a
+core (the master and slave latches) and the back inverters (CKB and the output) at a
+given x, so ux_dff_tg_1 and ux_dff_hard_1 differ only in the slave loop that the core is
+given, and ux_sync2_1 places two hard cores after a shared clock pair
+(``uxsf/cells/sync.py``).
 
 ``uxsf/mag.py`` writes the result plane by plane. Contacts cut holes in the li1 and met1
 around them and devices cut the diffusion and poly, because Magic keeps each as its own
@@ -112,18 +113,23 @@ ux_dff_tg_1
 -----------
 
 A static transmission-gate master-slave flop in 18 sites (8.28 um), rising edge. CLK
-is inverted to CKB and again to CKP inside the cell. The master is transparent while
-CLK is low and the slave while CLK is high. Each latch holds its state with a clocked
-inverter.
+is inverted to CKB and again to CKP inside the cell. D reaches the master through an
+inverter, as in the kit's dfxtp_1, so D sees only that inverter's gates and a D edge just
+after CLK must pass the inverter before it reaches the closing pass gate. The master is
+transparent while CLK is low and the slave while CLK is high. Each latch holds its state
+with a clocked inverter. The master therefore holds the inverse of D, S carries Q's
+level, and the output inverter hangs on SB.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Devices (W in um, nfet / hvt pfet)
+   * - D inverter D to DB
+     - 0.42 / 0.42
    * - clock inverters CLK to CKB, CKB to CKP
      - 0.42 / 0.64 each
-   * - master pass gate D to M
+   * - master pass gate DB to M
      - 0.42 / 0.42, n gate CKB, p gate CKP
    * - master inverter M to MB
      - 0.42 / 0.42
@@ -132,29 +138,40 @@ inverter.
    * - slave pass gate MB to S
      - 0.42 / 0.80, n gate CKP, p gate CKB
    * - slave inverter S to SB
-     - 0.42 / 0.42
+     - 0.42 / 0.68
    * - slave feedback SB to S
      - stacks of 0.42, clocked by CKB (n) and CKP (p)
-   * - output S to Q
-     - 0.65 / 0.84
+   * - output SB to Q
+     - 0.65 / 1.0, as the kit's Q inverter
 
-The layout is three diffusion chains side by side: the clock inverters, the two
-latches, and the output inverter. Between the diffusions the channel carries three met1
-tracks: CKB at y = 0.93, M and S at y = 1.36, and CKP at y = 1.74. Each latch has one
-straight split gate, whose n half sits on CKB and p half on CKP, and one crossed split
-gate. The crossed gate's n half is joined in poly to the straight gate's p half over the
-latch's contact column (M or S), and its p half drops to a contact at y = 1.26 that
-reaches CKB on li1. MB and SB run back to their feedback gates on li1 at y = 1.74 under
-the CKP track. The inner nodes M, MB, S, SB, CKB and CKP carry labels, so they keep
-their names in the extracted netlist for the later benches.
+The layout is three diffusion chains side by side. The front chain holds the CLK
+inverter and the D inverter on one rail column, and the D inverter's drain is the
+master's input column, so the front and the latches share one diffusion. The latch chain
+ends with the slave loop. The back chain holds the CKB inverter and the output inverter
+on one rail column. Between the diffusions the channel carries three met1 tracks: CKB
+at y = 0.93 from the front to the CKB inverter's gate, M and S at y = 1.36, and CKP at
+y = 1.74 from the back to the master. SB reaches the output gate on met1 at y = 2.20.
+Each latch has one straight split gate, whose n half sits on CKB and p half on CKP, and
+one crossed split gate. The crossed gate's n half is joined in poly to the straight
+gate's p half over the latch's contact column (M or S), and its p half drops to a
+contact at y = 1.26 that reaches CKB on li1. MB and SB run back to their feedback gates
+on li1 at y = 1.74 under the CKP track. The inner nodes M, MB, S, SB, CKB and CKP carry
+labels, so they keep their names in the extracted netlist for the later benches.
+
+Next to the 1.0 um output pfet the gap between the diffusions is 0.60 um, and a gate
+contact fits there only at y = 1.165. The rail column between the CKB inverter and the
+output inverter therefore keeps its cuts where both diffusions overlap (one n cut and
+two p cuts), so that the two gate contacts beside it keep li1 space. CLK and D are
+li1 pins on poly contacts at y = 1.40.
 
 ux_dff_hard_1
 -------------
 
-ux_dff_tg_1 with a hardened slave loop, in 22 sites (10.12 um). The clock pair, the
-master, the slave pass gate, the clocked feedback devices and the output inverter keep
-the sizes and device types of ux_dff_tg_1. Only the slave's cross-coupled pair changes:
-its nfets are nfet_01v8_lvt and its pfets pfet_01v8, each with two fingers.
+ux_dff_tg_1 with a hardened slave loop, in 22 sites (10.12 um). The front and back
+inverters, the master, the slave pass gate and the clocked feedback devices keep the
+sizes and device types of ux_dff_tg_1, except that the master inverter's pfet is 0.53 um
+wide (Rise and fall balance). The slave's cross-coupled pair changes: its nfets are
+nfet_01v8_lvt and its pfets pfet_01v8, each with two fingers.
 
 .. list-table::
    :header-rows: 1
@@ -176,9 +193,10 @@ We took two fingers because, with one finger each, a schematic estimate did not 
 the 25 ps slave row at tt, while two fingers did, with little margin. A third lvt
 finger bought nothing in the same estimate, because the output inverter's gate, the
 pass pfet's drain and the wiring dominate the capacitance of S. On the extracted netlist
-the metastability bench gives 29.1 ps at tt, over the row (Slave tau of the hard cells).
+the metastability bench gives 30.8 ps at tt, over the row, and 55.3 ps at ss, under it
+(Slave tau of the hard cells).
 
-The loop sits in an island of its own between the latch and the output inverter. Its
+The loop sits in an island of its own between the latch and the back inverters. Its
 columns, left to right, are SB, S gate, rail, SB gate, N2 and P2, SB gate, rail, S gate
 and SB, so the two fingers of each device share a rail column and the feedback devices
 share the N2 and P2 column in the middle. The island follows three placement rules,
@@ -200,19 +218,37 @@ With the pfets low in the p region the island's channel is only 0.67 um high, so
 wiring differs from ux_dff_tg_1. The S and SB gates take their contacts at y = 1.165,
 the S gates over the rail columns and the SB gates over the N2 and P2 column. A li1 bus
 at y = 1.505 joins both SB columns with the SB gate contact. S runs on met1 at
-y = 1.165 from a drop just right of b10 through the island to the output inverter, and
-N2 and P2 reach the island on met1 at y = 0.50 and y = 2.20.
+y = 1.165 from a drop just right of b10 into the island, and N2 and P2 reach the island
+on met1 at y = 0.50 and y = 2.20. SB leaves the island's last column on met1 at
+y = 1.36 for the output gate. CKB drops to y = 0.84 over the island, to pass under the
+S wire and over the N2 wire, and rises again before the CKB inverter's gate. CKP runs
+back over the island at y = 1.74.
+
+The plan hangs the output stage of a hardened cell on the slave through a minimum
+inverter, so that the kit-size gate loads neither S nor SB. ux_dff_hard_1 has five
+inverters outside its latches (CLK, CKB, D, the minimum one and the output), and a rail
+column serves at most two, so one of them would need a diffusion chain of its own. That
+arrangement needs 10.69 um of columns against the 9.85 um that 22 sites leave inside
+the edge spacing, so the output inverter hangs on SB directly, as in ux_dff_tg_1, and
+the minimum inverter is listed as missed (Slave tau of the hard cells).
 
 ux_sync2_1
 ----------
 
-Two hard cores share one clock pair, in 42 sites (19.32 um). The order is stage 1, the
-clock pair, stage 2, so stage 1's output Q1 crosses only the clock pair to reach stage
-2's D on met1 at y = 2.20. The clock pair drives both stages, so each inverter has two
-fingers (0.42 um nfets, 0.64 um hvt pfets). CLK drives both first fingers through a poly
-bar, and CKB reaches the second pair's gates through met1. CKB and CKP run on met1 from
-stage 1's b1 to stage 2's b10. CKB drops to y = 0.84 between stage 1's b10 and the clock
-pair, to pass under stage 1's S wire and over its N2 wire.
+Two hard cores share one clock pair, in 42 sites (19.32 um). The order is the clock
+pair, the D inverter, stage 1, a minimum inverter, stage 2, and a minimum inverter with
+the output inverter. The clock pair drives both stages, so each inverter has two fingers
+(0.42 um nfets, 0.64 um hvt pfets). CLK drives both first fingers through a poly bar,
+and CKB reaches the second pair's gates through met1. The D inverter (0.42 / 0.42 um)
+shares the pair's right rail column and drains into stage 1's input column, as in the
+flops. Stage 1 hands over through a minimum inverter on SB1 (0.42 / 0.42 um), whose
+drain is stage 2's input column Q1, so Q1 has D's level and the inner stage drives only
+stage 2's pass gate. Stage 2 drives Q through a minimum inverter on SB2 and the
+0.65 / 1.0 um output inverter on one rail column, which is the hardened output stage of
+the plan. The input buffer and the output stage are drawn once, ahead of stage 1 and
+after stage 2. CKB and CKP run on met1 from the clock pair to stage 2's b10. CKB drops to
+y = 0.84 from stage 1's b10 to stage 2's b1, to pass under stage 1's S wire and over its
+N2 wire.
 
 The cell is extracted with RC parasitics (``parasitics = "rc"`` in
 signoff/uxsyncflop.toml), so the clock wires' resistance counts in the skew between
@@ -225,7 +261,7 @@ extraction (``tests/test_netlist.py`` reads them back):
    * - Node
      - Meaning
    * - Q1
-     - stage 1's output, stage 2's D
+     - stage 1's output through the minimum inverter, stage 2's input
    * - S1, SB1
      - stage 1's slave storage nodes
    * - M1, MB1, M2, MB2, S2, SB2
@@ -236,9 +272,12 @@ extraction (``tests/test_netlist.py`` reads them back):
 In the RC netlist every clocked gate ends on its own piece of CKB or CKP
 (``ckb__*``, ``ckp__*``), which is where the skew between the stages is taken.
 
-The RC netlist also carries the resistance of the supply nets, and it is large. From the
-VPWR port to the source of Q's pull-up it is about 390 ohm, and from VGND to Q's
-pull-down about 260 ohm, where the kit's met1 rails would give a few ohm. Most of it is
+The RC netlist also carries the resistance of the supply nets, and it is large. On the
+layout before the buffered-D core (d6b0995), from the VPWR port to the source of Q's
+pull-up it was about 390 ohm, and from VGND to Q's pull-down about 260 ohm, where the
+kit's met1 rails would give a few ohm. The output inverter's rail column now carries
+one n cut and one p cut, where the minimum inverter beside it overlaps, so the figure
+is no smaller. Most of it is
 li1 and single contacts between the rail and the devices. In a one-off run of the delay
 deck at tt with the VPWR and VGND nets merged into their ports, Q switched 113 ps
 earlier at the largest load (0.162 pF). Merging all four supply nets in the delay job
@@ -279,6 +318,24 @@ compared under Characterisation below.
      - sky130_fd_sc_hd__clkbuf_4
      - 6
 
+The buffered-D core added no sites. Before drawing it we counted its columns against
+the old layout of each cell, whose diffusion met the side edges 0.165 um (ux_dff_tg_1),
+0.25 um (ux_dff_hard_1) and 0.385 um (ux_sync2_1) in from the edge, where abutment needs
+0.135 um:
+
+* The D inverter shares its rail column with the CLK inverter, and its drain is the
+  master's input column. Its gate takes 0.62 um of the front chain, where the CKB
+  inverter (0.57 um) and the 0.52 um diffusion break before the master used to be.
+* The CKB inverter moves to the back, where it shares its rail column with the output
+  inverter. That chain is 0.52 um longer than the old output chain.
+* In ux_sync2_1 the clock pair moves to the front, where its right rail serves the D
+  inverter, and the minimum inverter between the stages drains into stage 2's input
+  column, so the met1 link over the clock pair and one diffusion break are gone.
+
+The cores came out 0.05 um longer (ux_dff_tg_1 and ux_dff_hard_1) and 0.24 um shorter
+(ux_sync2_1), leaving 0.14, 0.225 and 0.265 um at each side edge. The one thing that did
+not fit is the minimum inverter ahead of the output of ux_dff_hard_1 (ux_dff_hard_1).
+
 The core of ux_dff_hard_1 is 1.67 um longer than that of ux_dff_tg_1. Its loop island
 has four gates where the tg loop has two, and the hvtp hole keeps the hvt gates on
 either side at least 0.695 um from the lvt gates. ux_sync2_1 costs ten sites more than
@@ -287,17 +344,22 @@ two kit flops, with one clock pair for both stages and hardened slaves.
 Rise and fall balance
 ---------------------
 
-The slave pass pfet was widened from 0.42 to 0.80 um and the output pfet narrowed from
-1.0 to 0.84 um after the first layout (commit 170f6e6) showed clock-to-Q falling 17%
-slower than rising at tt. ux_clkbuf_4 started with 0.42 um output nfets (commit 207c777)
-and a fall 14% slower than the rise. Both were measured then on quick-look decks, which
-the metastability bench has since replaced, so the project has one way to measure
-clock-to-Q.
+With D settled, clock-to-Q rise and fall follow the slave's path from the pass gate's
+opening to Q, and the buffered-D core changed that path. Q now hangs on SB, so in
+ux_dff_tg_1 the slave inverter drives the 1.65 um output gate, and its 0.42 um hvt
+pfet made Q fall 17% late (bench on ef66e9b, tt and ss). It is now 0.62 / 0.80 um. In
+ux_dff_hard_1 the loop's strong inverter drives SB, but S still rises from MB through
+the pass gate, and Q rose 4.5% late at tt and 7.7% at ss. Its master inverter's pfet is
+now 0.53 um, widened only over the MB column so that b4's MB contact keeps its space.
+Both sizes came from bench runs on copies of the extracted netlists with device widths
+changed (not kept), and were then drawn. ux_sync2_1 needed no change, because its
+stage 1 drives only stage 2's pass gate.
 
 The bench (next section) takes the balance on the extracted netlist with 50 ps ramps
 (20% to 80%) on CLK, D and A, 50% thresholds, 5 fF on Q and 20 fF on X. ux_sync2_1 is
-read at stage 1's output Q1. The figures below come from ``signoff run`` in the CI run
-on e403394.
+read at stage 1's output Q1. The figures below come from ``signoff run`` on RUNCOMMIT,
+and the kit's and ux_clkbuf_4's from the CI run on e403394 (their netlists have not
+changed).
 
 .. list-table::
    :header-rows: 1
@@ -306,20 +368,24 @@ on e403394.
      - tt, 1.8 V, 25 C
      - ss, 1.6 V, 100 C
    * - ux_dff_tg_1 tcq rise / fall
-     - 312.7 / 313.8 ps (0.4%)
-     - 503.3 / 513.0 ps (1.9%)
+     - 339.1 / 350.8 ps (3.4%)
+     - 548.8 / 565.7 ps (3.0%)
    * - ux_dff_hard_1 tcq rise / fall
-     - 342.9 / 395.4 ps (14.2%)
-     - 558.5 / 654.5 ps (15.8%)
+     - 347.4 / 352.9 ps (1.6%)
+     - 557.0 / 564.5 ps (1.3%)
    * - ux_sync2_1 tcq rise / fall at Q1
-     - 331.7 / 387.5 ps (15.5%)
-     - 533.3 / 633.0 ps (17.1%)
+     - 330.4 / 330.3 ps (0.01%)
+     - 541.4 / 523.4 ps (3.4%)
    * - sky130_fd_sc_hd__dfxtp_1 tcq rise / fall
      - 322.4 / 324.7 ps (0.7%)
      - 523.0 / 537.3 ps (2.7%)
    * - ux_clkbuf_4 tpd rise / fall
      - 158.0 / 166.1 ps (4.99%)
      - 245.1 / 234.7 ps (4.4%)
+
+All three cells now meet the 5% row at both corners. ux_dff_tg_1's clock-to-Q grew by
+about 35 ps, because Q is now two stages from S where it was one, and in the hard cells
+the late fall of up to 60 ps is gone.
 
 ux_clkbuf_4 meets the 5% row at tt by 0.01 point, which is no margin at all. Its
 mismatch changes sign between the corners, because the hvt pull-up loses more strength
@@ -329,18 +395,12 @@ nfet width of 0.60 um puts the two corners on either side of zero. A trial layou
 deck, so a wider nfet trades the tt margin for an ss miss. A finer step (0.62 um) is the
 next thing to try when the buffer is redrawn.
 
-ux_dff_hard_1 and ux_sync2_1 are out of balance, with Q (or Q1) falling late by 14% to
-17%. The bench agrees with the old quick-look deck, which gave ux_dff_hard_1 14.3% at
-tt and 15.5% at ss on commit 6e2d76a. The slave loop loads S with 2.24 um of gate where
-ux_dff_tg_1 has 0.84 um, and S rises through the master's 0.42 um hvt pfet and the pass
-gate. The resizing outside the loop comes with the core change (issue 15).
-
 Slave tau of the hard cells
 ---------------------------
 
 The bench (Metastability bench, Slave tau) measures the slave of every flop on the
-extracted netlist. In the CI run on e403394 neither hard cell meets its tt row of 25 ps,
-and only ux_sync2_1 meets its ss row of 60 ps:
+extracted netlist. In the run on RUNCOMMIT both hard cells meet their ss row of 60 ps and
+miss their tt row of 25 ps:
 
 .. list-table::
    :header-rows: 1
@@ -348,38 +408,62 @@ and only ux_sync2_1 meets its ss row of 60 ps:
    * - Cell
      - tau_slave, tt
      - tau_slave, ss
+     - before the change (e403394)
    * - ux_dff_hard_1
-     - 29.1 ps
-     - 66.3 ps
+     - 30.8 ps
+     - 55.3 ps
+     - 29.1 / 66.3 ps
    * - ux_sync2_1, stage 1
-     - 47.6 ps
-     - 52.7 ps
+     - 31.2 ps
+     - 56.0 ps
+     - 47.6 / 52.7 ps
    * - ux_dff_tg_1
-     - 86.5 ps
-     - 193.2 ps
+     - 72.6 ps
+     - 189.6 ps
+     - 86.5 / 193.2 ps
    * - sky130_fd_sc_hd__dfxtp_1
      - 67.8 ps
      - 176.1 ps
+     - 67.8 / 176.1 ps
 
-The hardened loop does what it was drawn for. Its slave settles two to three times
-faster than the slave of ux_dff_tg_1 and the kit's. It falls short of the rows for two
-reasons. First, S carries the output inverter's gates (about 1.6 fF), the extracted
-wiring (about 2.0 fF) and the clocked feedback drains beside the loop's own gates, so
-the small-signal constant is about 27 ps at tt. A probe of this issue on copies of the
-extracted netlist of ux_dff_hard_1 (not kept) made the clocked feedback pfet svt and
-twice as wide, and the bench still gave 25.8 ps at tt, with 49.3 ps at ss. Second, the
-slave leaves its balance more slowly upwards than downwards, because the clocked
-feedback pulls S up through a 0.42 um hvt pfet in series with the loop's pfets, and
-the figure depends on which of the two runs leaves first (Metastability bench, Slave
-tau). In ux_sync2_1, CKB and CKP also run over stage 1's island next to S1 and add about
-1 fF of coupling. Its 52.7 ps at ss is met with the captured run leaving first.
-A lighter output stage on the slave and a stronger pull-up in the feedback belong to the
-core change (issue 15), and the rows stay in ``signoff/pending`` until then.
+The slave resolves at a rate set by the capacitance on both of its nodes, about
+sqrt(C_S C_SB) / gm, so we measured both before and after the change with
+``python -m uxsf.meta.nodecap`` at tt. It sums the extracted capacitors on every piece
+of the node and takes each device's gate, junction and overlap capacitance from
+ngspice's operating point, averaged over the slave holding 0 and 1. Before is the
+extraction of 6ff4bdf, after that of e095ace:
 
-While drawing, we estimated the rows on copies of the extracted netlists with a script
-that held CLK low and started S from the slave's balance plus and minus 0.1 mV. That
-estimate missed the tt row by about 13% for ux_dff_hard_1 and 27% for stage 1 of
-ux_sync2_1, close to what the bench now measures at tt for ux_dff_hard_1.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - C_S before / after
+     - C_SB before / after
+     - sqrt(C_S C_SB) before / after
+   * - ux_dff_hard_1
+     - 7.54 / 5.72 fF
+     - 5.38 / 7.82 fF
+     - 6.37 / 6.69 fF
+   * - ux_sync2_1, stage 1
+     - 7.83 / 5.72 fF
+     - 5.47 / 6.80 fF
+     - 6.54 / 6.24 fF
+   * - ux_dff_tg_1
+     - 5.62 / 3.93 fF
+     - 2.68 / 5.40 fF
+     - 3.88 / 4.61 fF
+
+Moving the output inverter from S to SB moved its gate load across the loop and added
+SB's wire to the output, so the product grew 5% in ux_dff_hard_1. Only ux_sync2_1, whose
+stage 1 now hands over through a minimum inverter, got lighter. The plan puts a minimum
+inverter between the slave and the kit-size output in every hardened cell, but in
+ux_dff_hard_1 it does not fit (ux_dff_hard_1 above). We tried the other way to lighten
+SB on a copy of the extracted netlist (not kept): a minimum output inverter on SB gave
+28.5 ps at tt, still over the row, and Q rose 18% late, so the kit-size output stays.
+The clocked feedback still pulls S up through a 0.42 um hvt pfet in series with the
+loop's pfets. A probe of
+issue 10 made that pfet svt and twice as wide and gained 3 ps at tt, so it is left for
+a later core change, and the rows stay in ``signoff/pending``.
 
 Metastability bench
 -------------------
@@ -573,8 +657,8 @@ the same way at every decade, a clock that never reaches its rail, and a synchro
 whose stages cannot be told apart stop the bench with a non-zero exit. Each run's
 offsets, captures, clock-to-Q and isolation time go to ``meta.json`` in the run folder.
 
-The figures below come from ``signoff run`` in the CI run on e403394. Where the fit gives
-no tau, its RMS residual as a share of tau is given instead.
+The figures below come from ``signoff run`` on RUNCOMMIT for our cells, and from the CI
+run on e403394 for dfxtp_1, whose netlist has not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -588,45 +672,45 @@ no tau, its RMS residual as a share of tau is given instead.
      - Skew
    * - ux_dff_tg_1
      - tt
-     - none (9.0%)
-     - none
-     - 86.5 ps
-     - 312.7 / 313.8 ps
+     - 89.33 ps
+     - 5.36e-10 s
+     - 72.6 ps
+     - 339.1 / 350.8 ps
      - -
    * - ux_dff_tg_1
      - ss
-     - none (11.4%)
-     - none
-     - 193.2 ps
-     - 503.3 / 513.0 ps
+     - 265.3 ps
+     - 1.17e-10 s
+     - 189.6 ps
+     - 548.8 / 565.7 ps
      - -
    * - ux_dff_hard_1
      - tt
-     - none (9.0%)
-     - none
-     - 29.1 ps
-     - 342.9 / 395.4 ps
+     - 84.00 ps
+     - 4.74e-10 s
+     - 30.8 ps
+     - 347.4 / 352.9 ps
      - -
    * - ux_dff_hard_1
      - ss
-     - none (11.4%)
-     - none
-     - 66.3 ps
-     - 558.5 / 654.5 ps
+     - 231.8 ps
+     - 9.77e-11 s
+     - 55.3 ps
+     - 557.0 / 564.5 ps
      - -
    * - ux_sync2_1, stage 1
      - tt
-     - none (9.0%)
-     - none
-     - 47.6 ps
-     - 331.7 / 387.5 ps
-     - 1.13 ps
+     - 87.79 ps
+     - 3.99e-10 s
+     - 31.2 ps
+     - 330.4 / 330.3 ps
+     - 1.15 ps
    * - ux_sync2_1, stage 1
      - ss
-     - none (10.7%)
-     - none
-     - 52.7 ps
-     - 533.3 / 633.0 ps
+     - 235.5 ps
+     - 1.10e-10 s
+     - 56.0 ps
+     - 541.4 / 523.4 ps
      - 1.13 ps
    * - sky130_fd_sc_hd__dfxtp_1
      - tt
@@ -643,32 +727,23 @@ no tau, its RMS residual as a share of tau is given instead.
      - 523.0 / 537.3 ps
      - -
 
-tau_check of dfxtp_1 was 68.66 ps at tt and 163.5 ps at ss (tau_agree 1.1% and 0.50%),
-and its fitted balance offsets were 43.48 ps and 90.59 ps. ux_dff_tg_1 balances at
--25.41 ps (tt) and -32.88 ps (ss), ux_dff_hard_1 at -23.97 and -31.81 ps, and stage 1
-of ux_sync2_1 at -25.62 and -35.52 ps, all bisected. The KLU solver moved tau of dfxtp_1
-from 67.81 ps (CI run on c4e0457) to 67.89 ps at tt, and its clock-to-Q by under
-0.01 ps.
+tau_check was within 1.7% of tau for every cell at both corners (87.83 and 264.2 ps for
+ux_dff_tg_1, 82.89 and 232.5 ps for ux_dff_hard_1, 86.32 and 236.0 ps for ux_sync2_1),
+and the fits' RMS residuals were 0.4 to 2.4% of tau. The fitted balance offsets are
+53.02 and 102.1 ps for ux_dff_tg_1, 48.73 and 91.82 ps for ux_dff_hard_1 and 51.57 and
+96.97 ps for stage 1 of ux_sync2_1, at tt and ss, against 43.48 and 90.59 ps for dfxtp_1.
+The figures of dfxtp_1 agree with the plan's probe of the same method (about 70 ps at tt
+and 168 ps at ss).
 
-The dfxtp_1 figures agree with the plan's probe of the same method (about 70 ps at tt
-and 168 ps at ss). None of our three cells gives a tau at either corner, because their
-clock-to-Q is not log-linear over the fitted decades. They share one master, and its
-slope between neighbouring sweep points grows from 58 to 80 ps at tt and from 158 to
-247 ps at ss, where dfxtp_1 holds 64 to 71 ps and 162 to 165 ps. The slope at the
-smallest offsets is above the kit's, so our master resolves more slowly than dfxtp_1's,
-and well over the stretch rows of 60 and 145 ps.
-
-A probe run of this change at tt, not kept, shows where the bend comes from. It took the
-two runs 1e-16 s either side of the bisected balance and followed the difference of
-their master nodes M. The growth of that difference slows as the hung master settles.
-Its local time constant is 63 ps 300 ps after the edge, 85 ps at 500 ps and 91 ps at
-900 ps, while M itself drifts from 0.93 to 0.81 V. A run far from balance leaves while
-the loop is still fast, and a run near balance stays until it is slow, so the sweep
-sees a slope that grows with depth. We have not yet found which node of the master
-settles that slowly. ux_dff_tg_1 also balances with D 25 ps after CLK, where dfxtp_1
-balances with D 43 ps before it, which fits the cell's positive hold for a rising D.
-The core change (issue 15) redraws the master's input and is the place to look again.
-The tau_agree rows of the three cells stay in ``signoff/pending`` with these values.
+Before the buffered-D core none of our cells gave a tau, because clock-to-Q was not
+log-linear over the fitted decades. The slope between neighbouring sweep points grew
+from 58 to 80 ps at tt and from 158 to 247 ps at ss (CI run on e403394), the balance
+lay with D 25 ps after CLK, and a probe showed the hung master's own growth slowing from
+a 63 ps to a 91 ps time constant over 0.9 ns. With D behind an inverter the balance
+moved to D about 50 ps before CLK, as in dfxtp_1, and the fits now hold. We have not
+traced which part of the change straightened the curve. tau is still 24 to 32% over the
+kit's at tt and 42 to 63% at ss, and over the stretch rows of 60 and 145 ps, which stay
+in ``signoff/pending``.
 
 ``tests/test_meta.py`` holds the bench's tests. The fit returns tau within 2% on
 synthetic curves that flatten at large offsets, carry noise at small ones or have dt0
@@ -848,12 +923,13 @@ Timing and energy beside the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table compares our tt Liberty (``lib/uxsyncflop__tt_025C_1v80.lib`` as committed in
-b1c5bd8, from the CI run on 5edf7c2) with the kit's own tt Liberty for sky130_fd_sc_hd__dfxtp_1 and
-sky130_fd_sc_hd__clkbuf_4. Both use the same index series at tt, so every figure is the
-same table entry: CLK or A slew 53 ps and load 3.4 fF for the flops (5.1 fF for the
-buffers), entry [2][2], and CLK and D slew 0.5 ns for setup and hold, entry [1][1].
-The kit's figures come from its own characterisation, not from our runs. The ss
-Liberty of the kit uses another index series and is left out here.
+d26e9c9, characterised on this machine from that commit's layout) with the kit's own tt
+Liberty for sky130_fd_sc_hd__dfxtp_1. Both use the same index series at tt, so every
+figure is the same table entry: CLK slew 53 ps and load 3.4 fF, entry [2][2], and CLK
+and D slew 0.5 ns for setup and hold, entry [1][1]. D capacitance is given with CLK low
+and with CLK high, from the static job's two states. The kit's figures come from its own
+characterisation, not from our runs. The ss Liberty of the kit uses another index series
+and is left out here.
 
 .. list-table::
    :header-rows: 1
@@ -864,45 +940,95 @@ Liberty of the kit uses another index series and is left out here.
      - ux_sync2_1
      - dfxtp_1 (kit)
    * - clock-to-Q rise / fall
-     - 298 / 301 ps
-     - 326 / 379 ps
-     - 351 / 404 ps
+     - 329 / 344 ps
+     - 338 / 347 ps
+     - 419 / 427 ps
      - 307 / 297 ps
    * - Q slew rise / fall
-     - 73 / 71 ps
-     - 80 / 92 ps
-     - 91 / 107 ps
+     - 56 / 35 ps
+     - 55 / 32 ps
+     - 64 / 44 ps
      - 47 / 30 ps
    * - setup, D rise / fall
-     - 64 / 209 ps
-     - 67 / 189 ps
-     - 63 / 192 ps
+     - 115 / 233 ps
+     - 100 / 233 ps
+     - 116 / 257 ps
      - 84 / 200 ps
+   * - setup plus clock-to-Q, D rise / fall
+     - 444 / 577 ps
+     - 438 / 580 ps
+     - (not a figure of a synchroniser)
+     - 391 / 497 ps
    * - hold, D rise / fall
-     - 218 / -101 ps
-     - 136 / -96 ps
-     - 132 / -94 ps
+     - -62 / -119 ps
+     - -52 / -114 ps
+     - -59 / -131 ps
      - -60 / -141 ps
+   * - D capacitance, CLK low / CLK high
+     - 1.55 / 1.55 fF
+     - 1.55 / 1.55 fF
+     - 1.54 / 1.54 fF
+     - 1.68 fF
+   * - CLK capacitance
+     - 1.76 fF
+     - 1.76 fF
+     - 3.44 fF
+     - 1.79 fF
    * - Q energy rise / fall
-     - 18.1 / 18.1 fJ
-     - 27.0 / 29.7 fJ
-     - 25.1 / 30.0 fJ
+     - 22.3 / 23.1 fJ
+     - 30.0 / 30.4 fJ
+     - 36.2 / 33.9 fJ
      - 23.4 / 15.4 fJ
    * - CLK energy, rise plus fall
-     - 40.2 fJ
-     - 40.3 fJ
-     - 79.4 fJ
+     - 41.1 fJ
+     - 43.4 fJ
+     - 77.1 fJ
      - 39.8 fJ
-   * - D / CLK capacitance
-     - 5.09 / 1.84 fF
-     - 5.09 / 1.84 fF
-     - 5.01 / 3.47 fF
-     - 1.68 / 1.79 fF
    * - leakage, mean of the states
-     - 0.05 nW
+     - 0.06 nW
      - 0.24 nW
-     - 0.48 nW
+     - 0.49 nW
      - 0.008 nW
+
+``python -m uxsf.views.targets`` reads the library targets of the plan from the same
+Liberty, and ``tests/test_targets.py`` holds each target and cell to them, with the
+misses listed in ``signoff/pending`` as ``plan:target:*`` rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target (at most)
+     - ux_dff_tg_1
+     - ux_dff_hard_1
+     - ux_sync2_1
+   * - hold, D rise and fall (0 ps)
+     - met
+     - met
+     - not a synchroniser figure
+   * - D capacitance (2.0 fF)
+     - met
+     - met
+     - met
+   * - Q slew rise and fall (1.2 times the kit's, 57.0 / 36.5 ps)
+     - met
+     - met
+     - missed, 64.2 / 43.7 ps
+   * - setup plus clock-to-Q (the kit's, 390.8 / 496.9 ps)
+     - missed, 443.7 / 577.4 ps
+     - missed, 437.5 / 580.1 ps
+     - not a synchroniser figure
+
+The D inverter did what the kit's does. D now sees 1.55 fF in both clock states where it
+saw 5.09 fF with CLK low, and a D edge after CLK meets the closing pass gate only after
+the inverter's delay, so hold is at or below the kit's in both D edges. The same delay
+lengthens setup by 30 to 50 ps. ``tests/test_hold.py`` brackets the Liberty's hold of
+ux_dff_tg_1 with a plain ngspice deck 15 ps either side of it, for both D edges. The
+kit-size output inverter brought Q's slews of the flops within 1.2 times the kit's, but
+clock-to-Q, which now passes S, SB and the output inverter, stays 22 to 50 ps over the
+kit's, so no flop meets the setup plus clock-to-Q target. ux_sync2_1 misses its slews.
+It is the only cell characterised on an RC netlist, which charges the output inverter's
+rail column (one n and one p cut) and the li1 to the rails, and its X2 comes from a
+minimum inverter.
 
 To see how far our characterisation sits from the kit's, ``make reference`` runs
 dfxtp_1 itself, on signoff's extraction of the kit's layout, through our delay, setup and
@@ -917,15 +1043,14 @@ against the kit with that in mind. At ss only the smallest entry is shared (0.01
 0.5 fF), where our jobs give dfxtp_1 455 / 487 ps against the kit's 566 / 524 ps, 20%
 and 7% faster. We have not found where the kit's ss Liberty takes the difference from.
 
-ux_dff_tg_1 matches the kit flop's clock-to-Q and clock energy and is balanced to 1%,
-which the kit flop is not. Its weak points are D's capacitance and hold. D drives the
-master's transmission gate and node directly, so it sees about three times the kit's
-load while CLK is low, and a D that rises up to 218 ps after the edge (with 0.5 ns
-ramps) still corrupts the captured 0, because the master's pass gate closes only when
-CKB and CKP have crossed. The hard cells pay for their lvt slave in leakage (five
-times ux_dff_tg_1) and in a fall 16% slower than the rise, the imbalance noted above.
-ux_clkbuf_4 gives 126 / 143 ps against the kit's 123 / 135 ps with the same input
-capacitance (2.13 against 2.11 fF).
+Set against our own run of dfxtp_1 on the same jobs (setup 98 / 225 ps and clock-to-Q
+312 / 319 ps on cce2a22), ux_dff_tg_1's setup plus clock-to-Q is still 34 and 33 ps
+longer, so the miss is not our characteriser's. The two flops now take 7 to 17% more clock-to-Q
+than the kit's Liberty gives dfxtp_1 (5 to 9% more than our own run of it), with the
+kit's hold and D load and a balance within 3.4% at both corners on the bench. The hard cells pay for their lvt
+slave in leakage (four times ux_dff_tg_1) and for the loop's gates in Q energy (30
+against 22 fJ). ux_clkbuf_4 gives 126 / 143 ps against the kit's 123 / 135 ps with the
+same input capacitance (2.13 against 2.11 fF).
 
 Routed block
 ------------
@@ -988,7 +1113,10 @@ The router found an access point on every pin of our cells, ux_dff_tg_1's li1 pi
 between its three met1 tracks included, and the 3 spacing faults of its first pass
 were gone after one more iteration. signoff's routed check passes: Magic and
 KLayout DRC are clean, and LVS matches the block. The figures below come from
-the flow in ``.ci/run`` on a fresh clone of 4812f95, pinned to two cores.
+the flow in ``.ci/run`` on a fresh clone of 4812f95, pinned to two cores. With the
+buffered-D core the block was placed and routed again (``make block`` on 0bde4ae), and
+the router again found an access point on every pin (``#stdCellPinNoAp = 0`` over 146
+pins), with a worst setup slack of 2.70 ns, and signoff's routed check passes.
 
 .. list-table::
    :header-rows: 1
@@ -1024,12 +1152,10 @@ Sign-off at this landing
 
 ``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
 arcs, rebuilt and routed for the four cells at both corners and the block gray_ptr.
-Of the specification rows, the benches meet tcq_mismatch_ux_dff_tg_1,
-tpd_mismatch_ux_clkbuf_4, tau_slave_ss_ux_sync2_1, skew_tt_ux_sync2_1 and
-skew_ss_ux_sync2_1 (CI run on e403394). The rise and fall balance and the tt slave rows
-of the hard cells, and tau_slave_ss_ux_dff_hard_1, are measured and missed (Rise and
-fall balance, Slave tau of the hard cells). The tau_agree rows of our three flops are
-not measured, because the fit gives them no tau (Metastability bench). These rows and
+Of the specification rows, the benches meet the rise and fall balance and tau_agree
+of all three flops, tpd_mismatch_ux_clkbuf_4, the ss slave rows of both hard cells and
+the skew rows of ux_sync2_1 (RUNCOMMIT). Only the tt slave rows of ux_dff_hard_1 and
+ux_sync2_1 are measured and missed (Slave tau of the hard cells). These rows and
 those of cells not drawn yet are listed in ``signoff/pending`` with their values and the
 issue or build step that brings each. The arcs check re-simulates delays, slews,
 energies, capacitances, leakage, setup, hold and pulse widths of the flops and the
@@ -1044,9 +1170,9 @@ in the meantime.
 
 Four faults are planted in copies by signoff's faults check. The two layout faults fail
 lvs. The two entries of the cut slave feedback make the bench print the bound of
-1001 ps for tau_slave of ux_dff_hard_1, but signoff counts them as not caught, because
-the intact cell misses the same rows, and they stay in ``signoff/pending`` until the
-core change (issue 15) meets them.
+1001 ps for tau_slave of ux_dff_hard_1. The ss entry is caught, because the intact cell
+meets its ss row, but signoff counts the tt entry as not caught while the intact cell
+misses its tt row, and it stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -1059,11 +1185,11 @@ core change (issue 15) meets them.
      - lvs:ux_dff_tg_1, one pfet_01v8 where the schematic has pfet_01v8_hvt
    * - D and CLK swapped in ux_sync2_1
      - ``tests/faults/d_clk_swapped.patch`` on the generator
-     - lvs:ux_sync2_1, D on the clock pair's gates and CLK on stage 1's data column
+     - lvs:ux_sync2_1, D on the clock pair's CLK gates and CLK on the D inverter's gate
    * - slave feedback of ux_dff_hard_1 cut (slave_feedback_cut_tt and _ss)
      - ``tests/faults/slave_feedback_cut.patch`` on the generator and the CDL
-     - not caught yet: spec:tau_slave_tt and tau_slave_ss of ux_dff_hard_1 read
-       1001 ps with the fault and 29.1 and 66.3 ps without it
+     - spec:tau_slave_ss_ux_dff_hard_1 (1001 ps with the fault, 55.3 ps without it);
+       the tt entry is not caught yet, 30.8 ps without the fault against the 25 ps row
 
 The patch splits the latch diffusion between the S contacts and the clocked feedback
 gate, so the drains of MN8 and MP8 sit on nets of their own (FBN and FBP in the
@@ -1076,8 +1202,10 @@ Parts not built yet
 -------------------
 
 The stage budget of review case T4 is to be set from a timed bench of ux_sync3_1 at ss,
-which comes with that cell (issue 18). The slave-feedback fault entries wait for an
-intact ux_dff_hard_1 that meets its tau_slave rows (issue 15).
+which comes with that cell (issue 18). The tt slave-feedback fault entry waits for an
+intact ux_dff_hard_1 that meets its tt row, and the minimum inverter ahead of its output
+for a layout with room for it (review case U5). Characterisation results as committed
+views come with issue 17.
 
 CI time
 -------

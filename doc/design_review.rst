@@ -2,9 +2,9 @@ Design review
 =============
 
 This table tracks each finding of the design review of the plan (Design review of the
-plan, R1 to R10), the four cases of its second reading (S1 to S4) and the five of its
-third reading (T1 to T5), from the failing case to the fix and the test or run that
-covers it. At this landing ux_dff_tg_1, ux_clkbuf_4, ux_dff_hard_1 and ux_sync2_1 are
+plan, R1 to R10), the four cases of its second reading (S1 to S4), the five of its
+third reading (T1 to T5) and the five of its fourth reading (U1 to U5), from the
+failing case to the fix and the test or run that covers it. At this landing ux_dff_tg_1, ux_clkbuf_4, ux_dff_hard_1 and ux_sync2_1 are
 drawn and characterised, the block gray_ptr is placed and routed with them, and signoff
 judges them for drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and routed.
 The metastability bench measures ux_dff_tg_1, ux_dff_hard_1, ux_sync2_1 (at stage 1),
@@ -322,3 +322,74 @@ part, built in issue 10.
        in DRC, checks its CDL, extracts it with ``signoff extract`` and solves the
        bench's operating point on it. In the CI run on e403394 both fault entries ran the
        bench to its bound, so neither run was void.
+
+Fourth reading
+--------------
+
+The fourth reading covered the plan after the library targets and the CI budget were
+added. Nothing was simulated for it. U1, U2 and U5 are built with the buffered-D core
+(issue 15), and U3 and U4 belong to the committed characterisation results (issue 17).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The three central cells sit at their area caps, and a buffered D plus a new
+       output stage cost two devices and one or two sites a core, so the area test
+       fails and ux_sync3_1 inherits the overrun.
+     - high
+     - A synchroniser gets the input buffer ahead of stage 1 and the output stage after
+       its last stage only. A change names where each added site comes from before it
+       is drawn, and a target that does not fit stays as it was and is listed.
+     - Built in issue 15 with no added site. doc/design.rst (Area beside the kit)
+       counts the columns: the D inverter shares the CLK inverter's rail and drains into
+       the master's input column, the CKB inverter shares the output inverter's rail,
+       and ux_sync2_1's clock pair moved to the front. ``tests/test_area.py`` holds every
+       LEF outline to its cap, and the generators refuse a layout whose diffusion comes
+       closer than 0.135 um to a side edge. The minimum inverter ahead of the output of
+       ux_dff_hard_1 did not fit and is listed (plan:review:U5).
+   * - U2
+     - A second bisection started inside the master's bracket sees the slave resolve
+       the same way at both ends, so every intact cell prints the bound and the
+       slave-fault entries are caught for no reason.
+     - high
+     - The slave bisection finds its own bracket by stepping out by decades, and a
+       fault entry counts only where the intact cell's tau_slave is fitted.
+     - Built in issue 10. ``tests/test_slave_intact.py`` runs the bench's own balance
+       and slave steps on the intact ux_dff_tg_1 at tt and requires a fitted figure
+       under 300 ps; a run on 0314c60 gave 88.8 ps in 49 transients. In the run of
+       ``make test`` on d89e069 the intact ux_dff_hard_1 met its ss row (55.3 ps against 60 ps), so
+       the ss fault entry counts, while its tt row is missed (30.8 ps against 25 ps) and the tt entry
+       stays listed (uxsyncflop:faults:slave_feedback_cut_tt).
+   * - U3
+     - A regula falsi search lands beside the passing end each step and saves too few
+       transients to meet the budget.
+     - medium
+     - The bisection stays, and the budget is met by committing each job's result with
+       the key of its inputs.
+     - Not built yet (issue 17). Pending: plan:review:U3.
+   * - U4
+     - The budget allowed 45 CPU minutes for seven sequential cells where three take
+       about 71, and ten cells on two cores pass CI's limit.
+     - high
+     - Characterisation results become committed views, and every landing projects
+       characterisation, benches and arcs together.
+     - Not built yet (issue 17). doc/design.rst (CI time) gives the two-core time of
+       this landing. Pending: plan:review:U4 and plan:ci:two_core_time.
+   * - U5
+     - Moving a kit-size output inverter from S to SB leaves sqrt(C_S C_SB) the same or
+       larger, so a check on C_S alone reports a gain that is not there.
+     - high
+     - The output stage of a hardened cell hangs on the slave through a minimum
+       inverter, and each change reports C_S, C_SB and the bench's tau_slave.
+     - Built in part in issue 15. ``uxsf/meta/nodecap.py`` (tested in
+       ``tests/test_nodecap.py``) measured both nodes before and after the change, and
+       doc/design.rst (Slave tau of the hard cells) gives them with the bench's
+       tau_slave. sqrt(C_S C_SB) of ux_dff_hard_1 grew from 6.37 to 6.69 fF, as the case
+       predicts, and only ux_sync2_1 has the minimum inverter. Pending: plan:review:U5.

@@ -20,7 +20,7 @@ module ux_sync2_1 (
 
     specify
         // cell_rise and cell_fall at CLK slew 0.0531329 ns and load 0.0034346 pF, entry [2][2]
-        (posedge CLK => (Q +: D)) = (0.4193546, 0.4270499);
+        (posedge CLK => (Q +: D)) = (0.4193764, 0.4270672);
 
         // setup_rising and hold_rising, the larger of rise_constraint and fall_constraint
         // at CLK slew 0.5 ns and D slew 0.5 ns, entry [1][1]

@@ -49,7 +49,11 @@ flop and synchroniser, the kit's sky130_fd_sc_hd__dfxtp_1 and ux_clkbuf_4 throug
 `signoff sim` at both corners and prints tau, tau_slave, T0, the rise and fall balance
 and the synchroniser's skew. `make reference` characterises the
 kit's dfxtp_1 with our own jobs and writes `doc/reference_dfxtp_1.rst`, which sets the
-results beside the kit's Liberty. Neither is part of `make` or `make test`. `make views` copies the rebuilt LEF into `lef/` and the rebuilt Liberty into `lib/`, and
+results beside the kit's Liberty. Neither is part of `make` or `make test`.
+`python -m uxsf.views.targets` prints the plan's library targets (hold, D capacitance,
+Q slew, setup plus clock-to-Q) of every flop and synchroniser from `lib/` beside the
+kit's dfxtp_1, and `python -m uxsf.meta.nodecap CELL NETLIST NODE...` gives the
+capacitance on the slave nodes of an extracted netlist. `make views` copies the rebuilt LEF into `lef/` and the rebuilt Liberty into `lib/`, and
 regenerates the specify blocks of `verilog/` from the typical Liberty. These are
 committed. Sign-off compares the committed views with the rebuilt ones, so run it after
 a layout or characterisation change and commit the result. `make clean` removes `build/`.
@@ -99,8 +103,8 @@ The Makefile creates the venv with `python3`. Set `PYTHON3` to use another inter
 | uxsf/cells/ | generators: the flop pieces (clock pair, core, slave loops), the synchroniser, the buffer |
 | uxsf/spice/ | ngspice session through libngspice |
 | uxsf/charz/ | characterisation jobs: delay and energy, capacitance and leakage, setup, hold, pulse width |
-| uxsf/meta/ | metastability bench: balance point, tau and T0 fit, independent slope, rise and fall balance |
-| uxsf/views/ | the comparison of dfxtp_1 by our characterisation with the kit's Liberty |
+| uxsf/meta/ | metastability bench: balance point, tau and T0 fit, independent slope, rise and fall balance; the slave nodes' capacitance |
+| uxsf/views/ | the comparison of dfxtp_1 by our characterisation with the kit's Liberty; the library targets read from our Liberty |
 | uxsf/liberty.py, uxsf/templates/ | Liberty writer and its jinja2 template |
 | uxsf/specify.py | specify blocks of the Verilog models, from the typical Liberty |
 | cells/ | CDL schematics, written by hand |
