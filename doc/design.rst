@@ -357,8 +357,8 @@ stage 1 drives only stage 2's pass gate.
 
 The bench (next section) takes the balance on the extracted netlist with 50 ps ramps
 (20% to 80%) on CLK, D and A, 50% thresholds, 5 fF on Q and 20 fF on X. ux_sync2_1 is
-read at stage 1's output Q1. The figures below come from ``signoff run`` on RUNCOMMIT,
-and the kit's and ux_clkbuf_4's from the CI run on e403394 (their netlists have not
+read at stage 1's output Q1. The figures below come from ``signoff run`` in the CI run on
+8ca5fcc, and the kit's and ux_clkbuf_4's from the CI run on e403394 (their netlists have not
 changed).
 
 .. list-table::
@@ -374,7 +374,7 @@ changed).
      - 347.4 / 352.9 ps (1.6%)
      - 557.0 / 564.5 ps (1.3%)
    * - ux_sync2_1 tcq rise / fall at Q1
-     - 330.4 / 330.3 ps (0.01%)
+     - 331.6 / 330.5 ps (0.35%)
      - 541.4 / 523.4 ps (3.4%)
    * - sky130_fd_sc_hd__dfxtp_1 tcq rise / fall
      - 322.4 / 324.7 ps (0.7%)
@@ -399,7 +399,7 @@ Slave tau of the hard cells
 ---------------------------
 
 The bench (Metastability bench, Slave tau) measures the slave of every flop on the
-extracted netlist. In the run on RUNCOMMIT both hard cells meet their ss row of 60 ps and
+extracted netlist. In the CI run on 8ca5fcc both hard cells meet their ss row of 60 ps and
 miss their tt row of 25 ps:
 
 .. list-table::
@@ -415,7 +415,7 @@ miss their tt row of 25 ps:
      - 29.1 / 66.3 ps
    * - ux_sync2_1, stage 1
      - 31.2 ps
-     - 56.0 ps
+     - 56.4 ps
      - 47.6 / 52.7 ps
    * - ux_dff_tg_1
      - 72.6 ps
@@ -431,7 +431,7 @@ sqrt(C_S C_SB) / gm, so we measured both before and after the change with
 ``python -m uxsf.meta.nodecap`` at tt. It sums the extracted capacitors on every piece
 of the node and takes each device's gate, junction and overlap capacitance from
 ngspice's operating point, averaged over the slave holding 0 and 1. Before is the
-extraction of 6ff4bdf, after that of e095ace:
+extraction of 6ff4bdf, after that of 8ca5fcc:
 
 .. list-table::
    :header-rows: 1
@@ -449,9 +449,9 @@ extraction of 6ff4bdf, after that of e095ace:
      - 5.47 / 6.80 fF
      - 6.54 / 6.24 fF
    * - ux_dff_tg_1
-     - 5.62 / 3.93 fF
-     - 2.68 / 5.40 fF
-     - 3.88 / 4.61 fF
+     - 5.62 / 4.24 fF
+     - 2.68 / 5.68 fF
+     - 3.88 / 4.91 fF
 
 Moving the output inverter from S to SB moved its gate load across the loop and added
 SB's wire to the output, so the product grew 5% in ux_dff_hard_1. Only ux_sync2_1, whose
@@ -657,7 +657,7 @@ the same way at every decade, a clock that never reaches its rail, and a synchro
 whose stages cannot be told apart stop the bench with a non-zero exit. Each run's
 offsets, captures, clock-to-Q and isolation time go to ``meta.json`` in the run folder.
 
-The figures below come from ``signoff run`` on RUNCOMMIT for our cells, and from the CI
+The figures below come from ``signoff run`` in the CI run on 8ca5fcc for our cells, and from the CI
 run on e403394 for dfxtp_1, whose netlist has not changed since.
 
 .. list-table::
@@ -700,16 +700,16 @@ run on e403394 for dfxtp_1, whose netlist has not changed since.
      - -
    * - ux_sync2_1, stage 1
      - tt
-     - 87.79 ps
-     - 3.99e-10 s
+     - 86.71 ps
+     - 4.46e-10 s
      - 31.2 ps
-     - 330.4 / 330.3 ps
+     - 331.6 / 330.5 ps
      - 1.15 ps
    * - ux_sync2_1, stage 1
      - ss
-     - 235.5 ps
+     - 235.4 ps
      - 1.10e-10 s
-     - 56.0 ps
+     - 56.4 ps
      - 541.4 / 523.4 ps
      - 1.13 ps
    * - sky130_fd_sc_hd__dfxtp_1
@@ -728,10 +728,10 @@ run on e403394 for dfxtp_1, whose netlist has not changed since.
      - -
 
 tau_check was within 1.7% of tau for every cell at both corners (87.83 and 264.2 ps for
-ux_dff_tg_1, 82.89 and 232.5 ps for ux_dff_hard_1, 86.32 and 236.0 ps for ux_sync2_1),
-and the fits' RMS residuals were 0.4 to 2.4% of tau. The fitted balance offsets are
-53.02 and 102.1 ps for ux_dff_tg_1, 48.73 and 91.82 ps for ux_dff_hard_1 and 51.57 and
-96.97 ps for stage 1 of ux_sync2_1, at tt and ss, against 43.48 and 90.59 ps for dfxtp_1.
+ux_dff_tg_1, 82.89 and 232.5 ps for ux_dff_hard_1, 85.44 and 235.3 ps for ux_sync2_1),
+and the fits' RMS residuals were 0.4 to 2.5% of tau. The fitted balance offsets are
+53.02 and 102.1 ps for ux_dff_tg_1, 48.73 and 91.82 ps for ux_dff_hard_1 and 51.88 and
+96.96 ps for stage 1 of ux_sync2_1, at tt and ss, against 43.48 and 90.59 ps for dfxtp_1.
 The figures of dfxtp_1 agree with the plan's probe of the same method (about 70 ps at tt
 and 168 ps at ss).
 
@@ -770,7 +770,11 @@ ux_sync2_1) and on a device between two stages, and finds the greatest skew whic
 stage is late. On ngspice it sets the skew of a balance run of ux_sync2_1 at tt
 against the crossings of the same gate nodes that a plain batch deck measures with
 ``.meas``, within 0.1 ps. On ce2216a the bench read 1.13 ps and the plain deck gave
-1.04 ps. ``tests/test_probes.py`` finds every node that the bench reads in the
+1.04 ps. That deck holds D low, while the bench's balance run captures a 1 and then a
+0, so on the buffered-D core the two differed by 0.165 ps on d89e069 and the case
+failed until the sync's edge clearance (0bde4ae) brought them within 0.1 ps again. A
+second plain deck drives CLK and D with the bench's own edges and agrees within 0.1 ps
+on both layouts. ``tests/test_probes.py`` finds every node that the bench reads in the
 extractions of our flops, ux_sync2_1 and dfxtp_1.
 
 Characterisation
@@ -1154,7 +1158,7 @@ Sign-off at this landing
 arcs, rebuilt and routed for the four cells at both corners and the block gray_ptr.
 Of the specification rows, the benches meet the rise and fall balance and tau_agree
 of all three flops, tpd_mismatch_ux_clkbuf_4, the ss slave rows of both hard cells and
-the skew rows of ux_sync2_1 (RUNCOMMIT). Only the tt slave rows of ux_dff_hard_1 and
+the skew rows of ux_sync2_1 (CI run on 8ca5fcc). Only the tt slave rows of ux_dff_hard_1 and
 ux_sync2_1 are measured and missed (Slave tau of the hard cells). These rows and
 those of cells not drawn yet are listed in ``signoff/pending`` with their values and the
 issue or build step that brings each. The arcs check re-simulates delays, slews,
@@ -1252,6 +1256,10 @@ reltol 1e-4, and the Liberty it built is the one committed in 94b021a. The run o
      - 861 s
      - 800 s
      - 27 min 47 s
+   * - 8ca5fcc, eight cores, the buffered-D core
+     - 968 s
+     - 937 s
+     - 31 min 52 s
 
 Both runs of issue 9 ended SIGNOFF OPEN with only specification rows open, and gave
 the same bench figures to the last printed digit. On 3562722 ``make test`` was the
@@ -1391,6 +1399,16 @@ arcs, the rest of ``signoff run``, pytest, the cells and the block, a run with c
 characterisation results would take about 70 minutes on two cores, still over the
 limit. The benches of the synchronisers are the largest share, and review case T4 sets
 their budget from a timed ux_sync3_1 bench at ss (issue 18).
+
+The run on 8ca5fcc, the first with the buffered-D core, failed only pytest's skew case
+against the D-low deck, which had been listed as a miss and passed (strictly expected
+failures fail when they pass); signoff ended SIGNOFF OPEN. Its characterisation jobs,
+on eight busy cores, summed to 4000 CPU seconds for ux_sync2_1, 985 s for ux_dff_tg_1,
+919 s for ux_dff_hard_1 and 78 s for ux_clkbuf_4, with 65 transients a corner for each
+flop. The hold jobs now walk 11 or 12 transients with the refitted centres, as before.
+The benches took 117 / 110 s (ux_dff_tg_1), 132 / 124 s (ux_dff_hard_1), 793 / 735 s
+(ux_sync2_1), 115 / 91 s (dfxtp_1) and 2 / 1 s (ux_clkbuf_4) at tt / ss, 2220 CPU
+seconds in all, and pytest (499 tests) took 605 s beside signoff.
 
 We also tried merging each supply net of ux_sync2_1 into its port. In the same profile
 it cut the factoring time tenfold and the analysis time threefold, but it moved the

@@ -40,9 +40,10 @@ stages to the balance point, tau, T0 and rise and fall balance of its first part
        that never part, in both orders. The fault entries slave_feedback_cut_tt and
        slave_feedback_cut_ss plant ``tests/faults/slave_feedback_cut.patch``, and in
        the CI run on e403394 the patched ux_dff_hard_1 printed the bound, 1001 ps, at both
-       corners. They catch nothing yet, because the intact cell misses both rows too
-       (29.1 ps at tt and 66.3 ps at ss), so signoff lists them as not caught. Pending:
-       uxsyncflop:faults:slave_feedback_cut_tt and _ss, plan:review:S1.
+       corners. With the buffered-D core the intact cell meets its ss row (55.3 ps in
+       the CI run on 8ca5fcc), so the ss entry is caught, while it misses its tt row
+       (30.8 ps) and signoff lists the tt entry as not caught. Pending:
+       uxsyncflop:faults:slave_feedback_cut_tt, plan:review:S1.
    * - R2
      - Stage 2 of ux_sync2_1 samples a stage 1 that has already settled, so
        clock-to-Q at Q does not move with the offset. The fitted tau is about zero and
@@ -268,8 +269,9 @@ part, built in issue 10.
        reaches 400 mV just inside the window, but not one just outside. On ngspice,
        ``tests/test_meta.py`` compares tau_slave of dfxtp_1 at tt within 20% with a
        hand estimate from two crossings of a plain batch run. The intact
-       ux_dff_hard_1 misses its tau_slave rows (29.1 ps at tt and 66.3 ps at ss in the CI run on e403394),
-       so its fault entries cannot show the rule yet. Pending: plan:review:T1.
+       ux_dff_hard_1 meets its ss row and misses its tt row (55.3 and 30.8 ps in the CI
+       run on 8ca5fcc), so only the ss fault entry shows the rule so far. Pending:
+       plan:review:T1.
    * - T2
      - At ss the kit's dfxtp_1 tables reach 5 ns of slew and 4.1 ns of delay, so a
        fixed 3 ns run holds no edge, and a measurement either fails or takes a short
@@ -363,8 +365,8 @@ added. Nothing was simulated for it. U1, U2 and U5 are built with the buffered-D
        fault entry counts only where the intact cell's tau_slave is fitted.
      - Built in issue 10. ``tests/test_slave_intact.py`` runs the bench's own balance
        and slave steps on the intact ux_dff_tg_1 at tt and requires a fitted figure
-       under 300 ps; a run on 0314c60 gave 88.8 ps in 49 transients. In the run of
-       ``make test`` on d89e069 the intact ux_dff_hard_1 met its ss row (55.3 ps against 60 ps), so
+       under 300 ps; a run on 0314c60 gave 88.8 ps in 49 transients. In the CI run on
+       8ca5fcc the intact ux_dff_hard_1 met its ss row (55.3 ps against 60 ps), so
        the ss fault entry counts, while its tt row is missed (30.8 ps against 25 ps) and the tt entry
        stays listed (uxsyncflop:faults:slave_feedback_cut_tt).
    * - U3

@@ -129,10 +129,6 @@ print(bench.record.figures["skew_ps"])
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="on the buffered-D core (d89e069) the bench gives "
-                   "1.145 ps against 0.980 ps from this deck, 0.165 ps apart against the 0.1 ps "
-                   "allowed: this deck holds D low, where the bench's balance run captures a 1 "
-                   "and then a 0, so the latches switch during the timed edges")
 def test_skew_of_ux_sync2_1_against_a_plain_deck(tmp_path):
     netlist = ROOT / "build/extracted/ux_sync2_1.spice"
     assert netlist.is_file(), "build ux_sync2_1 and extract it first (make)"
