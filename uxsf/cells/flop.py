@@ -219,7 +219,7 @@ def signal_column(cell, nrow, prow, x):
 def core(cell, x0, slave, names, neighbour):
     """Latch pair and slave loop with b0 at x0; returns the columns and any hvtp hole.
 
-    names maps the nets IN, M, MB, S and SB to the labels written into the cell, a missing
+    names maps the nets M, MB, S and SB to the labels written into the cell, a missing
     name getting none. neighbour is the x of the first gate right of the core.
     """
     col = columns(core_steps(slave), x0)
@@ -300,8 +300,6 @@ def core(cell, x0, slave, names, neighbour):
         hole, sb_key = None, "b14"
 
     # probe nodes
-    if names.get("IN"):
-        layout.node(cell, names["IN"], col["b0"], MID_Y)
     for net, key in (("M", "b2"), ("MB", "b7"), ("S", "b9"), ("SB", sb_key)):
         if names.get(net):
             layout.node(cell, names[net], col[key], LABEL_Y)
