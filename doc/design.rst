@@ -927,7 +927,7 @@ Timing and energy beside the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table compares our tt Liberty (``lib/uxsyncflop__tt_025C_1v80.lib`` as committed in
-d26e9c9, characterised on this machine from that commit's layout) with the kit's own tt
+8ca5fcc and rebuilt equal to it in the CI run on that commit) with the kit's own tt
 Liberty for sky130_fd_sc_hd__dfxtp_1. Both use the same index series at tt, so every
 figure is the same table entry: CLK slew 53 ps and load 3.4 fF, entry [2][2], and CLK
 and D slew 0.5 ns for setup and hold, entry [1][1]. D capacitance is given with CLK low
@@ -981,7 +981,7 @@ and is left out here.
    * - Q energy rise / fall
      - 22.3 / 23.1 fJ
      - 30.0 / 30.4 fJ
-     - 36.2 / 33.9 fJ
+     - 36.1 / 33.8 fJ
      - 23.4 / 15.4 fJ
    * - CLK energy, rise plus fall
      - 41.1 fJ
@@ -1260,6 +1260,14 @@ reltol 1e-4, and the Liberty it built is the one committed in 94b021a. The run o
      - 968 s
      - 937 s
      - 31 min 52 s
+   * - 47e99f0, six cores (taskset -c 2-7), beside the next run
+     - 1067 s
+     - 1060 s
+     - 35 min 33 s
+   * - 47e99f0, two cores (taskset -c 0,1), beside the run above
+     - 2980 s
+     - 1840 s
+     - 80 min 25 s
 
 Both runs of issue 9 ended SIGNOFF OPEN with only specification rows open, and gave
 the same bench figures to the last printed digit. On 3562722 ``make test`` was the
@@ -1409,6 +1417,25 @@ flop. The hold jobs now walk 11 or 12 transients with the refitted centres, as b
 The benches took 117 / 110 s (ux_dff_tg_1), 132 / 124 s (ux_dff_hard_1), 793 / 735 s
 (ux_sync2_1), 115 / 91 s (dfxtp_1) and 2 / 1 s (ux_clkbuf_4) at tt / ss, 2220 CPU
 seconds in all, and pytest (499 tests) took 605 s beside signoff.
+
+Both runs on 47e99f0 ended SIGNOFF OPEN with only listed rows open (492 pytest cases
+passed and 7 listed misses), and gave the bench figures of 8ca5fcc to the last digit.
+They ran at the same time on separate cores, so they shared the machine's memory and
+caches, and the two-core figure is somewhat higher than an idle machine would give. On
+two cores the characterisation jobs summed to 5527 CPU seconds: 3699 s for ux_sync2_1,
+887 s for ux_dff_hard_1, 870 s for ux_dff_tg_1 and 71 s for ux_clkbuf_4, against 4788 s
+before the buffered-D core. The benches took 153 / 194 s (ux_dff_tg_1), 140 / 230 s (ux_dff_hard_1), 970 / 918 s (ux_sync2_1), 74 / 108 s (dfxtp_1) and 1 / 1 s (ux_clkbuf_4) at tt / ss, 2789 CPU seconds in all.
+
+The two-core run stays over the 60-minute limit, and plan:ci:two_core_time stays in
+``signoff/pending`` with these figures. For ten cells we project from these sums as
+before. Characterisation grows in proportion to the devices, to about 17,000 CPU seconds
+fresh, which is why issue 17 commits its results. With the results committed, the
+benches of ten cells come to about 8,800 CPU seconds (four flops at about 360 s for both
+corners, dfxtp_1 at 180 s, the three synchronisers at 1,900 s, about 2,800 s with three
+stages and about 2,300 s with the reset, and the two slave-fault entries), which is
+about 74 minutes on two cores, and with arcs, pytest, the cells and the block a two-core
+run would take about 90 minutes. The synchronisers' benches are the share to cut (review
+case T4, issue 18).
 
 We also tried merging each supply net of ux_sync2_1 into its port. In the same profile
 it cut the factoring time tenfold and the analysis time threefold, but it moved the
