@@ -130,3 +130,9 @@ build/extracted/$(REFERENCE_CELL).spice:
 
 doc/reference_dfxtp_1.rst: $(reference_results) uxsf/views/reference.py
 	$(PYTHON) -m uxsf.views.reference
+
+# VPWR and VGND resistance to every drain and source, on rc extractions of our cells
+# and the kit's, kept apart from the C-only netlists of build/extracted
+.PHONY: rails
+rails: $(VENV)/.installed
+	$(PYTHON) -m uxsf.rails --extract

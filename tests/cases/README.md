@@ -15,3 +15,7 @@ Hand-made layouts with a known DRC result, used by `tests/test_magic_driver.py`.
 # Skew cases
 
 `skew/*.spice` are hand-written netlists of two latch stages on one clock pair, for `tests/test_skew.py`. `two_stages.spice` puts every clocked gate on its own piece of ckp or ckb (`ckp__x3` and so on), as an rc extraction does, and has one continuation line. `one_node.spice` is the same circuit with every gate on ckp or ckb itself, as a C-only extraction or the schematic leaves it, so its two stages cannot be told apart. `crossed.spice` has one clocked device between the masters of both stages.
+
+# Track, rail and cut cases
+
+`tracks/*.lef` are small LEF macros for `tests/test_tracks.py`, each with a pin just inside or just outside the reach of one met1 track, and `rails/*.spice` are hand-written rc netlists for `tests/test_rails.py`, with their solved resistances worked out by hand. Each folder's README lists its cases. `cuts/two_gates.txt` is a table of rectangles for a 3-site cell with two gates over an n and a p row, every licon column full and every rail mcon in place, which `tests/test_cuts.py` writes to GDS.
