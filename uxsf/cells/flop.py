@@ -2,8 +2,9 @@
 
 A single flop starts with the CLK inverter and the D inverter on one rail column, the D
 inverter's drain being the master's input column, and ends with the CKB inverter and the
-output inverter on another. The clock tracks run on met1 with CKB at y = 0.93 and CKP at
-y = 1.74, M and S share the track at y = 1.36 in the latch, and the crossed clock gates
+output inverter on another. The clock tracks run on met1 with CKB at y = 0.93 (0.80 in
+front of the latch, under the CLK and D pins) and CKP at y = 1.74, M and S share the track
+at y = 1.36 in the latch, and the crossed clock gates
 of each latch are joined in poly over the M and S contact columns. A tg core keeps its
 slave loop in the latch diffusion. A hard core moves the loop into an island of two-finger
 lvt nfets and svt pfets under a hole in hvtp, with SB on a li1 bus through the island's
@@ -57,6 +58,10 @@ OUT_GATE_Y = 1.165
 SB_HIGH_Y = 2.20
 
 CKB_LOW_Y = 0.84
+# In front of the latch CKB runs low, so the CLK and D pins reach the met1 tracks at
+# y = 1.19 and 1.53 as the kit's do.
+CKB_FRONT_Y = 0.80
+PIN_LI_Y = (1.105, 1.615)
 
 # Widened devices that balance Q's rise and fall: the slave's pass pfet in both cores, the
 # tg slave inverter, which drives the output gate from SB, and the hard master inverter's
@@ -73,13 +78,16 @@ MB_CLEAR = 0.175
 # Hard loop island: lvt nfets in the lvt band, svt pfets low in the p region
 LOOP_N = template.LVT_BAND_Y
 LOOP_P = (1.56, 2.16)
-LOOP_POLY_Y = 1.165
-SB_BUS_Y = (1.42, 1.59)
-# p cuts of the island start above the SB bus
-LOOP_P_CUTS_FROM = 1.84
-S_LOW_Y = 1.165
+# The gate contacts sit as high as the p diffusion allows and the SB bus runs under them,
+# just above the n cuts, which keep to the bottom of the band. The p columns then carry
+# both cuts that fit in 0.60 um.
+LOOP_POLY_Y = 1.24
+SB_BUS_Y = (0.80, 0.97)
+LOOP_N_CUTS_TO = 0.62
+S_LOW_Y = 1.24
 N2_Y = 0.50
 P2_Y = 2.20
+INTERIOR = R["licon_diff_enclosure"]
 
 
 
@@ -156,11 +164,11 @@ def front(cell, x0):
     rail_column(cell, col["a2"], [WIDTHS["clock"], WIDTHS["input"]])
     signal_column(cell, *clock, col["a0"])
 
-    layout.poly_contact(cell, col["a1"], CLK_Y)
-    layout.pin(cell, "CLK", col["a1"], CLK_Y, "input")
-    layout.poly_contact(cell, col["d1"], D_Y)
-    layout.pin(cell, "D", col["d1"], D_Y, "input")
-    layout.mcon(cell, col["a0"], CKB_Y)
+    for key, name, y in (("a1", "CLK", CLK_Y), ("d1", "D", D_Y)):
+        layout.poly_contact(cell, col[key], y)
+        layout.li(cell, col[key] - 0.085, PIN_LI_Y[0], col[key] + 0.085, PIN_LI_Y[1])
+        layout.pin(cell, name, col[key], y, "input")
+    layout.mcon(cell, col["a0"], CKB_FRONT_Y)
     layout.node(cell, "CKB", col["a0"], LABEL_Y)
     return col
 
@@ -190,8 +198,15 @@ def back(cell, x0, sb_at):
     x, y = sb_at
     layout.mcon(cell, x, y)
     layout.met1_path(cell, [(x, y), (pad, y), (pad, OUT_GATE_Y)])
-    layout.pin(cell, "Q", col["c4"], MID_Y, "output")
+    output_pin(cell, *output, col["c4"])
     return col
+
+
+def output_pin(cell, nrow, prow, x):
+    """Q's column li widened to the right through the channel, so that the tracks between
+    the cuts keep their spacing from the output gate's pad on the left."""
+    layout.li(cell, x - 0.085, (nrow.y0 + nrow.y1) / 2, x + 0.165, (prow.y0 + prow.y1) / 2)
+    layout.pin(cell, "Q", x, MID_Y, "output")
 
 
 def device_rows(cell, nrow, prow, left, right, gates, devices=("scnmos", "scpmoshvt")):
@@ -352,12 +367,12 @@ def _hard_loop(cell, col, nlatch, platch, neighbour):
     for gate in s_gates + sb_gates:
         template.check_lvt_gate(col[gate] - 0.075, nloop.y0, col[gate] + 0.075, nloop.y1, cell.width)
 
-    # rails, N2 and P2 with the p cuts above the SB bus
+    # rails, N2 and P2, the n cuts at the bottom of the band under the SB bus
     for key in ("p2", "p6"):
-        nloop.contacts(col[key], li_to=0.0)
-        ploop.contacts(col[key], y0=LOOP_P_CUTS_FROM, li_to=2.72)
-    nloop.contacts(col["p4"], li_to=N2_Y - 0.085)
-    ploop.contacts(col["p4"], y0=LOOP_P_CUTS_FROM, li_to=P2_Y + 0.085)
+        nloop.contacts(col[key], y1=LOOP_N_CUTS_TO, li_to=0.0, wide=True, enclosure=INTERIOR)
+        ploop.contacts(col[key], li_to=2.72, wide=True, enclosure=INTERIOR)
+    nloop.contacts(col["p4"], y1=LOOP_N_CUTS_TO, li_to=N2_Y - 0.085, wide=True, enclosure=INTERIOR)
+    ploop.contacts(col["p4"], li_to=P2_Y + 0.085, wide=True, enclosure=INTERIOR)
 
     # SB: both end columns and the SB gates' contact over p4 on one li bus
     for key in ("p0", "p8"):
@@ -367,7 +382,7 @@ def _hard_loop(cell, col, nlatch, platch, neighbour):
     layout.li(cell, col["p0"] - 0.085, SB_BUS_Y[0], col["p8"] + 0.085, SB_BUS_Y[1])
     fill_to_pad(cell, col["p3"], col["p5"], LOOP_POLY_Y)
     layout.poly_contact(cell, col["p4"], LOOP_POLY_Y, li_along="x", poly_along="y")
-    layout.li(cell, col["p4"] - 0.085, LOOP_POLY_Y, col["p4"] + 0.085, SB_BUS_Y[1])
+    layout.li(cell, col["p4"] - 0.085, SB_BUS_Y[0], col["p4"] + 0.085, LOOP_POLY_Y)
 
     # S: gate contacts over the rail columns, on met1 from b9 into the island
     for gate, pad in (("p1", "p2"), ("p7", "p6")):
@@ -436,12 +451,13 @@ def single(name, sites, slave):
     tail = back(cell, col[core_end], sb_at)
 
     # CKB passes under the island's S track and rises again before the back inverters
+    ckb = [(head["a0"], CKB_FRONT_Y), (col["b1"], CKB_FRONT_Y), (col["b1"], CKB_Y)]
     if slave == "hard":
         rise = round((col["p8"] + tail["c0"]) / 2, 3)
-        ckb = [(head["a0"], CKB_Y), (col["b10"], CKB_Y), (col["b10"], CKB_LOW_Y),
-               (rise, CKB_LOW_Y), (rise, CKB_Y), (tail["c1"], CKB_Y)]
+        ckb += [(col["b10"], CKB_Y), (col["b10"], CKB_LOW_Y), (rise, CKB_LOW_Y), (rise, CKB_Y),
+                (tail["c1"], CKB_Y)]
     else:
-        ckb = [(head["a0"], CKB_Y), (tail["c1"], CKB_Y)]
+        ckb += [(tail["c1"], CKB_Y)]
     clock_tracks(cell, ckb, [(col["b1"], CKP_Y), (tail["c0"], CKP_Y)])
     if hole:
         layout.cut_hvtp(cell, [hole])

@@ -25,6 +25,9 @@ CLK_Y = 1.40
 CKB_GATE_Y = 0.95
 D_Y = 1.50
 X_Y = 2.20
+# CKB and CKP cross the D gate on met1, so the D pin runs the cell's height on li1 to reach
+# the tracks at y = 0.51 and 2.21 instead.
+D_LI_Y = (0.425, 2.295)
 # The CLK contact sits over the left rail column, and the kit's cells draw npc to their
 # side edges, so the diffusion starts this far in to keep the contact's npc 0.27 um from
 # the edge (npc.2 across the abutment).
@@ -50,6 +53,7 @@ def clock_pair(cell, x0):
     layout.poly(cell, col["r0"] - 0.075, CLK_Y - 0.075, col["g2"] + 0.075, CLK_Y + 0.075)
     layout.poly_contact(cell, col["r0"], CLK_Y)
     flop.fill_to_pad(cell, col["g1"], col["r0"], CLK_Y)
+    layout.li(cell, col["r0"] - 0.085, flop.PIN_LI_Y[0], col["r0"] + 0.085, flop.PIN_LI_Y[1])
     layout.pin(cell, "CLK", col["r0"], CLK_Y, "input")
 
     # CKB to the second-stage fingers through met1, contact over the right rail column
@@ -65,6 +69,7 @@ def clock_pair(cell, x0):
     # D inverter into stage 1's input column
     flop.inverter(cell, col, "r2", "d1", "b0", WIDTHS["input"])
     layout.poly_contact(cell, col["d1"], D_Y)
+    layout.li(cell, col["d1"] - 0.085, D_LI_Y[0], col["d1"] + 0.085, D_LI_Y[1])
     layout.pin(cell, "D", col["d1"], D_Y, "input")
     return col
 
@@ -102,7 +107,7 @@ def buffer(cell, x0):
     layout.mcon(cell, pad, flop.OUT_GATE_Y, met1_along="y")
     layout.mcon(cell, col["e0"], X_Y)
     layout.met1_path(cell, [(col["e0"], X_Y), (pad, X_Y), (pad, flop.OUT_GATE_Y)])
-    layout.pin(cell, "Q", col["e4"], MID_Y, "output")
+    flop.output_pin(cell, *output, col["e4"])
     return col
 
 

@@ -100,15 +100,17 @@ class Row:
         y1 = self.y1 if y1 is None else y1
         self.cell.rect(device_type, snap(x - length / 2), snap(y0), snap(x + length / 2), snap(y1))
 
-    def contacts(self, x, y0=None, y1=None, li_to=None, wide=False):
+    def contacts(self, x, y0=None, y1=None, li_to=None, wide=False,
+                 enclosure=R["licon_diff_enclosure_end"]):
         """A contact column at x; li covers the cuts and runs on to li_to if given.
 
         A wide column takes its li enclosure at the sides, so the li ends flush with
-        the end cuts and keeps clear of the rail.
+        the end cuts and keeps clear of the rail. A column with diffusion 0.06 um past its
+        cuts on both sides may take the 0.04 um enclosure above and below (licon.5c).
         """
         y0 = self.y0 if y0 is None else y0
         y1 = self.y1 if y1 is None else y1
-        centres = contacts_along(y0, y1)
+        centres = contacts_along(y0, y1, enclosure)
         for yc in centres:
             self.cell.rect(self.contact, snap(x - HALF_CUT), snap(yc - HALF_CUT),
                            snap(x + HALF_CUT), snap(yc + HALF_CUT))
