@@ -53,7 +53,13 @@ results beside the kit's Liberty. Neither is part of `make` or `make test`.
 `python -m uxsf.views.targets` prints the plan's library targets (hold, D capacitance,
 Q slew, setup plus clock-to-Q) of every flop and synchroniser from `lib/` beside the
 kit's dfxtp_1, and `python -m uxsf.meta.nodecap CELL NETLIST NODE...` gives the
-capacitance on the slave nodes of an extracted netlist. `make views` copies the rebuilt LEF into `lef/` and the rebuilt Liberty into `lib/`, and
+capacitance on the slave nodes of an extracted netlist. `python -m uxsf.views.tracks`
+counts the met1 tracks that reach each signal pin of the committed LEF beside the kit's
+cell of the same function, `python -m uxsf.layout.cuts build/gds/CELL.gds` lists licon
+columns that hold fewer cuts than fit and rail sites without an mcon, and `make rails`
+extracts every cell and the kit's dfxtp_1 and clkbuf_4 with rc parasitics into
+`build/rails` and prints the resistance from VPWR and VGND to each drain and source.
+`make views` copies the rebuilt LEF into `lef/` and the rebuilt Liberty into `lib/`, and
 regenerates the specify blocks of `verilog/` from the typical Liberty. These are
 committed. Sign-off compares the committed views with the rebuilt ones, so run it after
 a layout or characterisation change and commit the result. `make clean` removes `build/`.

@@ -19,3 +19,5 @@ Hand-made layouts with a known DRC result, used by `tests/test_magic_driver.py`.
 # Track, rail and cut cases
 
 `tracks/*.lef` are small LEF macros for `tests/test_tracks.py`, each with a pin just inside or just outside the reach of one met1 track, and `rails/*.spice` are hand-written rc netlists for `tests/test_rails.py`, with their solved resistances worked out by hand. Each folder's README lists its cases. `cuts/two_gates.txt` is a table of rectangles for a 3-site cell with two gates over an n and a p row, every licon column full and every rail mcon in place, which `tests/test_cuts.py` writes to GDS.
+
+`access/blocked.lef` is a one-pin macro whose own met1 covers the pin from rail to rail, so that OpenROAD's pin access finds no point on it (`tests/test_access.py`).
