@@ -55,7 +55,9 @@ Q slew, setup plus clock-to-Q) of every flop and synchroniser from `lib/` beside
 kit's dfxtp_1, and `python -m uxsf.meta.nodecap CELL NETLIST NODE...` gives the
 capacitance on the slave nodes of an extracted netlist. `python -m uxsf.views.tracks`
 counts the met1 tracks that reach each signal pin of the committed LEF beside the kit's
-cell of the same function, `python -m uxsf.layout.cuts build/gds/CELL.gds` lists licon
+cell of the same function, `python -m uxsf.views.access` runs OpenROAD's pin access on
+one placed instance of each cell and the kit's, a signal pin at a time, and prints the
+access points that it finds, `python -m uxsf.layout.cuts build/gds/CELL.gds` lists licon
 columns that hold fewer cuts than fit and rail sites without an mcon, and `make rails`
 extracts every cell and the kit's dfxtp_1 and clkbuf_4 with rc parasitics into
 `build/rails` and prints the resistance from VPWR and VGND to each drain and source.
