@@ -105,9 +105,15 @@ same delay at both corners.
      - 0.60, 1.0
      - nfet_01v8, pfet_01v8_hvt
 
-The four output gates are tied by a horizontal poly bar in the channel. AB reaches the
-bar from the first stage's contact column on met1, and the two X columns are joined by
-li1 above the bar. A sits on li1 between the first gate and the rail column.
+The four output gates are tied by a horizontal poly bar in the channel, with its
+contact over the middle rail column. AB leaves the first stage's contact column on met1
+at y = 1.87 and drops to that contact. The two X columns are joined on met1 at
+y = 2.21, above AB, so the rail column between them is free of li1 from the bar's
+contact up and carries all three p cuts. A sits on li1 between the first gate and the
+rail column, from y = 0.765 to 1.325, where it reaches the met1 tracks at y = 0.85 and
+1.19 as the kit's A does. The rail column beside it keeps its n cut at the bottom of
+the diffusion and its p cuts from y = 1.585 up to leave room for it. The 0.60 um output
+nfets take two cuts in every column.
 
 ux_dff_tg_1
 -----------
@@ -149,8 +155,9 @@ inverter and the D inverter on one rail column, and the D inverter's drain is th
 master's input column, so the front and the latches share one diffusion. The latch chain
 ends with the slave loop. The back chain holds the CKB inverter and the output inverter
 on one rail column. Between the diffusions the channel carries three met1 tracks: CKB
-at y = 0.93 from the front to the CKB inverter's gate, M and S at y = 1.36, and CKP at
-y = 1.74 from the back to the master. SB reaches the output gate on met1 at y = 2.20.
+at y = 0.93 from the master to the CKB inverter's gate, M and S at y = 1.36, and CKP at
+y = 1.74 from the back to the master. In front of the master CKB runs at y = 0.80, under
+the CLK and D pins, and rises to y = 0.93 at the master's first clock gate. SB reaches the output gate on met1 at y = 2.20.
 Each latch has one straight split gate, whose n half sits on CKB and p half on CKP, and
 one crossed split gate. The crossed gate's n half is joined in poly to the straight
 gate's p half over the latch's contact column (M or S), and its p half drops to a
@@ -162,7 +169,10 @@ Next to the 1.0 um output pfet the gap between the diffusions is 0.60 um, and a 
 contact fits there only at y = 1.165. The rail column between the CKB inverter and the
 output inverter therefore keeps its cuts where both diffusions overlap (one n cut and
 two p cuts), so that the two gate contacts beside it keep li1 space. CLK and D are
-li1 pins on poly contacts at y = 1.40.
+li1 pins on poly contacts at y = 1.40, each run on li1 from y = 1.105 to 1.615 so that
+the met1 tracks at y = 1.19 and 1.53 reach it, as they reach the kit's CLK. Q's column
+is widened on li1 to the right through the channel, where its track at y = 1.19 would
+otherwise come too close to the output gate's met1 pad (Pin access).
 
 ux_dff_hard_1
 -------------
@@ -215,10 +225,14 @@ and ``flop.check_hole`` and ``template.check_lvt_gate`` refuse a layout that bre
   y = 2.16, and run from y = 1.56.
 
 With the pfets low in the p region the island's channel is only 0.67 um high, so the
-wiring differs from ux_dff_tg_1. The S and SB gates take their contacts at y = 1.165,
-the S gates over the rail columns and the SB gates over the N2 and P2 column. A li1 bus
-at y = 1.505 joins both SB columns with the SB gate contact. S runs on met1 at
-y = 1.165 from a drop just right of b10 into the island, and N2 and P2 reach the island
+wiring differs from ux_dff_tg_1. The S and SB gates take their contacts at y = 1.24,
+as high as the 0.235 um from a poly contact to the p diffusion allows, the S gates over
+the rail columns and the SB gates over the N2 and P2 column. A li1 bus from y = 0.80 to
+0.97 joins both SB columns with the SB gate contact. It runs under the gate contacts and
+just above the n cuts of the rail and N2 columns, which keep to the bottom of the lvt
+band, so the p columns above are free of li1 and take both cuts that fit in their
+0.60 um. S runs on met1 at y = 1.24 from a drop just right of b10 into the island, and
+N2 and P2 reach the island
 on met1 at y = 0.50 and y = 2.20. SB leaves the island's last column on met1 at
 y = 1.36 for the output gate. CKB drops to y = 0.84 over the island, to pass under the
 S wire and over the N2 wire, and rises again before the CKB inverter's gate. CKP runs
@@ -272,20 +286,17 @@ extraction (``tests/test_netlist.py`` reads them back):
 In the RC netlist every clocked gate ends on its own piece of CKB or CKP
 (``ckb__*``, ``ckp__*``), which is where the skew between the stages is taken.
 
-The RC netlist also carries the resistance of the supply nets, and it is large. On the
-layout before the buffered-D core (d6b0995), from the VPWR port to the source of Q's
-pull-up it was about 390 ohm, and from VGND to Q's pull-down about 260 ohm, where the
-kit's met1 rails would give a few ohm. The output inverter's rail column now carries
-one n cut and one p cut, where the minimum inverter beside it overlaps, so the figure
-is no smaller. Most of it is
-li1 and single contacts between the rail and the devices. In a one-off run of the delay
-deck at tt with the VPWR and VGND nets merged into their ports, Q switched 113 ps
-earlier at the largest load (0.162 pF). Merging all four supply nets in the delay job
-moved delays by up to 6% and fall slews by up to 17% over the table. The Liberty is characterised on the full RC
-netlist, so it includes this cost. The flops are extracted with C only, so their
-tables leave their own rail resistance out, and the comparison between ux_sync2_1 and
-the flops favours the flops. Wider rail straps and more contacts in ux_sync2_1 are left
-for a later layout change.
+The RC netlist also carries the resistance of the supply nets, which is mostly the
+licon cuts between the li1 columns and the diffusion (Rail resistance). The Liberty is
+characterised on the full RC netlist, so it includes this cost, while the flops are
+extracted with C only, so the comparison between ux_sync2_1 and the flops favours the
+flops.
+
+CLK is a li1 pin over the clock pair's left rail column, run from y = 1.105 to 1.615 to
+reach the met1 tracks at y = 1.19 and 1.53. CKB and CKP cross the D gate on met1 at
+y = 0.93 and 1.74, so no track between them keeps its spacing there, and D instead runs
+on li1 over the whole D gate, from y = 0.425 to 2.295, where the tracks at y = 0.51 and
+2.21 reach it. Q is drawn as in the flops.
 
 Area beside the kit
 -------------------
@@ -340,6 +351,198 @@ The core of ux_dff_hard_1 is 1.67 um longer than that of ux_dff_tg_1. Its loop i
 has four gates where the tg loop has two, and the hvtp hole keeps the hvt gates on
 either side at least 0.695 um from the lvt gates. ux_sync2_1 costs ten sites more than
 two kit flops, with one clock pair for both stages and hardened slaves.
+
+Pin access
+----------
+
+sky130hd routes met1 horizontally on tracks at y = 0.17 + 0.34 m um. We count a track as
+reaching an li1 pin where an mcon centred on it fits inside one of the pin's LEF
+rectangles and the via's met1 pad (L1M1_PR, 0.29 x 0.23 um, in either orientation) keeps
+0.14 um from every other net's met1, corners measured straight across
+(``python -m uxsf.views.tracks``). Counted that way, the kit's dfxtp_1 gives CLK 2, D 2
+and Q 4, and its clkbuf_4 gives A 2 and X 3. Every signal pin of ours is held to the
+kit's count by ``tests/test_tracks.py``.
+
+.. list-table:: Tracks that reach each pin, from the committed LEF
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - 93149c3
+     - Now
+     - Kit
+   * - ux_dff_tg_1, ux_dff_hard_1
+     - CLK
+     - 0
+     - 2 (1.19, 1.53)
+     - 2 (1.19, 1.53)
+   * - ux_dff_tg_1, ux_dff_hard_1
+     - D
+     - 0
+     - 2 (1.19, 1.53)
+     - 2 (0.85, 1.19)
+   * - ux_sync2_1
+     - CLK
+     - 0
+     - 2 (1.19, 1.53)
+     - 2 (1.19, 1.53)
+   * - ux_sync2_1
+     - D
+     - 0
+     - 2 (0.51, 2.21)
+     - 2 (0.85, 1.19)
+   * - all three
+     - Q
+     - 3 (0.51, 1.87, 2.21)
+     - 4 (0.51, 1.19, 1.87, 2.21)
+     - 4 (0.51, 1.19, 1.87, 2.21)
+   * - ux_clkbuf_4
+     - A
+     - 1 (1.19)
+     - 2 (0.85, 1.19)
+     - 2 (0.85, 1.19)
+   * - ux_clkbuf_4
+     - X
+     - 4 (0.85, 1.19, 1.87, 2.21)
+     - 4 (0.51, 1.19, 1.87, 2.21)
+     - 3 (0.51, 1.19, 2.21)
+
+Before this layout the CLK and D pins were poly-contact pads of 0.17 x 0.33 um, too
+short for an mcon on any track, and the track at y = 1.19 under CKB at y = 0.93 would
+not have kept its pad's spacing anyway. Now CKB runs at y = 0.80 in front of the
+master, and the pads run on li1 from y = 1.105 to 1.615. Q lost its track at y = 1.19 to
+the output gate's met1 pad 0.08 um away, until its channel li1 was widened to the right.
+
+The router does not need an mcon wholly inside the pin. It adds the via's own li1, and
+it found access on every pin before and after the change, also on the old pads, where
+the routed block of 93149c3 has its vias on the tracks at y = 1.19 and 1.53, with the
+via's li1 up to 0.13 um past the pad. ``python -m uxsf.views.access`` runs OpenROAD's
+pin access on one placed instance of a cell with one signal pin on a net, and prints the
+points that the router generated and found valid (all of them via points). Its counts
+fell on some pins where ours rose (ux_dff_tg_1's CLK from 7 to 5 valid points) and rose
+on others (ux_sync2_1's D from 1 to 3), and every pin of ours keeps at least three. The
+figures below are from runs on the LEF built from 93149c3 and from 3f8337f.
+
+.. list-table:: Access points that OpenROAD generated / found valid
+   :header-rows: 1
+
+   * - Cell
+     - CLK, 93149c3
+     - CLK, now
+     - D, 93149c3
+     - D, now
+     - Q, 93149c3
+     - Q, now
+   * - ux_dff_tg_1
+     - 10 / 7
+     - 5 / 5
+     - 10 / 5
+     - 6 / 3
+     - 6 / 6
+     - 6 / 6
+   * - ux_dff_hard_1
+     - 5 / 5
+     - 3 / 3
+     - 10 / 7
+     - 5 / 5
+     - 3 / 3
+     - 6 / 6
+   * - ux_sync2_1
+     - 10 / 8
+     - 5 / 5
+     - 10 / 1
+     - 22 / 3
+     - 3 / 3
+     - 6 / 6
+   * - sky130_fd_sc_hd__dfxtp_1
+     - 8 / 7
+     -
+     - 15 / 5
+     -
+     - 6 / 3
+     -
+
+ux_clkbuf_4 went from 10 / 5 to 6 / 3 on A and from 15 / 8 to 14 / 14 on X, where the
+kit's clkbuf_4 gives 6 / 4 and 14 / 9.
+
+Contacts and rail resistance
+----------------------------
+
+Magic's rc extraction charges about 585 ohm for a p-diffusion licon and 185 ohm for an
+n-diffusion licon, so the cuts between a column's li1 and its diffusion, not the li1
+itself, set most of the resistance from a rail to a source. Every source and drain
+column therefore carries as many cuts as the kit's rules fit (licon.2, licon.5a and
+licon.5c). A column with diffusion 0.06 um past its cuts on both sides needs only
+0.04 um above and below, so a 0.60 um interior column takes two cuts. ``python -m
+uxsf.layout.cuts`` reads a cell's GDS and lists every column that holds fewer cuts than
+fit and every rail site without an mcon, and ``tests/test_cuts.py`` holds the four built
+cells to none. On 93149c3 it found 3 short p columns in ux_dff_hard_1 and 6 in
+ux_sync2_1 (the loop island's pfet columns, one cut above the SB bus where two fit), and
+4 n and 2 p columns in ux_clkbuf_4. The kit's own cells leave room too: audited with
+the 0.05 um from licon to gate that the kit's standard-cell rules allow, dfxtp_1 has 3
+columns and clkbuf_4 has 5 that hold fewer cuts than fit.
+
+Two faults keep every net connected and leave the C-only extraction as it was, so
+signoff's drc and lvs pass them: one rail mcon of ux_clkbuf_4 removed
+(``tests/faults/rail_mcon_removed.py``) and one of the two cuts of a VPWR column in the
+loop island of ux_dff_hard_1 removed (``tests/faults/vpwr_licon_removed.py``). The cut
+audit finds both, as a missing mcon in site 3 of VPWR and as a short column
+(``tests/test_cuts.py``).
+
+``make rails`` extracts every cell and the kit's dfxtp_1 and clkbuf_4 with rc parasitics
+(through ``signoff extract``, as ux_sync2_1 is extracted for sign-off) into
+``build/rails`` and solves the resistor network of each rail for the two-point
+resistance from the port to every drain or source on it (``uxsf/rails.py``).
+``tests/test_rails.py`` checks the
+solve on hand-worked networks and compares the worst VPWR figure of ux_sync2_1 with an
+ngspice run of the same resistors.
+
+.. list-table:: Rail resistance in ohm, worst / median over the drains and sources on the rail
+   :header-rows: 1
+
+   * - Cell
+     - VPWR, 93149c3
+     - VPWR, now
+     - VGND, 93149c3
+     - VGND, now
+   * - ux_dff_tg_1
+     - 704 / 565
+     - 704 / 565
+     - 283 / 269
+     - 283 / 269
+   * - ux_dff_hard_1
+     - 758 / 693
+     - 695 / 412
+     - 317 / 272
+     - 290 / 268
+   * - ux_sync2_1
+     - 759 / 695
+     - 730 / 443
+     - 325 / 274
+     - 325 / 271
+   * - sky130_fd_sc_hd__dfxtp_1
+     - 675 / 550
+     -
+     - 281 / 251
+     -
+   * - ux_clkbuf_4
+     - 381 / 369
+     - 285 / 275
+     - 286 / 262
+     - 280 / 167
+   * - sky130_fd_sc_hd__clkbuf_4
+     - 638 / 355
+     -
+     - 265 / 251
+     -
+
+The figures come from ``make rails`` on the builds of 93149c3 and 3f8337f. In the hard
+cells the island's pfets went from one cut for two fingers (757 ohm) to two, which takes
+the median down by 250 to 280 ohm. The worst VPWR path of each cell now runs through a
+rail column of 0.42 um diffusion, which fits one cut: the slave inverter's pull-up in
+ux_dff_tg_1 (0.80 um wide, on a 0.42 um rail column), the master feedback's pfet in
+ux_dff_hard_1 and the minimum inverter between the stages of ux_sync2_1. dfxtp_1's
+worst, 675 ohm, is a 0.42 um pfet too.
 
 Rise and fall balance
 ---------------------

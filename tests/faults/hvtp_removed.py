@@ -4,25 +4,16 @@
 import sys
 
 import klayout.db as kdb
+from built import open_cell, region
 
 CELL = "ux_dff_tg_1"
 MARGIN_UM = 0.18
 
-path = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{CELL}.gds"
-
-layout = kdb.Layout()
-try:
-    layout.read(path)
-except RuntimeError as error:
-    sys.exit(f"{path}: {error}")
-cell = layout.cell(CELL)
-if cell is None:
-    sys.exit(f"{path}: no cell {CELL}")
-cell.flatten(True)
+path, layout, cell = open_cell(CELL)
 
 
 def layer(number, datatype):
-    return kdb.Region(cell.shapes(layout.layer(number, datatype)))
+    return region(layout, cell, (number, datatype))
 
 
 # pfet gates under hvtp

@@ -4,22 +4,13 @@
 import sys
 
 import klayout.db as kdb
+from built import open_cell
 
 CELL = "ux_clkbuf_4"
 SITE = 3
 MCON = (67, 44)
 
-path = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{CELL}.gds"
-
-layout = kdb.Layout()
-try:
-    layout.read(path)
-except RuntimeError as error:
-    sys.exit(f"{path}: {error}")
-cell = layout.cell(CELL)
-if cell is None:
-    sys.exit(f"{path}: no cell {CELL}")
-cell.flatten(True)
+path, layout, cell = open_cell(CELL)
 
 # the kit's rail mcon of a site: 0.17 um square at x = 0.145 + 0.46 n, centred on y = 2.72
 unit = round(1 / layout.dbu)

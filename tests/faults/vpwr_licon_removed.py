@@ -5,26 +5,17 @@
 import sys
 
 import klayout.db as kdb
+from built import open_cell, region
 
 CELL = "ux_dff_hard_1"
 DIFF, LICON, LI, NWELL, HVTP = (65, 20), (66, 44), (67, 20), (64, 20), (78, 44)
 TOP = 2.72
 
-path = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{CELL}.gds"
-
-layout = kdb.Layout()
-try:
-    layout.read(path)
-except RuntimeError as error:
-    sys.exit(f"{path}: {error}")
-cell = layout.cell(CELL)
-if cell is None:
-    sys.exit(f"{path}: no cell {CELL}")
-cell.flatten(True)
+path, layout, cell = open_cell(CELL)
 
 
 def layer(spec):
-    return kdb.Region(cell.shapes(layout.layer(*spec)))
+    return region(layout, cell, spec)
 
 
 # svt pfet cuts: on diff in nwell, inside the hvtp hole
