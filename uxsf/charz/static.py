@@ -117,6 +117,11 @@ class StaticJob:
         cell = self.cell
         lines = header(f"{cell.name} pin capacitance and leakage, {self.corner.name}",
                        self.corner, self.path)
+        # KLU can take thousands of Newton steps on the operating point of an rc netlist,
+        # whose supply mesh holds resistors of up to 1e11 ohm, and ngspice then falls back
+        # to gmin stepping, which drops the nodesets and leaves the latches in any state.
+        # Sparse solves it directly.
+        lines.append(".options sparse")
         ramps = [ramp for copy in self.copies() for ramp in copy.ramps.values()]
         lines.append(param_line(ramps))
         saves = []
