@@ -1,4 +1,4 @@
-"""Opens one cell of a built GDS, flattened, for the damage scripts beside this file."""
+"""Shared by the deliberate test bug scripts here: opens one cell of a built GDS, flattened."""
 import sys
 
 import klayout.db as kdb
