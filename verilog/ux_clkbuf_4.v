@@ -14,7 +14,7 @@ module ux_clkbuf_4 (
 
     specify
         // cell_rise and cell_fall at A slew 0.0531329 ns and load 0.005057 pF, entry [2][2]
-        (A => X) = (0.1258222, 0.1424904);
+        (A => X) = (0.1270325, 0.1437033);
     endspecify
 endmodule
 `endcelldefine

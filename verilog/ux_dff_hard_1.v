@@ -15,7 +15,7 @@ module ux_dff_hard_1 (
 
     specify
         // cell_rise and cell_fall at CLK slew 0.0531329 ns and load 0.0034346 pF, entry [2][2]
-        (posedge CLK => (Q +: D)) = (0.3375347, 0.3470991);
+        (posedge CLK => (Q +: D)) = (0.3345153, 0.3479717);
 
         // setup_rising and hold_rising, the larger of rise_constraint and fall_constraint
         // at CLK slew 0.5 ns and D slew 0.5 ns, entry [1][1]
@@ -23,8 +23,8 @@ module ux_dff_hard_1 (
         $setuphold(posedge CLK, D, 0.233, -0.052);
 
         // min_pulse_width, rise_constraint high and fall_constraint low, at CLK slew 0.5 ns, entry [1]
-        $width(posedge CLK, 0.328);
-        $width(negedge CLK, 0.522);
+        $width(posedge CLK, 0.327);
+        $width(negedge CLK, 0.523);
     endspecify
 endmodule
 `endcelldefine
