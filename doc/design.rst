@@ -1316,14 +1316,33 @@ the crossing is not timed as a synchronous path: the Gray bits, the only paths f
 wclk to rclk, carry a ``set_max_delay`` of one rclk period with clock latency ignored,
 which bounds the skew between the bits, and hold is not checked from wclk to rclk.
 
-The router found an access point on every pin of our cells, ux_dff_tg_1's li1 pins
-between its three met1 tracks included, and the 3 spacing faults of its first pass
-were gone after one more iteration. signoff's routed check passes: Magic and
-KLayout DRC are clean, and LVS matches the block. The figures below come from
-the flow in ``.ci/run`` on a fresh clone of 4812f95, pinned to two cores. With the
-buffered-D core the block was placed and routed again (``make block`` on 0bde4ae), and
-the router again found an access point on every pin (``#stdCellPinNoAp = 0`` over 146
-pins), with a worst setup slack of 2.70 ns, and signoff's routed check passes.
+The router finds an access point on every pin of the block, before and after the pins
+were redrawn for the met1 tracks (Pin access). Its pin access step (``pin_access`` in
+global routing, 5_1_grt.log) reports these counters over the block's 110 standard-cell
+pins, on ``make block`` with the cells of 93149c3 and of 3f8337f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Counter
+     - 93149c3
+     - 3f8337f
+   * - #stdCellGenAp (points generated)
+     - 609
+     - 556
+   * - #stdCellValidViaAp
+     - 335
+     - 306
+   * - #stdCellValidPlanarAp
+     - 8
+     - 10
+   * - #stdCellPinNoAp (pins without a point)
+     - 0
+     - 0
+
+signoff's routed check passes: Magic and KLayout DRC are clean, and LVS matches the
+block. The figures below come from the flow in ``.ci/run`` on a fresh clone of
+4812f95, pinned to two cores.
 
 .. list-table::
    :header-rows: 1

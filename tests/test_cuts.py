@@ -52,7 +52,7 @@ def gate(x0, height):
 
 def one_column(tmp_path, rows):
     result = audit(write(tmp_path / "case.gds", frame(3) + rows))
-    assert result.missing == ()
+    assert not result.missing
     assert len(result.columns) == 1
     return result.columns[0]
 
@@ -203,7 +203,7 @@ def test_built_cell(cell):
     short = [f"x {column.x:.3f} ({column.kind}) y {column.y0:.3f} to {column.y1:.3f} "
              f"with {column.count} of {column.fit}" for column in result.short]
     assert not short, "short columns: " + "; ".join(short)
-    assert result.missing == ()
+    assert not result.missing
 
 
 # Two faults that keep connectivity, so drc and lvs pass them: they show only here
@@ -222,10 +222,10 @@ def damaged(tmp_path, cell, script):
 def test_removed_rail_mcon_of_clkbuf_is_found(tmp_path):
     result = damaged(tmp_path, "ux_clkbuf_4", "rail_mcon_removed.py")
     assert [(gap.rail, gap.site) for gap in result.missing] == [("VPWR", 3)]
-    assert result.short == ()
+    assert not result.short
 
 
 def test_removed_vpwr_licon_of_hard_loop_is_found(tmp_path):
     result = damaged(tmp_path, "ux_dff_hard_1", "vpwr_licon_removed.py")
     assert [(column.kind, column.count, column.fit) for column in result.short] == [("p", 1, 2)]
-    assert result.missing == ()
+    assert not result.missing
