@@ -203,7 +203,7 @@ We took two fingers because, with one finger each, a schematic estimate did not 
 the 25 ps slave row at tt, while two fingers did, with little margin. A third lvt
 finger bought nothing in the same estimate, because the output inverter's gate, the
 pass pfet's drain and the wiring dominate the capacitance of S. On the extracted netlist
-the metastability bench gives 30.8 ps at tt, over the row, and 55.3 ps at ss, under it
+the metastability bench gives 30.2 ps at tt, over the row, and 57.3 ps at ss, under it
 (Slave tau of the hard cells).
 
 The loop sits in an island of its own between the latch and the back inverters. Its
@@ -561,8 +561,7 @@ stage 1 drives only stage 2's pass gate.
 The bench (next section) takes the balance on the extracted netlist with 50 ps ramps
 (20% to 80%) on CLK, D and A, 50% thresholds, 5 fF on Q and 20 fF on X. ux_sync2_1 is
 read at stage 1's output Q1. The figures below come from ``signoff run`` in the CI run on
-8ca5fcc, and the kit's and ux_clkbuf_4's from the CI run on e403394 (their netlists have not
-changed).
+9c4fd5c.
 
 .. list-table::
    :header-rows: 1
@@ -571,26 +570,26 @@ changed).
      - tt, 1.8 V, 25 C
      - ss, 1.6 V, 100 C
    * - ux_dff_tg_1 tcq rise / fall
-     - 339.1 / 350.8 ps (3.4%)
-     - 548.8 / 565.7 ps (3.0%)
+     - 339.5 / 351.3 ps (3.4%)
+     - 549.6 / 566.6 ps (3.0%)
    * - ux_dff_hard_1 tcq rise / fall
-     - 347.4 / 352.9 ps (1.6%)
-     - 557.0 / 564.5 ps (1.3%)
+     - 344.3 / 353.8 ps (2.7%)
+     - 551.8 / 565.8 ps (2.5%)
    * - ux_sync2_1 tcq rise / fall at Q1
-     - 331.6 / 330.5 ps (0.35%)
-     - 541.4 / 523.4 ps (3.4%)
+     - 327.6 / 329.1 ps (0.47%)
+     - 535.0 / 521.9 ps (2.5%)
    * - sky130_fd_sc_hd__dfxtp_1 tcq rise / fall
      - 322.4 / 324.7 ps (0.7%)
      - 523.0 / 537.3 ps (2.7%)
    * - ux_clkbuf_4 tpd rise / fall
-     - 158.0 / 166.1 ps (4.99%)
-     - 245.1 / 234.7 ps (4.4%)
+     - 159.1 / 167.0 ps (4.89%)
+     - 246.8 / 236.1 ps (4.45%)
 
 All three cells now meet the 5% row at both corners. ux_dff_tg_1's clock-to-Q grew by
 about 35 ps, because Q is now two stages from S where it was one, and in the hard cells
 the late fall of up to 60 ps is gone.
 
-ux_clkbuf_4 meets the 5% row at tt by 0.01 point, which is no margin at all. Its
+ux_clkbuf_4 meets the 5% row at tt by 0.11 point, which is hardly a margin. Its
 mismatch changes sign between the corners, because the hvt pull-up loses more strength
 than the nfet from tt to ss, so no single p to n ratio is balanced at both. The output
 nfet width of 0.60 um puts the two corners on either side of zero. A trial layout with
@@ -602,8 +601,9 @@ Slave tau of the hard cells
 ---------------------------
 
 The bench (Metastability bench, Slave tau) measures the slave of every flop on the
-extracted netlist. In the CI run on 8ca5fcc both hard cells meet their ss row of 60 ps and
-miss their tt row of 25 ps:
+extracted netlist. In the CI run on 9c4fd5c both hard cells meet their ss row of 60 ps and
+miss their tt row of 25 ps. The last column is the CI run on 8ca5fcc, before the loop
+island was rewired for its contacts (Contacts and rail resistance):
 
 .. list-table::
    :header-rows: 1
@@ -611,19 +611,19 @@ miss their tt row of 25 ps:
    * - Cell
      - tau_slave, tt
      - tau_slave, ss
-     - before the change (e403394)
+     - 8ca5fcc, tt / ss
    * - ux_dff_hard_1
-     - 30.8 ps
-     - 55.3 ps
-     - 29.1 / 66.3 ps
+     - 30.2 ps
+     - 57.3 ps
+     - 30.8 / 55.3 ps
    * - ux_sync2_1, stage 1
-     - 31.2 ps
-     - 56.4 ps
-     - 47.6 / 52.7 ps
+     - 30.9 ps
+     - 54.3 ps
+     - 31.2 / 56.4 ps
    * - ux_dff_tg_1
-     - 72.6 ps
-     - 189.6 ps
-     - 86.5 / 193.2 ps
+     - 72.2 ps
+     - 188.7 ps
+     - 72.6 / 189.6 ps
    * - sky130_fd_sc_hd__dfxtp_1
      - 67.8 ps
      - 176.1 ps
@@ -655,6 +655,10 @@ extraction of 6ff4bdf, after that of 8ca5fcc:
      - 5.62 / 4.24 fF
      - 2.68 / 5.68 fF
      - 3.88 / 4.91 fF
+
+The rewired island of 3f8337f leaves ux_dff_hard_1 at 5.70 and 7.84 fF and stage 1 of
+ux_sync2_1 at 5.69 and 6.81 fF (the same command on the netlists of the CI run on
+9c4fd5c), within 0.02 fF of the figures above.
 
 Moving the output inverter from S to SB moved its gate load across the loop and added
 SB's wire to the output, so the product grew 5% in ux_dff_hard_1. Only ux_sync2_1, whose
@@ -860,8 +864,7 @@ the same way at every decade, a clock that never reaches its rail, and a synchro
 whose stages cannot be told apart stop the bench with a non-zero exit. Each run's
 offsets, captures, clock-to-Q and isolation time go to ``meta.json`` in the run folder.
 
-The figures below come from ``signoff run`` in the CI run on 8ca5fcc for our cells, and from the CI
-run on e403394 for dfxtp_1, whose netlist has not changed since.
+The figures below come from ``signoff run`` in the CI run on 9c4fd5c.
 
 .. list-table::
    :header-rows: 1
@@ -875,46 +878,46 @@ run on e403394 for dfxtp_1, whose netlist has not changed since.
      - Skew
    * - ux_dff_tg_1
      - tt
-     - 89.33 ps
-     - 5.36e-10 s
-     - 72.6 ps
-     - 339.1 / 350.8 ps
+     - 88.90 ps
+     - 5.58e-10 s
+     - 72.2 ps
+     - 339.5 / 351.3 ps
      - -
    * - ux_dff_tg_1
      - ss
-     - 265.3 ps
-     - 1.17e-10 s
-     - 189.6 ps
-     - 548.8 / 565.7 ps
+     - 265.1 ps
+     - 1.18e-10 s
+     - 188.7 ps
+     - 549.6 / 566.6 ps
      - -
    * - ux_dff_hard_1
      - tt
-     - 84.00 ps
-     - 4.74e-10 s
-     - 30.8 ps
-     - 347.4 / 352.9 ps
+     - 83.99 ps
+     - 4.58e-10 s
+     - 30.2 ps
+     - 344.3 / 353.8 ps
      - -
    * - ux_dff_hard_1
      - ss
-     - 231.8 ps
-     - 9.77e-11 s
-     - 55.3 ps
-     - 557.0 / 564.5 ps
+     - 232.2 ps
+     - 9.65e-11 s
+     - 57.3 ps
+     - 551.8 / 565.8 ps
      - -
    * - ux_sync2_1, stage 1
      - tt
-     - 86.71 ps
-     - 4.46e-10 s
-     - 31.2 ps
-     - 331.6 / 330.5 ps
+     - 86.95 ps
+     - 4.20e-10 s
+     - 30.9 ps
+     - 327.6 / 329.1 ps
      - 1.15 ps
    * - ux_sync2_1, stage 1
      - ss
-     - 235.4 ps
+     - 235.1 ps
      - 1.10e-10 s
-     - 56.4 ps
-     - 541.4 / 523.4 ps
-     - 1.13 ps
+     - 54.3 ps
+     - 535.0 / 521.9 ps
+     - 1.14 ps
    * - sky130_fd_sc_hd__dfxtp_1
      - tt
      - 67.89 ps
@@ -930,11 +933,11 @@ run on e403394 for dfxtp_1, whose netlist has not changed since.
      - 523.0 / 537.3 ps
      - -
 
-tau_check was within 1.7% of tau for every cell at both corners (87.83 and 264.2 ps for
-ux_dff_tg_1, 82.89 and 232.5 ps for ux_dff_hard_1, 85.44 and 235.3 ps for ux_sync2_1),
-and the fits' RMS residuals were 0.4 to 2.5% of tau. The fitted balance offsets are
-53.02 and 102.1 ps for ux_dff_tg_1, 48.73 and 91.82 ps for ux_dff_hard_1 and 51.88 and
-96.96 ps for stage 1 of ux_sync2_1, at tt and ss, against 43.48 and 90.59 ps for dfxtp_1.
+tau_check was within 2.1% of tau for every cell at both corners (87.10 and 263.4 ps for
+ux_dff_tg_1, 82.95 and 232.3 ps for ux_dff_hard_1, 85.53 and 234.9 ps for ux_sync2_1),
+and the fits' RMS residuals were 0.3 to 2.9% of tau. The fitted balance offsets are
+52.90 and 101.98 ps for ux_dff_tg_1, 48.55 and 91.51 ps for ux_dff_hard_1 and 53.22 and
+99.24 ps for stage 1 of ux_sync2_1, at tt and ss, against 43.48 and 90.59 ps for dfxtp_1.
 The figures of dfxtp_1 agree with the plan's probe of the same method (about 70 ps at tt
 and 168 ps at ss).
 
@@ -1124,13 +1127,17 @@ latch nodes of each copy are steered into its state by ``.nodeset``, and the job
 that Q came out at the intended rail. A transient does not serve here, because the stack
 nodes between two off devices charge through subthreshold current for hundreds of
 nanoseconds, so a reading 3 ns after the last edge was up to 60 times too high. In
-ux_sync2_1 stage 1 is set to the output's level.
+ux_sync2_1 stage 1 is set to the output's level. The static job solves with ngspice's
+Sparse solver, where the other jobs use KLU. On the rc netlist of ux_sync2_1 at tt, whose
+supply mesh holds resistors of up to 5.7e11 ohm, KLU's Newton iteration had not converged
+after ngspice's 100 steps, ngspice fell back to gmin stepping, which drops the nodesets,
+and every copy came out with Q at the inverse of CLK. The check on Q caught it.
 
 Timing and energy beside the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table compares our tt Liberty (``lib/uxsyncflop__tt_025C_1v80.lib`` as committed in
-8ca5fcc and rebuilt equal to it in the CI run on that commit) with the kit's own tt
+baf4903 and rebuilt by the CI run on 9c4fd5c) with the kit's own tt
 Liberty for sky130_fd_sc_hd__dfxtp_1. Both use the same index series at tt, so every
 figure is the same table entry: CLK slew 53 ps and load 3.4 fF, entry [2][2], and CLK
 and D slew 0.5 ns for setup and hold, entry [1][1]. D capacitance is given with CLK low
@@ -1147,48 +1154,48 @@ and is left out here.
      - ux_sync2_1
      - dfxtp_1 (kit)
    * - clock-to-Q rise / fall
-     - 329 / 344 ps
-     - 338 / 347 ps
-     - 419 / 427 ps
+     - 329 / 345 ps
+     - 335 / 348 ps
+     - 418 / 427 ps
      - 307 / 297 ps
    * - Q slew rise / fall
-     - 56 / 35 ps
+     - 56 / 36 ps
      - 55 / 32 ps
      - 64 / 44 ps
      - 47 / 30 ps
    * - setup, D rise / fall
      - 115 / 233 ps
-     - 100 / 233 ps
-     - 116 / 257 ps
+     - 101 / 233 ps
+     - 119 / 261 ps
      - 84 / 200 ps
    * - setup plus clock-to-Q, D rise / fall
-     - 444 / 577 ps
-     - 438 / 580 ps
+     - 444 / 578 ps
+     - 436 / 581 ps
      - (not a figure of a synchroniser)
      - 391 / 497 ps
    * - hold, D rise / fall
-     - -62 / -119 ps
+     - -61 / -119 ps
      - -52 / -114 ps
-     - -59 / -131 ps
+     - -62 / -136 ps
      - -60 / -141 ps
    * - D capacitance, CLK low / CLK high
-     - 1.55 / 1.55 fF
-     - 1.55 / 1.55 fF
-     - 1.54 / 1.54 fF
+     - 1.59 / 1.59 fF
+     - 1.59 / 1.59 fF
+     - 1.90 / 1.90 fF
      - 1.68 fF
    * - CLK capacitance
-     - 1.76 fF
-     - 1.76 fF
-     - 3.44 fF
+     - 1.80 fF
+     - 1.80 fF
+     - 3.47 fF
      - 1.79 fF
    * - Q energy rise / fall
-     - 22.3 / 23.1 fJ
-     - 30.0 / 30.4 fJ
-     - 36.1 / 33.8 fJ
+     - 22.4 / 23.1 fJ
+     - 29.2 / 30.7 fJ
+     - 36.4 / 33.6 fJ
      - 23.4 / 15.4 fJ
    * - CLK energy, rise plus fall
-     - 41.1 fJ
-     - 43.4 fJ
+     - 41.3 fJ
+     - 43.5 fJ
      - 77.1 fJ
      - 39.8 fJ
    * - leakage, mean of the states
@@ -1219,19 +1226,21 @@ misses listed in ``signoff/pending`` as ``plan:target:*`` rows:
    * - Q slew rise and fall (1.2 times the kit's, 57.0 / 36.5 ps)
      - met
      - met
-     - missed, 64.2 / 43.7 ps
+     - missed, 64.3 / 43.7 ps
    * - setup plus clock-to-Q (the kit's, 390.8 / 496.9 ps)
-     - missed, 443.7 / 577.4 ps
-     - missed, 437.5 / 580.1 ps
+     - missed, 444.1 / 577.9 ps
+     - missed, 435.5 / 581.0 ps
      - not a synchroniser figure
 
-The D inverter did what the kit's does. D now sees 1.55 fF in both clock states where it
-saw 5.09 fF with CLK low, and a D edge after CLK meets the closing pass gate only after
-the inverter's delay, so hold is at or below the kit's in both D edges. The same delay
-lengthens setup by 30 to 50 ps. ``tests/test_hold.py`` brackets the Liberty's hold of
+The D inverter did what the kit's does. D sees 1.59 fF of the flops in both clock states
+where it saw 5.09 fF with CLK low before the inverter, and 1.90 fF of ux_sync2_1, whose D
+pin runs on li1 over the whole D gate (Pin access). A D edge after CLK meets the closing
+pass gate only after the inverter's delay, so hold stays below zero, within 8 ps of the
+kit's on D rise and 22 to 27 ps above it on D fall. The same delay lengthens setup by 30
+to 50 ps. ``tests/test_hold.py`` brackets the Liberty's hold of
 ux_dff_tg_1 with a plain ngspice deck 15 ps either side of it, for both D edges. The
 kit-size output inverter brought Q's slews of the flops within 1.2 times the kit's, but
-clock-to-Q, which now passes S, SB and the output inverter, stays 22 to 50 ps over the
+clock-to-Q, which now passes S, SB and the output inverter, stays 22 to 51 ps over the
 kit's, so no flop meets the setup plus clock-to-Q target. ux_sync2_1 misses its slews.
 It is the only cell characterised on an RC netlist, which charges the output inverter's
 rail column (one n and one p cut) and the li1 to the rails, and its X2 comes from a
@@ -1251,13 +1260,13 @@ against the kit with that in mind. At ss only the smallest entry is shared (0.01
 and 7% faster. We have not found where the kit's ss Liberty takes the difference from.
 
 Set against our own run of dfxtp_1 on the same jobs (setup 98 / 225 ps and clock-to-Q
-312 / 319 ps on cce2a22), ux_dff_tg_1's setup plus clock-to-Q is still 34 and 33 ps
-longer, so the miss is not our characteriser's. The two flops now take 7 to 17% more clock-to-Q
+312 / 319 ps on cce2a22), ux_dff_tg_1's setup plus clock-to-Q is still 34 ps longer on
+both D edges, so the miss is not our characteriser's. The two flops now take 7 to 17% more clock-to-Q
 than the kit's Liberty gives dfxtp_1 (5 to 9% more than our own run of it), with the
 kit's hold and D load and a balance within 3.4% at both corners on the bench. The hard cells pay for their lvt
-slave in leakage (four times ux_dff_tg_1) and for the loop's gates in Q energy (30
-against 22 fJ). ux_clkbuf_4 gives 126 / 143 ps against the kit's 123 / 135 ps with the
-same input capacitance (2.13 against 2.11 fF).
+slave in leakage (four times ux_dff_tg_1) and for the loop's gates in Q energy (29 to 31
+against 22 to 23 fJ). ux_clkbuf_4 gives 127 / 144 ps against the kit's 123 / 135 ps, with
+2.18 fF on A against 2.11 fF.
 
 Routed block
 ------------
@@ -1380,7 +1389,7 @@ Sign-off at this landing
 arcs, rebuilt and routed for the four cells at both corners and the block gray_ptr.
 Of the specification rows, the benches meet the rise and fall balance and tau_agree
 of all three flops, tpd_mismatch_ux_clkbuf_4, the ss slave rows of both hard cells and
-the skew rows of ux_sync2_1 (CI run on 8ca5fcc). Only the tt slave rows of ux_dff_hard_1 and
+the skew rows of ux_sync2_1 (CI run on 9c4fd5c). Only the tt slave rows of ux_dff_hard_1 and
 ux_sync2_1 are measured and missed (Slave tau of the hard cells). These rows and
 those of cells not drawn yet are listed in ``signoff/pending`` with their values and the
 issue or build step that brings each. The arcs check re-simulates delays, slews,
@@ -1414,8 +1423,8 @@ misses its tt row, and it stays in ``signoff/pending``.
      - lvs:ux_sync2_1, D on the clock pair's CLK gates and CLK on the D inverter's gate
    * - slave feedback of ux_dff_hard_1 cut (slave_feedback_cut_tt and _ss)
      - ``tests/faults/slave_feedback_cut.patch`` on the generator and the CDL
-     - spec:tau_slave_ss_ux_dff_hard_1 (1001 ps with the fault, 55.3 ps without it);
-       the tt entry is not caught yet, 30.8 ps without the fault against the 25 ps row
+     - spec:tau_slave_ss_ux_dff_hard_1 (1001 ps with the fault, 57.3 ps without it);
+       the tt entry is not caught yet, 30.2 ps without the fault against the 25 ps row
 
 The patch splits the latch diffusion between the S contacts and the clocked feedback
 gate, so the drains of MN8 and MP8 sit on nets of their own (FBN and FBP in the
@@ -1436,12 +1445,11 @@ views come with issue 17.
 CI time
 -------
 
-Characterisation takes most of CI. The figures below come from ``.ci/run`` on fresh
-clones with an empty HOME, one on all eight cores of the machine and one pinned to two
-(``taskset -c 0,1``), each with the machine otherwise idle. The run on 3562722 failed
-only signoff's rebuilt check, because the committed Liberty was still the one built at
-reltol 1e-4, and the Liberty it built is the one committed in 94b021a. The run on
-94b021a ended SIGNOFF OPEN with only the specification rows open.
+Characterisation and the benches take most of CI. The figures below come from
+``.ci/run`` on fresh clones of main with an empty HOME and nothing else running on the
+machine, one on all eight cores and one pinned to two (``taskset -c 0,1``). Both ended
+SIGNOFF OPEN, with only the rows of ``signoff/pending`` open, and pytest passed 579
+cases with its 7 listed misses.
 
 .. list-table::
    :header-rows: 1
@@ -1450,216 +1458,14 @@ reltol 1e-4, and the Liberty it built is the one committed in 94b021a. The run o
      - ``make``
      - ``make test``
      - Whole ``.ci/run``
-   * - 3562722, two cores
-     - 2035 s
-     - 258 s
-     - 38 min 20 s
-   * - 94b021a, eight cores
-     - 798 s
-     - 204 s
-     - 16 min 46 s
-   * - c4e0457, eight cores, with the benches
-     - 652 s
-     - 312 s
-     - 16 min 10 s
-   * - b3f0afb, two cores, with the benches
-     - 2005 s
-     - 435 s
-     - 40 min 45 s
-   * - e403394, eight cores, with the slave and synchroniser benches
-     - 934 s
-     - 1066 s
-     - 33 min 24 s
-   * - 5657139, two cores, the same with pytest beside signoff
-     - 2591 s
-     - 1488 s
-     - 68 min 3 s
-   * - 5f694d1, eight cores, with pytest beside signoff
-     - 861 s
-     - 800 s
-     - 27 min 47 s
-   * - 8ca5fcc, eight cores, the buffered-D core
-     - 968 s
-     - 937 s
-     - 31 min 52 s
-   * - 47e99f0, six cores (taskset -c 2-7), beside the next run
-     - 1067 s
-     - 1060 s
-     - 35 min 33 s
-   * - 47e99f0, two cores (taskset -c 0,1), beside the run above
-     - 2980 s
-     - 1840 s
-     - 80 min 25 s
+   * - 9c4fd5c, eight cores
+     - 1007 s
+     - 994 s
+     - 33 min 22 s
 
-Both runs of issue 9 ended SIGNOFF OPEN with only specification rows open, and gave
-the same bench figures to the last printed digit. On 3562722 ``make test`` was the
-pytest run (252 tests, 74 s on two cores) and ``signoff run``, which took the other
-three minutes of it. signoff runs its checks side by side, and the
-longest, arcs, took 172 s. The routed block adds about two minutes to ``make``. Its flow steps sum to under
-a minute, and a separate ``make block`` pinned to two cores took 1 min 49 s.
-
-Each characterisation job prints its transients, simulated time and run time. Summed over
-the cells and corners of the two-core run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell and corner
-     - Jobs
-     - Transients
-     - Simulated
-     - CPU time
-   * - ux_sync2_1, tt
-     - 7
-     - 64
-     - 706 ns
-     - 1323 s
-   * - ux_sync2_1, ss
-     - 7
-     - 63
-     - 789 ns
-     - 1253 s
-   * - ux_dff_hard_1, tt
-     - 7
-     - 64
-     - 630 ns
-     - 309 s
-   * - ux_dff_hard_1, ss
-     - 7
-     - 64
-     - 719 ns
-     - 331 s
-   * - ux_dff_tg_1, tt
-     - 7
-     - 64
-     - 626 ns
-     - 243 s
-   * - ux_dff_tg_1, ss
-     - 7
-     - 64
-     - 712 ns
-     - 260 s
-   * - ux_clkbuf_4, tt and ss
-     - 4
-     - 16
-     - 339 ns
-     - 41 s
-
-A flop's 64 transients are the delay job's 7, the static job's 1 and 11 or 12 for each
-of the five constraint and pulse tables. The sum is 3760 CPU seconds, and ux_sync2_1 is
-two thirds of it. A time point of its RC netlist, with 430 resistors a copy, costs
-about five times that of a flop. In an ngspice profile of its delay deck, half of the
-analysis time went to factoring the matrix, most of it for the supply nets' resistor
-meshes.
-
-Two changes in issue 8 brought the two-core run under the 60-minute limit. Before them
-we estimated 65 to 70 minutes from the job times of a six-core run on 5edf7c2. The
-first change is ``reltol=1e-3`` (see Characterisation). A two-core run on 4812f95 with
-only that change took 47 min 54 s, with 4730 CPU seconds of jobs. The second is the
-coarse walk of the constraint jobs, which cut each table from 14 transients to 11 or 12
-and the jobs to 3760 CPU seconds. The walk gave a Liberty equal byte for byte to that of
-the full sweep at both corners (the run on 3562722 against the run on 4812f95).
-
-The run on e403394 failed only because ``signoff/pending`` still held
-tau_slave_ss_ux_sync2_1, which the bench met; 5657139 removed the row and ended SIGNOFF
-OPEN with only specification rows and the two slave-fault entries open. Both runs gave
-the same bench figures to the last printed digit. Commits after 5657139 add the skew
-test against a plain deck (about 55 s), tidy a test and change the docs. The run on
-5f694d1 ended SIGNOFF OPEN as well, with the same bench figures. With pytest (362 tests,
-443 s) beside signoff, ``make test`` took 800 s on eight cores against 1066 s on
-e403394.
-
-The two-core run took 68 minutes, over the 60-minute limit, and we list it in
-``signoff/pending`` as plan:ci:two_core_time. ``make`` alone took 2591 s, against 2005 s
-on b3f0afb with the same characteriser and cells, so this machine ran about 30% slower
-than in issue 9 (the eight-core ``make`` grew from 652 to 934 s in the same way). The
-characterisation jobs summed to 4788 CPU seconds on two cores: 2864 s for ux_sync2_1,
-1040 s for ux_dff_hard_1, 814 s for ux_dff_tg_1 and 70 s for ux_clkbuf_4. The committed
-characterisation results of issue 17 take these out of a steady CI run.
-
-The benches run inside ``signoff run``, each corner of each bench in its own process and
-side by side with the other checks, and since 5657139 pytest runs beside them. Their
-own run times, as each bench printed them:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Transients, tt / ss
-     - Eight cores (e403394), tt / ss
-     - Two cores (5657139), tt / ss
-   * - meta_ux_dff_tg_1
-     - 56 / 58
-     - 85 / 79 s
-     - 106 / 157 s
-   * - meta_ux_dff_hard_1
-     - 54 / 56
-     - 95 / 88 s
-     - 135 / 179 s
-   * - meta_ux_sync2_1
-     - 56 / 56
-     - 609 / 553 s
-     - 693 / 696 s
-   * - meta_hd_dfxtp_1
-     - 58 / 60
-     - 101 / 94 s
-     - 99 / 95 s
-   * - meta_ux_clkbuf_4
-     - 2 / 2
-     - 1 / 1 s
-     - 1 / 1 s
-
-That is 2162 CPU seconds on two cores, against 142 in issue 9: the slave's bisection
-adds about 20 runs to each flop, and ux_sync2_1, on its RC netlist, costs about six
-times a flop. On two cores the spec check took 1277 s and arcs 1370 s, side by side with
-pytest (361 tests, 639 s), so ``signoff run`` and pytest together took the 1488 s of
-``make test``. The faults check took 114 s. It reuses the clean run's spec rows and runs
-the bench of ux_dff_hard_1 once for each slave-fault entry. On eight cores the spec
-check took 621 s, of which the bench of ux_sync2_1 at tt was 609 s.
-
-For ten cells on two cores we project from these sums. A fresh characterisation is
-about 15,000 CPU seconds: four flops at about 800 to 1040 s, three synchronisers at
-about 2900 s (ux_sync2_1), 4300 s (three stages) and 4000 s (with the reset arcs), and
-three small cells at under 70 s each. That is over two hours on two cores, which is why
-issue 17 commits the characterisation results as views. The benches come to about
-6,700 CPU seconds: five flops with dfxtp_1 at 190 to 320 s for both corners, ux_sync2_1
-at 1390 s, ux_sync3_1 at about 2100 s and ux_syncr2_1 at about 1600 s, and the two
-slave-fault entries at about 100 s each. That alone is about 56 minutes on two cores. With
-arcs, the rest of ``signoff run``, pytest, the cells and the block, a run with committed
-characterisation results would take about 70 minutes on two cores, still over the
-limit. The benches of the synchronisers are the largest share, and review case T4 sets
-their budget from a timed ux_sync3_1 bench at ss (issue 18).
-
-The run on 8ca5fcc, the first with the buffered-D core, failed only pytest's skew case
-against the D-low deck, which had been listed as a miss and passed (strictly expected
-failures fail when they pass); signoff ended SIGNOFF OPEN. Its characterisation jobs,
-on eight busy cores, summed to 4000 CPU seconds for ux_sync2_1, 985 s for ux_dff_tg_1,
-919 s for ux_dff_hard_1 and 78 s for ux_clkbuf_4, with 65 transients a corner for each
-flop. The hold jobs now walk 11 or 12 transients with the refitted centres, as before.
-The benches took 117 / 110 s (ux_dff_tg_1), 132 / 124 s (ux_dff_hard_1), 793 / 735 s
-(ux_sync2_1), 115 / 91 s (dfxtp_1) and 2 / 1 s (ux_clkbuf_4) at tt / ss, 2220 CPU
-seconds in all, and pytest (499 tests) took 605 s beside signoff.
-
-Both runs on 47e99f0 ended SIGNOFF OPEN with only listed rows open (492 pytest cases
-passed and 7 listed misses), and gave the bench figures of 8ca5fcc to the last digit.
-They ran at the same time on separate cores, so they shared the machine's memory and
-caches, and the two-core figure is somewhat higher than an idle machine would give. On
-two cores the characterisation jobs summed to 5527 CPU seconds: 3699 s for ux_sync2_1,
-887 s for ux_dff_hard_1, 870 s for ux_dff_tg_1 and 71 s for ux_clkbuf_4, against 4788 s
-before the buffered-D core. The benches took 153 / 194 s (ux_dff_tg_1), 140 / 230 s (ux_dff_hard_1), 970 / 918 s (ux_sync2_1), 74 / 108 s (dfxtp_1) and 1 / 1 s (ux_clkbuf_4) at tt / ss, 2789 CPU seconds in all.
-
-The two-core run stays over the 60-minute limit, and plan:ci:two_core_time stays in
-``signoff/pending`` with these figures. For ten cells we project from these sums as
-before. Characterisation grows in proportion to the devices, to about 17,000 CPU seconds
-fresh, which is why issue 17 commits its results. With the results committed, the
-benches of ten cells come to about 8,800 CPU seconds (four flops at about 360 s for both
-corners, dfxtp_1 at 180 s, the three synchronisers at 1,900 s, about 2,800 s with three
-stages and about 2,300 s with the reset, and the two slave-fault entries), which is
-about 74 minutes on two cores, and with arcs, pytest, the cells and the block a two-core
-run would take about 90 minutes. The synchronisers' benches are the share to cut (review
-case T4, issue 18).
-
-We also tried merging each supply net of ux_sync2_1 into its port. In the same profile
-it cut the factoring time tenfold and the analysis time threefold, but it moved the
-synchroniser's delays by up to 6%, because the rail resistance is large (see
-ux_sync2_1). The characterisation keeps the full netlist.
+On eight cores the characterisation jobs summed to 5521 CPU seconds (3782 s for
+ux_sync2_1, 893 s for ux_dff_hard_1, 775 s for ux_dff_tg_1 and 71 s for ux_clkbuf_4,
+over both corners), and the benches to 2141 CPU seconds (1428 s for ux_sync2_1, 263 s for
+ux_dff_hard_1, 245 s for ux_dff_tg_1, 203 s for dfxtp_1 and 2 s for ux_clkbuf_4). In
+``make test`` signoff's spec check took 852 s, arcs 199 s, drc 148 s, logic 141 s,
+abutment 136 s and faults 140 s, side by side with pytest's 597 s.
