@@ -1,5 +1,6 @@
 import pytest
 
+from uxsf import layout
 from uxsf.cells import flop
 from uxsf.template import TemplateError
 
@@ -58,3 +59,13 @@ def test_island_5nm_nearer_its_neighbour_refused(monkeypatch, step, refused):
             flop.generate_hard()
     else:
         flop.generate_hard()
+
+
+@pytest.mark.parametrize("height, enclosure, count", [
+    (0.59, 0.04, 2), (0.585, 0.04, 1), (0.63, 0.06, 2), (0.625, 0.06, 1)])
+def test_cuts_along_a_column_at_their_limits(height, enclosure, count):
+    # two cuts need 0.51 um and the enclosure at both ends
+    centres = layout.contacts_along(1.0, 1.0 + height, enclosure)
+    assert len(centres) == count
+    assert centres[0] - 0.085 >= 1.0 + enclosure - 1e-9
+    assert centres[-1] + 0.085 <= 1.0 + height - enclosure + 1e-9

@@ -37,8 +37,8 @@ def generate(name="ux_clkbuf_4"):
     for gx in gate_x:
         layout.gate_poly(cell, gx, N_ROW[0] - 0.13, P_ROW[1] + 0.13)
 
-    # rails, with every cut that fits; the first stage's n cut keeps to the bottom and its
-    # p cuts start high, to leave room for A between them
+    # Rails with every cut that fits. The first stage's rail column keeps its n cut at the
+    # bottom and its p cuts high, to leave room for A between them.
     inner = template.RULES["licon_diff_enclosure"]
     nrow.contacts(contact_x[1], y1=A_N_CUTS_TO, li_to=0.0, enclosure=inner)
     for cx in (contact_x[3], contact_x[5]):

@@ -117,7 +117,7 @@ class StaticJob:
         cell = self.cell
         lines = header(f"{cell.name} pin capacitance and leakage, {self.corner.name}",
                        self.corner, self.path)
-        # KLU can take thousands of Newton steps on the operating point of an rc netlist,
+        # KLU can take over 1,500 Newton steps on the operating point of an rc netlist,
         # whose supply mesh holds resistors of up to 5.7e11 ohm, and ngspice then falls back
         # to gmin stepping, which drops the nodesets and leaves the latches in any state.
         # Sparse solves it directly.
