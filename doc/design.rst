@@ -1449,7 +1449,8 @@ Characterisation and the benches take most of CI. The figures below come from
 ``.ci/run`` on fresh clones of main with an empty HOME and nothing else running on the
 machine, one on all eight cores and one pinned to two (``taskset -c 0,1``). Both ended
 SIGNOFF OPEN, with only the rows of ``signoff/pending`` open, and pytest passed 579
-cases with its 7 listed misses.
+cases with its 7 listed misses. 7ebf7a8 differs from 9c4fd5c only in the design notes
+and ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -1462,10 +1463,48 @@ cases with its 7 listed misses.
      - 1007 s
      - 994 s
      - 33 min 22 s
+   * - 7ebf7a8, two cores
+     - 2743 s
+     - 1419 s
+     - 69 min 28 s
 
-On eight cores the characterisation jobs summed to 5521 CPU seconds (3782 s for
-ux_sync2_1, 893 s for ux_dff_hard_1, 775 s for ux_dff_tg_1 and 71 s for ux_clkbuf_4,
-over both corners), and the benches to 2141 CPU seconds (1428 s for ux_sync2_1, 263 s for
-ux_dff_hard_1, 245 s for ux_dff_tg_1, 203 s for dfxtp_1 and 2 s for ux_clkbuf_4). In
-``make test`` signoff's spec check took 852 s, arcs 199 s, drc 148 s, logic 141 s,
-abutment 136 s and faults 140 s, side by side with pytest's 597 s.
+The two-core run is over the 60-minute limit, and plan:ci:two_core_time stays in
+``signoff/pending``. Each job and bench prints its own run time, and the sums below are
+of those, over both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Characterisation, 8 / 2 cores
+     - Bench, 8 / 2 cores
+   * - ux_sync2_1
+     - 3782 / 3415 s
+     - 1428 / 1513 s
+   * - ux_dff_hard_1
+     - 893 / 890 s
+     - 263 / 277 s
+   * - ux_dff_tg_1
+     - 775 / 772 s
+     - 245 / 306 s
+   * - ux_clkbuf_4
+     - 71 / 68 s
+     - 2 / 2 s
+   * - sky130_fd_sc_hd__dfxtp_1
+     - not characterised in CI
+     - 203 / 133 s
+
+On two cores ``make`` is the characterisation (5145 CPU seconds) and about three minutes
+of cells, extraction and the block. In ``make test`` signoff's arcs check took 1310 s,
+spec (the benches) 1212 s and logic 1048 s, side by side with each other and with
+pytest's 873 s. On eight cores the same checks took 199, 852 and 141 s beside pytest's
+597 s.
+
+For ten cells we count a flop as one unit of ``make test``, ux_sync2_1 on its rc netlist
+as five (its bench alone is five to six times a flop's), ux_sync3_1 as seven and a half,
+ux_syncr2_1 as six and a half and the three small cells as nothing, against seven
+units today. That gives 3.3 times today's ``make test``, about 78 minutes on two cores,
+and with the characterisation results committed (issue 17) and about five minutes of
+``make``, about 85 minutes for the whole run. The benches are about half of ``make
+test``, and committed brackets would take a bench from about 60 transients to about 14
+(review case V2), which would bring the run to about 55 minutes.
