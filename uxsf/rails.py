@@ -4,14 +4,13 @@ import argparse
 import statistics
 import subprocess
 import sys
-from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.linalg import cho_factor, cho_solve
 
-from .meta.nodecap import NodecapError, parse
+from .meta.nodecap import NodecapError, joined_by_resistors, parse
 
 ROOT = Path(__file__).resolve().parents[1]
 RAILS = ("VPWR", "VGND")
@@ -105,15 +104,7 @@ def network(circuit, rail):
     if port not in circuit.ports:
         raise RailError(f"{circuit.name} has no port {rail}")
 
-    joined = defaultdict(set)
-    for _, first, second, _ in circuit.resistors:
-        joined[first].add(second)
-        joined[second].add(first)
-    nodes, waiting = {port}, [port]
-    while waiting:
-        for neighbour in joined[waiting.pop()] - nodes:
-            nodes.add(neighbour)
-            waiting.append(neighbour)
+    nodes = joined_by_resistors(circuit, port)
 
     # A C-only extraction leaves every terminal on the port itself, where the solve would
     # give zero ohm throughout, so we refuse a rail without resistors at all.

@@ -174,6 +174,20 @@ def read(path, cell):
     return parse(path.read_text(), cell)
 
 
+def joined_by_resistors(circuit, start):
+    """start and every node that a chain of resistors reaches from it."""
+    joined = defaultdict(set)
+    for _, first, second, _ in circuit.resistors:
+        joined[first].add(second)
+        joined[second].add(first)
+    group, waiting = {start}, [start]
+    while waiting:
+        for neighbour in joined[waiting.pop()] - group:
+            group.add(neighbour)
+            waiting.append(neighbour)
+    return group
+
+
 def pieces(circuit, node):
     """Every piece of the node: the node and what resistors join to it.
 
@@ -183,15 +197,7 @@ def pieces(circuit, node):
     nodes = circuit.nodes()
     if target not in nodes:
         raise NodecapError(f"{circuit.name} has no node {node}")
-    joined = defaultdict(set)
-    for _, first, second, _ in circuit.resistors:
-        joined[first].add(second)
-        joined[second].add(first)
-    group, waiting = {target}, [target]
-    while waiting:
-        for neighbour in joined[waiting.pop()] - group:
-            group.add(neighbour)
-            waiting.append(neighbour)
+    group = joined_by_resistors(circuit, target)
     named = {name for name in nodes if name == target or name.startswith(target + "__")}
     if group != named:
         raise NodecapError(f"{node}: resistors join {sorted(group - named)} and leave out "

@@ -14,7 +14,6 @@ from .tracks import KIT, TrackError, kit_lef, read_macro
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python -m uxsf.views.access"
-PLATFORM = "$FLOW_HOME/platforms/sky130hd"
 
 # One placed instance with only the pin under test on a net, so that the router's counters
 # belong to that pin alone.
@@ -83,8 +82,8 @@ def measure(cell, pin, lef, workdir, openroad="openroad"):
     if shutil.which(openroad) is None:
         raise AccessError(f"{openroad} is not on PATH")
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    platform = PLATFORM.replace("$FLOW_HOME", flow_home)
-    if not Path(platform, "make_tracks.tcl").is_file():
+    platform = Path(flow_home) / "platforms/sky130hd"
+    if not (platform / "make_tracks.tcl").is_file():
         raise AccessError(f"no sky130hd platform under {flow_home}")
 
     workdir = Path(workdir)
