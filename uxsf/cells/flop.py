@@ -272,28 +272,7 @@ def core(cell, x0, slave, names, neighbour):
 
     # master and slave clock gates: one straight split gate and one crossed
     for straight, contact, crossed in (("b1", "b2", "b3"), ("b10", "b9", "b8")):
-        xs, xc, xx = col[straight], col[contact], col[crossed]
-        n_top = nlatch.y1 + 0.13
-
-        # straight gate: n half on CKB, p half on CKP
-        layout.gate_poly(cell, xs, nlatch.y0 - 0.13, CKB_Y)
-        layout.poly_contact(cell, xs, CKB_Y)
-        layout.mcon(cell, xs, CKB_Y)
-        layout.gate_poly(cell, xs, CKP_Y, platch.y1 + 0.13)
-        layout.poly_contact(cell, xs, CKP_Y)
-        layout.mcon(cell, xs, CKP_Y)
-
-        # crossed gate: n half joins the straight gate's p half over the contact column
-        layout.gate_poly(cell, xx, nlatch.y0 - 0.13, n_top)
-        layout.poly(cell, min(xx, xc) - 0.075, JOG_Y[0], max(xx, xc) + 0.075, JOG_Y[1])
-        layout.gate_poly(cell, xc, JOG_Y[0], JOIN_Y[1])
-        layout.poly(cell, min(xs, xc) - 0.075, JOIN_Y[0], max(xs, xc) + 0.075, JOIN_Y[1])
-
-        # crossed gate: p half down to a contact at mid height, li down to CKB
-        layout.gate_poly(cell, xx, CROSS_Y, platch.y1 + 0.13)
-        layout.poly_contact(cell, xx, CROSS_Y)
-        layout.li(cell, xx - 0.085, CKB_Y - 0.085, xx + 0.085, CROSS_Y + 0.085)
-        layout.mcon(cell, xx, CKB_Y)
+        clock_pair(cell, col[straight], col[contact], col[crossed], nlatch, platch)
 
     # M: contact column b2 to the master inverter gate b6
     layout.poly_contact(cell, col["b6"], INNER_Y)
@@ -319,6 +298,37 @@ def core(cell, x0, slave, names, neighbour):
         if names.get(net):
             layout.node(cell, names[net], col[key], LABEL_Y)
     return col, hole
+
+
+def clock_pair(cell, xs, xc, xx, nrow, prow, ckb_pad=(CKB_Y, "y"), ckp_pad=(CKP_Y, "y")):
+    """A straight split clock gate at xs and a crossed one at xx around the contact column xc.
+
+    The straight gate's n half is on CKB and its p half on CKP; the crossed gate's n half
+    joins the straight gate's p half in poly over the contact column, and its p half
+    drops to CKB. Each pad is given as its y and the axis its poly runs along.
+    """
+    n_top = nrow.y1 + 0.13
+
+    # straight gate: n half on CKB, p half on CKP
+    (ckb_y, ckb_along), (ckp_y, ckp_along) = ckb_pad, ckp_pad
+    layout.gate_poly(cell, xs, nrow.y0 - 0.13, ckb_y)
+    layout.poly_contact(cell, xs, ckb_y, li_along=ckb_along)
+    layout.mcon(cell, xs, CKB_Y)
+    layout.gate_poly(cell, xs, min(ckp_y, JOIN_Y[0]), prow.y1 + 0.13)
+    layout.poly_contact(cell, xs, ckp_y, li_along=ckp_along)
+    layout.mcon(cell, xs, ckp_y)
+
+    # crossed gate: n half joins the straight gate's p half over the contact column
+    layout.gate_poly(cell, xx, nrow.y0 - 0.13, n_top)
+    layout.poly(cell, min(xx, xc) - 0.075, JOG_Y[0], max(xx, xc) + 0.075, JOG_Y[1])
+    layout.gate_poly(cell, xc, JOG_Y[0], JOIN_Y[1])
+    layout.poly(cell, min(xs, xc) - 0.075, JOIN_Y[0], max(xs, xc) + 0.075, JOIN_Y[1])
+
+    # crossed gate: p half down to a contact at mid height, li down to CKB
+    layout.gate_poly(cell, xx, CROSS_Y, prow.y1 + 0.13)
+    layout.poly_contact(cell, xx, CROSS_Y)
+    layout.li(cell, xx - 0.085, CKB_Y - 0.085, xx + 0.085, CROSS_Y + 0.085)
+    layout.mcon(cell, xx, CKB_Y)
 
 
 def widen(row, x, width, device, right=WIDE_REACH, left=WIDE_REACH):
