@@ -20,15 +20,15 @@ XMP7 MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave clocked inverter from M, on while CLK is high
 XMN8 N2 M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN9 S CKP N2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP8 P2 M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP9 S CKB P2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP8 P2 M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.50 l=0.15
+XMP9 S CKB P2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.50 l=0.15
 * slave keeper, on while CLK is low
 XMN10 S CKB N3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN11 N3 SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP10 S CKP P3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP11 P3 SB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN12 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP12 SB S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN12 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.62 l=0.15
+XMP12 SB S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
 * output
 XMN13 Q SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP13 Q SB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15

@@ -22,6 +22,8 @@ SLAVE = [("r1", 0.52), ("g1", 0.23), ("b8", 0.42), ("b9", 0.42), ("b10", 0.42), 
          ("b12", 0.23), ("b13", 0.31), ("b14", 0.34)]
 
 WIDTHS = {"clock": {"n": 0.42, "p": 0.64}, "latch": {"n": 0.42, "p": 0.42}}
+SB_DRIVE = {"n": 0.62, "p": 0.80}
+SLAVE_PULL_UP = 0.50
 
 # D's pad moves toward the rail column, clear of the master clock gate's pads
 D_PAD_SHIFT = 0.06
@@ -86,10 +88,22 @@ def master(cell, col):
 def slave(cell, col):
     """Clocked inverter from M, its keeper from SB and S's inverter, from the rail r1."""
     nrow, prow = rows(cell, col["r1"], col["b14"], WIDTHS["latch"])
-    full_gates(cell, nrow, prow, [col[key] for key in ("g1", "b11", "b13")])
-    for key in ("b8", "b10"):
+    full_gates(cell, nrow, prow, [col["b11"]])
+
+    # S's inverter drives the output gate from SB, widened as in the tg core
+    flop.widen(nrow, col["b13"], SB_DRIVE["n"], "scnmos")
+    flop.widen(prow, col["b13"], SB_DRIVE["p"], "scpmoshvt")
+    layout.gate_poly(cell, col["b13"], nrow.y0 - 0.13, prow.y1 + 0.13)
+    for key in ("g1", "b8", "b10"):
         nrow.device(col[key], "scnmos")
-        prow.device(col[key], "scpmoshvt")
+    prow.device(col["b10"], "scpmoshvt")
+    layout.gate_poly(cell, col["g1"], nrow.y0 - 0.13, prow.y1 + 0.13)
+
+    # the clocked inverter's series pfets pull S up, widened for Q's rise
+    low = P_HIGH - SLAVE_PULL_UP
+    prow.diffusion(col["g1"] - flop.WIDE_REACH, col["b8"] + flop.WIDE_REACH, y0=low)
+    for key in ("g1", "b8"):
+        prow.device(col[key], "scpmoshvt", y0=low)
     flop.clock_pair(cell, col["b10"], col["b9"], col["b8"], nrow, prow)
     for key in ("r1", "b12"):
         rail(cell, nrow, prow, col[key])
