@@ -9,6 +9,9 @@ CELLS = {
     "ux_dff_tg_1": ("8.280", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
     "ux_dff_hard_1": ("10.120", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
     "ux_sync2_1": ("19.320", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
+    "ux_dff_c2mos_1": ("8.280", {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}),
+    "ux_inv_1": ("1.380", {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}),
+    "ux_buf_2": ("1.840", {"A", "X", "VGND", "VNB", "VPB", "VPWR"}),
 }
 
 
@@ -29,7 +32,7 @@ def test_cell_builds_clean(tmp_path, name):
     assert set(re.findall(r"^\s*PIN (\S+)", text, re.MULTILINE)) == pins
 
 
-@pytest.mark.parametrize("name", ["ux_dff_tg_1", "ux_dff_hard_1"])
+@pytest.mark.parametrize("name", ["ux_dff_tg_1", "ux_dff_hard_1", "ux_dff_c2mos_1"])
 def test_flop_labels_its_inner_nodes(name):
     from uxsf.cells import GENERATORS
     cell = GENERATORS[name]()

@@ -11,7 +11,8 @@ from uxsf.layout.cuts import CutError, MissingMcon, audit, short_columns
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/cuts"
-CELLS = ("ux_dff_tg_1", "ux_dff_hard_1", "ux_sync2_1", "ux_clkbuf_4")
+CELLS = ("ux_dff_tg_1", "ux_dff_hard_1", "ux_sync2_1", "ux_dff_c2mos_1", "ux_clkbuf_4", "ux_inv_1",
+         "ux_buf_2")
 
 GDS = {name: layer.gds for name, layer in template.LAYERS.items()}
 GDS["boundary"] = cuts.BOUNDARY

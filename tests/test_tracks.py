@@ -10,9 +10,13 @@ EDGE = CASES / "edge.lef"
 KIT_LEF = kit_lef()
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
 CLKBUF = "sky130_fd_sc_hd__clkbuf_4"
+INV = "sky130_fd_sc_hd__inv_1"
+BUF = "sky130_fd_sc_hd__buf_2"
 
 OUR_PINS = [(cell, pin) for cell in ("ux_dff_tg_1", "ux_dff_hard_1", "ux_sync2_1")
-            for pin in ("CLK", "D", "Q")] + [("ux_clkbuf_4", "A"), ("ux_clkbuf_4", "X")]
+            for pin in ("CLK", "D", "Q")] + [("ux_clkbuf_4", "A"), ("ux_clkbuf_4", "X"),
+                                             ("ux_inv_1", "A"), ("ux_inv_1", "Y"),
+                                             ("ux_buf_2", "A"), ("ux_buf_2", "X")]
 
 
 # the kit's cells
@@ -35,6 +39,17 @@ def test_kit_dfxtp_1(pin, expected):
 ])
 def test_kit_clkbuf_4(pin, expected):
     assert tracks(KIT_LEF, CLKBUF, pin) == expected
+
+
+@pytest.mark.parametrize("macro, pin, expected", [
+    # both A pads lie between y = 0.985 and 1.355, which holds an mcon on 1.19 only
+    (INV, "A", [1.19]),
+    (INV, "Y", [0.51, 1.19, 1.87, 2.21]),
+    (BUF, "A", [1.19]),
+    (BUF, "X", [0.51, 1.19, 1.87, 2.21]),
+])
+def test_kit_inv_1_and_buf_2(macro, pin, expected):
+    assert tracks(KIT_LEF, macro, pin) == expected
 
 
 @pytest.mark.parametrize("cell, pin", OUR_PINS)

@@ -16,6 +16,8 @@ KIT = {
     "ux_dff_hard_1": "sky130_fd_sc_hd__dfxtp_1",
     "ux_sync2_1": "sky130_fd_sc_hd__dfxtp_1",
     "ux_clkbuf_4": "sky130_fd_sc_hd__clkbuf_4",
+    "ux_inv_1": "sky130_fd_sc_hd__inv_1",
+    "ux_buf_2": "sky130_fd_sc_hd__buf_2",
 }
 
 # sky130hd met1 tracks, um
