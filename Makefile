@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 # bash for pipefail, so a failing signoff is not hidden by tee
 SHELL := /bin/bash
 
-.PHONY: all cells charz lib block venv views test clean quicklook
+.PHONY: all cells charz charz-views lib block venv views test clean quicklook FORCE
 
 all: cells
 	$(MAKE) -j$(NPROC) lib
@@ -24,7 +24,6 @@ FLOPS := ux_sync2_1 ux_dff_hard_1 ux_dff_tg_1
 BUFFERS := ux_clkbuf_4
 FLOP_JOBS := delay pulse hold_rise hold_fall setup_rise setup_fall static
 BUFFER_JOBS := delay static
-CHARZ_SOURCES := $(wildcard uxsf/charz/*.py uxsf/spice/*.py)
 
 charz_results = \
     $(foreach cell,$(FLOPS),$(foreach corner,$(CORNERS),$(foreach job,$(FLOP_JOBS),\
@@ -35,16 +34,26 @@ charz_results = \
 build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/uxsyncflop.toml $* > /dev/null
 
-# the stem is CORNER/CELL/JOB
+# The stem is CORNER/CELL/JOB. Every job is looked at on each make, because the key of its
+# inputs decides, not the file times: the committed result in charz/ is copied in where
+# its key is the present one, and ngspice runs only where it is not. FRESH=1 runs them all.
+FRESH ?=
+
 .SECONDEXPANSION:
-build/charz/%.json: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice $(CHARZ_SOURCES)
-	$(PYTHON) -m uxsf.charz $(word 2,$(subst /, ,$*)) $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
+build/charz/%.json: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice FORCE
+	$(PYTHON) -m uxsf.charz $(word 2,$(subst /, ,$*)) $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*)) $(if $(FRESH),--fresh)
 
 charz: $(charz_results)
 
+# built results into charz/, each refused unless its key is the present one
+charz-views: charz
+	$(PYTHON) -m uxsf.charz.key commit $(charz_results)
+
+FORCE:
+
 # a literal % in a pattern rule's prerequisites would take the stem
 percent := %
-build/lib/uxsyncflop__%.lib: $$(filter build/charz/$$*/$$(percent),$$(charz_results)) uxsf/liberty.py uxsf/templates/uxsyncflop.lib.j2
+build/lib/uxsyncflop__%.lib: $$(filter build/charz/$$*/$$(percent),$$(charz_results)) FORCE
 	$(PYTHON) -m uxsf.liberty $*
 
 lib: $(charz_results) $(foreach corner,$(CORNERS),build/lib/uxsyncflop__$(corner).lib)
@@ -82,10 +91,11 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install -r requirements.txt
 	touch $@
 
-# the committed LEF and Liberty, compared by signoff with the rebuilt ones, and the
-# Verilog timing taken from the typical Liberty
+# the committed LEF, characterisation results and Liberty, compared by signoff with the
+# rebuilt ones, and the Verilog timing taken from the typical Liberty
 views: all
 	cp build/lef/*.lef lef/
+	$(PYTHON) -m uxsf.charz.key commit $(charz_results)
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m uxsf.specify

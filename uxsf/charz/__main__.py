@@ -2,8 +2,9 @@ import argparse
 import sys
 import time
 
-from . import CELLS, REFERENCE, CharzError, corners, result_path, write_result
+from . import CELLS, REFERENCE, CharzError, corners, read_result, result_path
 from ..spice import SimulationError
+from .key import COMMITTED, bring_up_to_date, present_key
 from .measure import MeasureError
 
 
@@ -24,6 +25,8 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("corner")
     parser.add_argument("job")
+    parser.add_argument("--fresh", action="store_true",
+                        help="run even where the committed result's key is the present one")
     args = parser.parse_args(argv)
     jobs = _jobs()
     try:
@@ -37,15 +40,27 @@ def main(argv=None):
         parser.error(f"unknown job {args.job}")
     out = result_path(args.corner, args.cell, args.job)
     folder = out.with_suffix("")
-    start = time.monotonic()
+    label = f"{args.cell} {args.corner} {args.job}"
+    wall = time.monotonic()
+    cpu = time.process_time()
     try:
-        result = jobs[args.job](cell, known[args.corner], folder)
+        present = present_key(cell, known[args.corner], args.job)
+        action, reasons = bring_up_to_date(
+            result_path(args.corner, args.cell, args.job, COMMITTED), out, present,
+            lambda: jobs[args.job](cell, known[args.corner], folder), args.fresh,
+            args.cell, args.corner, args.job)
     except (CharzError, SimulationError, MeasureError) as error:
-        print(f"error: {args.cell} {args.corner} {args.job}: {error}", file=sys.stderr)
+        print(f"error: {label}: {error}", file=sys.stderr)
         return 1
-    write_result(out, result)
-    print(f"{args.cell} {args.corner} {args.job}: {result['transients']} transients, "
-          f"{result['simulated_ns']:.0f} ns simulated, {time.monotonic() - start:.0f} s")
+    if action == "committed":
+        print(f"{label}: committed result, key {present.digest[:12]}")
+    elif action == "built":
+        print(f"{label}: built result, key {present.digest[:12]}, not yet committed")
+    else:
+        result = read_result(out)
+        print(f"{label}: {result['transients']} transients, {result['simulated_ns']:.0f} ns "
+              f"simulated, {time.monotonic() - wall:.0f} s, {time.process_time() - cpu:.0f} CPU s "
+              f"({', '.join(reasons)})")
     return 0
 
 

@@ -61,10 +61,54 @@ access points that it finds, `python -m uxsf.layout.cuts build/gds/CELL.gds` lis
 columns that hold fewer cuts than fit and rail sites without an mcon, and `make rails`
 extracts every cell and the kit's dfxtp_1 and clkbuf_4 with rc parasitics into
 `build/rails` and prints the resistance from VPWR and VGND to each drain and source.
-`make views` copies the rebuilt LEF into `lef/` and the rebuilt Liberty into `lib/`, and
-regenerates the specify blocks of `verilog/` from the typical Liberty. These are
-committed. Sign-off compares the committed views with the rebuilt ones, so run it after
-a layout or characterisation change and commit the result. `make clean` removes `build/`.
+`make views` copies the rebuilt LEF into `lef/`, the characterisation results into
+`charz/` and the rebuilt Liberty into `lib/`, and regenerates the specify blocks of
+`verilog/` from the typical Liberty. These are committed. Sign-off compares the
+committed views with the rebuilt ones, so run it after a layout or characterisation
+change and commit the result. `make clean` removes `build/`.
+
+## Characterisation results
+
+Every characterisation job (one table of one cell at one corner) has its result
+committed in `charz/CORNER/CELL/JOB.json`, the same file that the job writes to
+`build/charz`. Each result carries a key, the SHA-256 of the job's inputs, and the hash
+of each input on its own, so that the job line can say which one changed.
+
+| Input | What is hashed |
+|---|---|
+| netlist | `build/extracted/CELL.spice` as `signoff extract` wrote it, without its comment lines |
+| job | the job's name (`delay`, `setup_rise`, ...) |
+| corner | its name, process, vdd and temp |
+| grid | the input slews, the cell's loads and the constraint slews |
+| sources | every Python file under `uxsf/charz` and `uxsf/spice` |
+| models | `sky130.lib.spice` and every file that the corner's section loads through `.include` and `.lib` |
+| ngspice | the version line of the libngspice that the jobs load (`ngspice-45`) |
+| requirements | `requirements.txt` |
+
+`make` looks at every job. Where the committed key equals the present one, the committed
+result is copied to `build/charz` and ngspice does not run. Where it differs, or no
+result is committed, the job runs and writes its result with the new key. A committed
+result that is not JSON, or has no key, a key that is not a SHA-256 or a missing
+section, stops the build, with FRESH=1 too, rather than being run again.
+
+So CI re-runs only the jobs whose key changed, and a CI run on an unchanged library runs
+none. The Liberty is always written anew from `build/charz`, and the arcs check of
+`signoff run` re-simulates the Liberty against the netlist in every run. A job whose key
+matches is taken on trust from the commit. A result that a run has changed differs from
+the committed one, and the `[[rebuilt]]` entry of `signoff/uxsyncflop.toml` then fails.
+After a change to a cell, the characteriser, the models or ngspice, we run `make charz`,
+then `make charz-views` (or `make views`), which copies the built results into `charz/`
+after checking that each key is the present one, and commit `charz/`.
+
+`make charz FRESH=1` runs every job whatever its key. The jobs run one ngspice thread
+each with fixed options, so two fresh runs of the same inputs give byte-identical files,
+and a fresh run followed by `cmp` against `charz/` checks the committed results, for
+example:
+
+```
+make -j5 charz FRESH=1
+for f in build/charz/*/ux_*/*.json; do cmp $f ${f#build/}; done
+```
 
 ## Tools
 
@@ -117,6 +161,7 @@ The Makefile creates the venv with `python3`. Set `PYTHON3` to use another inter
 | uxsf/specify.py | specify blocks of the Verilog models, from the typical Liberty |
 | cells/ | CDL schematics, written by hand |
 | lef/ | committed LEF views |
+| charz/ | committed characterisation results with their keys, one file a job |
 | lib/ | committed Liberty, one file a corner |
 | verilog/ | committed Verilog models with specify blocks |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
