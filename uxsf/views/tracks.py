@@ -14,6 +14,7 @@ COMMAND = "python -m uxsf.views.tracks"
 KIT = {
     "ux_dff_tg_1": "sky130_fd_sc_hd__dfxtp_1",
     "ux_dff_hard_1": "sky130_fd_sc_hd__dfxtp_1",
+    "ux_dff_c2mos_1": "sky130_fd_sc_hd__dfxtp_1",
     "ux_sync2_1": "sky130_fd_sc_hd__dfxtp_1",
     "ux_clkbuf_4": "sky130_fd_sc_hd__clkbuf_4",
     "ux_inv_1": "sky130_fd_sc_hd__inv_1",
