@@ -50,6 +50,7 @@ M_PAD_Y = 1.30
 # A data pad sits 0.34 from its output column and 0.21 (poly) from the rail's clock pads,
 # so it moves 0.11 off its gate toward the rail, and keeps between the bars in y.
 DATA_SHIFT = 0.11
+OUT_PAD_SHIFT = 0.08
 DATA_PAD_Y = 1.36
 D_PAD_Y = 1.40
 
@@ -135,14 +136,17 @@ def clock_rail(cell, nrow, prow, x, gates, low_tap, high_tap, wide=False, p_bar=
 def output_strip(cell, col):
     nrow, prow = rows(cell, col["q"], col["r_out"], WIDTHS["output"])
     full_gate(cell, nrow, prow, col["g_out"])
-    # rail cuts kept to the latch widths, clear of the gate pad's li
-    flop.rail_column(cell, col["r_out"], [WIDTHS["latch"], WIDTHS["output"]], over=min)
+    flop.rail_column(cell, col["r_out"], [WIDTHS["output"]])
     flop.signal_column(cell, nrow, prow, col["q"])
     # Q's li widened toward the edge, away from the gate's pad
     x = col["q"]
     layout.li(cell, x - 0.165, (nrow.y0 + nrow.y1) / 2, x + 0.085, (prow.y0 + prow.y1) / 2)
     layout.pin(cell, "Q", x, flop.MID_Y, "output")
-    layout.poly_contact(cell, col["g_out"], OUT_GATE_Y)
+    # The pad moves toward the rail column and its li runs along x into SB's li, so that
+    # it keeps li space from Q's column and lets the rail column hold every cut.
+    pad = round(col["g_out"] + OUT_PAD_SHIFT, 3)
+    flop.fill_to_pad(cell, col["g_out"], pad, OUT_GATE_Y)
+    layout.poly_contact(cell, pad, OUT_GATE_Y, li_along="x", poly_along="y")
 
 
 def inverter_strip(cell, col):
