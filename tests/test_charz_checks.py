@@ -233,7 +233,10 @@ def flop_nodes(clock, data, out):
             "ckp": clock, "ckb": 1 - clock}
 
 
-LEAK_STATES = [("ux_clkbuf_4", "!A"), ("ux_clkbuf_4", "A")] + [
+# the buffers' outputs, by cell
+OUTPUTS = {"ux_clkbuf_4": "X", "ux_buf_2": "X", "ux_inv_1": "Y"}
+
+LEAK_STATES = [(cell, when) for cell in OUTPUTS for when in ("!A", "A")] + [
     ("ux_dff_tg_1", "&".join(name if level else f"!{name}" for name, level in
                              zip(("CLK", "D", "Q"), levels)))
     for levels in product((0, 1), repeat=3)]
@@ -242,8 +245,7 @@ LEAK_STATES = [("ux_clkbuf_4", "!A"), ("ux_clkbuf_4", "A")] + [
 @pytest.fixture(scope="module")
 def leakage_run(tmp_path_factory):
     """Every state as its own copy, solved by one operating point."""
-    lines = header("leakage of every state by an operating point", "ux_clkbuf_4",
-                   "ux_dff_tg_1")
+    lines = header("leakage of every state by an operating point", *OUTPUTS, "ux_dff_tg_1")
     nodesets = []
     for index, (cell, when) in enumerate(LEAK_STATES):
         levels = {word.lstrip("!"): int(not word.startswith("!")) for word in when.split("&")}
@@ -254,8 +256,8 @@ def leakage_run(tmp_path_factory):
             if pin in ("A", "CLK", "D"):
                 lines.append(f"v{pin.lower()}{index} {pin.lower()}{index} 0 {level * VDD:g}")
             nodes[pin] = f"{pin.lower()}{index}"
-        if cell == "ux_clkbuf_4":
-            nodes["X"] = f"x{index}"
+        if cell in OUTPUTS:
+            nodes[OUTPUTS[cell]] = f"x{index}"
         else:
             held = flop_nodes(levels["CLK"], levels["D"], levels["Q"])
             nodesets += [f"v(x{index}.{node})={level * VDD:g}" for node, level in held.items()]
@@ -299,24 +301,26 @@ def capacitance_run(tmp_path_factory):
     delivers, which is what the static job measures.
     """
     lines = header("input capacitance by ac sweeps over the swing", "ux_clkbuf_4",
-                   "ux_dff_tg_1")
+                   "ux_inv_1", "ux_dff_tg_1")
     lines += [f"vdd vdd 0 {VDD:g}",
               "va a 0 dc 0 ac 1",
-              instance("buf", "ux_clkbuf_4", {"A": "a", "X": "x"}, "vdd")]
+              instance("buf", "ux_clkbuf_4", {"A": "a", "X": "x"}, "vdd"),
+              "vai ai 0 dc 0 ac 1",
+              instance("inv", "ux_inv_1", {"A": "ai", "Y": "yi"}, "vdd")]
     for clock in (0, 1):
         lines += [f"vd{clock} d{clock} 0 dc 0 ac 1", f"vclk{clock} clk{clock} 0 {clock * VDD:g}",
                   instance(f"flop{clock}", "ux_dff_tg_1",
                            {"CLK": f"clk{clock}", "D": f"d{clock}", "Q": f"q{clock}"}, "vdd")]
     lines += [".control", "foreach level " + " ".join(f"{level:g}" for level in SWEEP)]
-    for source in ("va", "vd0", "vd1"):
+    for source in ("va", "vai", "vd0", "vd1"):
         lines.append(f"  alter {source} dc = $level")
     lines.append("  ac lin 1 1e6 1e6")
-    for source in ("va", "vd0", "vd1"):
+    for source in ("va", "vai", "vd0", "vd1"):
         lines.append(f"  let c{source} = -imag(i({source})) / (2 * pi * 1e6)")
-    lines += ["  print cva cvd0 cvd1", "end", ".endc"]
+    lines += ["  print cva cvai cvd0 cvd1", "end", ".endc"]
     values = ngspice(tmp_path_factory.mktemp("capacitance"), lines)
     found = {}
-    for name in ("cva", "cvd0", "cvd1"):
+    for name in ("cva", "cvai", "cvd0", "cvd1"):
         series = np.array(values[name])
         assert len(series) == len(SWEEP)
         found[name] = np.trapezoid(series, SWEEP) / VDD / PICO
@@ -324,6 +328,7 @@ def capacitance_run(tmp_path_factory):
 
 
 @pytest.mark.parametrize("cell, pin, sweep", [("ux_clkbuf_4", "A", "cva"),
+                                               ("ux_inv_1", "A", "cvai"),
                                                ("ux_dff_tg_1", "D", "cvd0")])
 def test_pin_capacitance_matches_an_ac_sweep(capacitance_run, cell, pin, sweep):
     ours = result(cell, "static")["capacitance"][pin]

@@ -2,7 +2,7 @@ import pytest
 
 from uxsf.charz import CELLS, CharzError, corners, geometric, latch_levels
 from uxsf.charz.deck import Ramp, full_ramp
-from uxsf.charz.delay import FIRST_WINDOW, NS, QUIET, flop_plan, output_window
+from uxsf.charz.delay import FIRST_WINDOW, NS, QUIET, buffer_plan, flop_plan, output_window
 from uxsf.charz.static import capacitance_copies, leakage_cases
 
 
@@ -73,6 +73,15 @@ def test_flop_plan_moves_the_output_at_the_last_stage(stages):
     assert plan.now == pytest.approx(windows["clk_fall"][1], rel=1e-6, abs=0)
 
 
+@pytest.mark.parametrize("inverting, first", [(False, "q_rise"), (True, "q_fall")])
+def test_buffer_plan_names_windows_by_the_output_edge(inverting, first):
+    # A rises first in either case, so an inverter's first window is Y's fall
+    plan = buffer_plan(0.1 * NS, 2 * NS, inverting)
+    assert len(plan.edges["a"]) == 2
+    assert [event for event, _, _ in plan.windows][0] == first
+    assert {event for event, _, _ in plan.windows} == {"q_rise", "q_fall"}
+
+
 # static cases
 
 def test_leakage_states_of_a_flop():
@@ -109,4 +118,17 @@ def test_latch_levels_of_a_synchroniser():
 def test_capacitance_cases_cover_each_side_state():
     cases = [(pin, side) for pin, side, _ in capacitance_copies(CELLS["ux_dff_hard_1"])]
     assert cases == [("CLK", "D=0"), ("CLK", "D=1"), ("D", "CLK=0"), ("D", "CLK=1")]
-    assert [pin for pin, _, _ in capacitance_copies(CELLS["ux_clkbuf_4"])] == ["A"]
+    for name in ("ux_clkbuf_4", "ux_buf_2", "ux_inv_1"):
+        assert [pin for pin, _, _ in capacitance_copies(CELLS[name])] == ["A"]
+
+
+@pytest.mark.parametrize("name, output", [("ux_clkbuf_4", "X"), ("ux_buf_2", "X"),
+                                          ("ux_inv_1", "Y")])
+def test_leakage_states_of_a_buffer(name, output):
+    cell = CELLS[name]
+    assert cell.kind == "buffer" and cell.output == output
+    cases = leakage_cases(cell)
+    assert [case.when for case in cases] == ["!A", "A"]
+    for case in cases:
+        level = case.inputs["A"]
+        assert case.out == (1 - level if cell.inverting else level)

@@ -67,7 +67,7 @@ def test_opensta_reads_it_without_warning(lib_path, tmp_path):
 def test_yosys_reads_it(lib_path):
     result = run(["yosys", "-p", f"read_liberty -lib {lib_path}"])
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "Imported 4 cell types" in result.stdout
+    assert f"Imported {len(CELLS)} cell types" in result.stdout
 
 
 def test_header_names_the_command_and_sources(lib_path):
@@ -130,12 +130,22 @@ def test_setup_pairs_rise_and_fall_results(lib):
         assert written == pytest.approx(np.array(case("ux_dff_hard_1", f"setup_{sense}")["table"]["values"]))
 
 
-def test_buffer_is_combinational(lib):
-    output = pin_group(cell_group(lib, "ux_clkbuf_4"), "X")
-    assert output["function"] == "A"
+@pytest.mark.parametrize("name, pin, function, sense", [
+    ("ux_clkbuf_4", "X", "A", "positive_unate"),
+    ("ux_buf_2", "X", "A", "positive_unate"),
+    ("ux_inv_1", "Y", "!A", "negative_unate"),
+])
+def test_buffer_is_combinational(lib, name, pin, function, sense):
+    output = pin_group(cell_group(lib, name), pin)
+    assert output["function"] == function
     timing = output.get_groups("timing")[0]
+    assert timing["related_pin"] == "A"
     assert timing["timing_type"] == "combinational"
-    assert timing["timing_sense"] == "positive_unate"
+    assert timing["timing_sense"] == sense
+    arc = case(name, "delay")["arc"]
+    assert output["max_capacitance"] == pytest.approx(arc["index_2"][-1])
+    written = timing.get_group("cell_fall").get_array("values")
+    assert written == pytest.approx(np.array(arc["cell_fall"]), rel=1e-6)
 
 
 def test_synchroniser_states_every_stage(lib):
@@ -248,6 +258,12 @@ def test_specify_picks_the_stated_entries(lib_path, models):
     buffer = (models / "ux_clkbuf_4.v").read_text()
     rise = case("ux_clkbuf_4", "delay")["arc"]["cell_rise"][2][2]
     assert f"(A => X) = ({rise:.7g}, " in buffer
+
+    # the inverter's path has negative polarity, and its delays stay the output's edges
+    inverter = (models / "ux_inv_1.v").read_text()
+    arc = case("ux_inv_1", "delay")["arc"]
+    rise, fall = arc["cell_rise"][2][2], arc["cell_fall"][2][2]
+    assert f"(A -=> Y) = ({rise:.7g}, {fall:.7g});" in inverter
 
 
 def test_specify_uses_setup_and_hold_when_neither_is_negative(tmp_path, models):

@@ -218,8 +218,9 @@ def cell_view(cell, results, area):
 
     if cell.kind == "buffer":
         states = []
-        function = cell.inputs[0]
-        timing_type, timing_sense = "combinational", "positive_unate"
+        function = f"!{cell.inputs[0]}" if cell.inverting else cell.inputs[0]
+        timing_type = "combinational"
+        timing_sense = "negative_unate" if cell.inverting else "positive_unate"
     else:
         # one ff group per stage, so that no tool takes a synchroniser for one flop
         names = [f"IQ{stage + 1}" for stage in range(cell.stages)] if cell.stages > 1 else ["IQ"]

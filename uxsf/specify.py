@@ -155,7 +155,9 @@ def flop_block(cell, cell_group, where):
 def buffer_block(cell, cell_group, where):
     source = cell.inputs[0]
     rise, fall, note = path_delay(cell_group, source, cell.output, "combinational", where)
-    return [f"// {note}", f"({source} => {cell.output}) = ({fmt(rise)}, {fmt(fall)});"]
+    # the rise and fall delays are the output's edges in both senses, as in the kit's models
+    arrow = "-=>" if cell.inverting else "=>"
+    return [f"// {note}", f"({source} {arrow} {cell.output}) = ({fmt(rise)}, {fmt(fall)});"]
 
 
 def block(cell, library, where):

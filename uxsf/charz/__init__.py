@@ -46,6 +46,7 @@ def geometric(first, last, count):
 # input slew in ns (20% to 80%) and output load in pF, the series of sky130_fd_sc_hd
 SLEWS = geometric(0.01, 1.5, 7)
 LOADS_DRIVE_1 = geometric(0.0005, 0.1620583, 7)
+LOADS_DRIVE_2 = geometric(0.0005, 0.315867, 7)
 LOADS_DRIVE_4 = geometric(0.0005, 0.5172828, 7)
 CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]
 
@@ -63,6 +64,7 @@ class Cell:
     probe: str = ""             # stage 1's output, where a synchroniser's constraints are taken
     latches: tuple = field(default=())      # master, its inverse, slave, its inverse; a stage each
     centres: tuple = field(default=())      # (job, coefficients) in place of constraint.CENTRES
+    inverting: bool = False     # a buffer whose output falls when its input rises
 
 
 CELLS = {
@@ -76,6 +78,8 @@ CELLS = {
                        clock="CLK", data="D", stages=2, probe="q1",
                        latches=(("mb1", "m1", "sb1", "s1"), ("m2", "mb2", "s2", "sb2"))),
     "ux_clkbuf_4": Cell("ux_clkbuf_4", "buffer", ("A",), "X", tuple(LOADS_DRIVE_4)),
+    "ux_inv_1": Cell("ux_inv_1", "buffer", ("A",), "Y", tuple(LOADS_DRIVE_1), inverting=True),
+    "ux_buf_2": Cell("ux_buf_2", "buffer", ("A",), "X", tuple(LOADS_DRIVE_2)),
 }
 
 # Kit cells characterised only to set our figures against the kit's own Liberty. They are

@@ -67,10 +67,12 @@ def flop_plan(stages, ramp, window):
     return plan
 
 
-def buffer_plan(ramp, window):
+def buffer_plan(ramp, window, inverting=False):
+    """A rises, then falls. The windows are named by the output's edge."""
     plan = Plan()
-    plan.edge("a", window, "q_rise")
-    plan.edge("a", window, "q_fall")
+    senses = ("fall", "rise") if inverting else ("rise", "fall")
+    for sense in senses:
+        plan.edge("a", window, f"q_{sense}")
     return plan
 
 
@@ -115,7 +117,7 @@ class DelayJob:
     def plan(self, slew, window):
         ramp = full_ramp(slew * NS)
         if self.cell.kind == "buffer":
-            return buffer_plan(ramp, window)
+            return buffer_plan(ramp, window, self.cell.inverting)
         return flop_plan(self.cell.stages, ramp, window)
 
     def run(self):
@@ -175,10 +177,17 @@ class DelayJob:
 
             for sense, rising in (("rise", True), ("fall", False)):
                 start, stop = windows[f"q_{sense}"]
-                t_in = crossing(time, source, vdd / 2, True if self.cell.kind != "buffer"
-                                else rising, start, stop)
-                t_out = crossing(time, out, vdd / 2, rising, t_in, stop)
-                slew, _ = transition(time, out, vdd, rising, t_in, stop)
+                if self.cell.kind == "buffer":
+                    input_rises = rising != self.cell.inverting
+                else:
+                    input_rises = True
+                t_in = crossing(time, source, vdd / 2, input_rises, start, stop)
+                # On a slow ramp into a light load, ux_inv_1's Y passes 80% of its fall
+                # before A reaches 50%, so a buffer's output is searched from the start
+                # of its window, where the input ramp begins.
+                after = start if self.cell.kind == "buffer" else t_in
+                t_out = crossing(time, out, vdd / 2, rising, after, stop)
+                slew, _ = transition(time, out, vdd, rising, after, stop)
                 row[f"cell_{sense}"].append((t_out - t_in) / NS)
                 row[f"{sense}_transition"].append(slew / NS)
                 used = energy(f"q_{sense}")

@@ -63,7 +63,8 @@ def leakage_cases(cell):
     """
     if cell.kind == "buffer":
         (pin,) = cell.inputs
-        return [Case(f"l{level}", pin if level else f"!{pin}", {pin: level}, {}, level)
+        return [Case(f"l{level}", pin if level else f"!{pin}", {pin: level}, {},
+                     1 - level if cell.inverting else level)
                 for level in (0, 1)]
     cases = []
     for clock, data, out in product((0, 1), repeat=3):
