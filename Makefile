@@ -20,8 +20,8 @@ cells: $(VENV)/.installed
 # characterisation, one job a table, cell and corner, listed longest first so that
 # make -j starts the synchroniser's jobs before the others
 CORNERS := ss_100C_1v60 tt_025C_1v80
-FLOPS := ux_sync2_1 ux_dff_hard_1 ux_dff_tg_1
-BUFFERS := ux_clkbuf_4
+FLOPS := ux_sync2_1 ux_dff_hard_1 ux_dff_tg_1 ux_dff_c2mos_1
+BUFFERS := ux_clkbuf_4 ux_buf_2 ux_inv_1
 FLOP_JOBS := delay pulse hold_rise hold_fall setup_rise setup_fall static
 BUFFER_JOBS := delay static
 
@@ -117,7 +117,8 @@ clean:
 
 # rise and fall balance and tau of the built cells, through signoff's own runs of the
 # metastability benches at both corners
-META_BENCHES := meta_ux_dff_tg_1 meta_ux_dff_hard_1 meta_ux_sync2_1 meta_hd_dfxtp_1 meta_ux_clkbuf_4
+META_BENCHES := meta_ux_dff_tg_1 meta_ux_dff_c2mos_1 meta_ux_dff_hard_1 meta_ux_sync2_1 meta_hd_dfxtp_1 \
+    meta_ux_clkbuf_4
 quicklook: cells
 	for bench in $(META_BENCHES); do \
 	    signoff sim signoff/uxsyncflop.toml $$bench || exit 1; \

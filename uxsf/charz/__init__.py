@@ -74,6 +74,9 @@ CELLS = {
                         clock="CLK", data="D", latches=(("mb", "m", "sb", "s"),)),
     "ux_dff_hard_1": Cell("ux_dff_hard_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
                           clock="CLK", data="D", latches=(("mb", "m", "sb", "s"),)),
+    # D drives the master's clocked inverter, so M is inverted D and the nodes read as above
+    "ux_dff_c2mos_1": Cell("ux_dff_c2mos_1", "flop", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
+                           clock="CLK", data="D", latches=(("mb", "m", "sb", "s"),)),
     "ux_sync2_1": Cell("ux_sync2_1", "sync", ("CLK", "D"), "Q", tuple(LOADS_DRIVE_1),
                        clock="CLK", data="D", stages=2, probe="q1",
                        latches=(("mb1", "m1", "sb1", "s1"), ("m2", "mb2", "s2", "sb2"))),
