@@ -1,7 +1,7 @@
 // Gray-code pointer crossing from wclk into rclk. A 4-bit binary counter in wclk
-// advances on winc, and its Gray code is registered so that exactly one bit changes
-// per step. Each Gray bit crosses into rclk through its own two-stage synchroniser,
-// and the synchronised code is converted back to binary and registered in rclk.
+// advances on winc, registered first, and its Gray code is registered so that exactly one
+// bit changes per step. Each Gray bit crosses into rclk through its own two-stage
+// synchroniser, and the synchronised code is converted back to binary and registered in rclk.
 
 module gray_ptr (
     input        wclk,
@@ -18,16 +18,28 @@ module gray_ptr (
     ux_clkbuf_4 wclk_drv (.A(wclk), .X(wclk_buf));
     ux_clkbuf_4 rclk_drv (.A(rclk), .X(rclk_buf));
 
-    // write pointer, kit flops with reset
-    reg [3:0] count;
+    // winc registered on wclk
+    wire winc_q;
+
+    ux_dff_c2mos_1 winc_reg (.CLK(wclk_buf), .D(winc), .Q(winc_q));
+
+    // write pointer, kit flops with reset; bit 0 toggles through our inverter
+    reg  [3:0] count;
+    wire       count0_n;
+
+    ux_inv_1 count0_inv (.A(count[0]), .Y(count0_n));
 
     always @(posedge wclk_buf or negedge wrst_n)
         if (!wrst_n)
             count <= 4'd0;
-        else if (winc)
-            count <= count + 4'd1;
+        else if (winc_q)
+            count <= {count[3:1] + {2'd0, count[0]}, count0_n};
 
-    assign wbin = count;
+    // output drivers
+    ux_buf_2 wbin_drv0 (.A(count[0]), .X(wbin[0]));
+    ux_buf_2 wbin_drv1 (.A(count[1]), .X(wbin[1]));
+    ux_buf_2 wbin_drv2 (.A(count[2]), .X(wbin[2]));
+    ux_buf_2 wbin_drv3 (.A(count[3]), .X(wbin[3]));
 
     // Gray register
     wire [3:0] gray_d = count ^ (count >> 1);
