@@ -47,6 +47,8 @@ def geometric(first, last, count):
 SLEWS = geometric(0.01, 1.5, 7)
 LOADS_DRIVE_1 = geometric(0.0005, 0.1620583, 7)
 LOADS_DRIVE_2 = geometric(0.0005, 0.315867, 7)
+# the kit's inv_1 series, so that ux_inv_1's entries are the kit inverter's
+LOADS_INV_1 = geometric(0.0005, 0.1812843, 7)
 LOADS_DRIVE_4 = geometric(0.0005, 0.5172828, 7)
 CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]
 
@@ -81,7 +83,7 @@ CELLS = {
                        clock="CLK", data="D", stages=2, probe="q1",
                        latches=(("mb1", "m1", "sb1", "s1"), ("m2", "mb2", "s2", "sb2"))),
     "ux_clkbuf_4": Cell("ux_clkbuf_4", "buffer", ("A",), "X", tuple(LOADS_DRIVE_4)),
-    "ux_inv_1": Cell("ux_inv_1", "buffer", ("A",), "Y", tuple(LOADS_DRIVE_1), inverting=True),
+    "ux_inv_1": Cell("ux_inv_1", "buffer", ("A",), "Y", tuple(LOADS_INV_1), inverting=True),
     "ux_buf_2": Cell("ux_buf_2", "buffer", ("A",), "X", tuple(LOADS_DRIVE_2)),
 }
 
@@ -101,6 +103,10 @@ REFERENCE = {
                                      # corners, which they miss by up to 0.12 ns.
                                      centres=(("hold_rise", (-0.001, 0.062, -0.088, 0.002,
                                                              -0.124)),)),
+    "sky130_fd_sc_hd__inv_1": Cell("sky130_fd_sc_hd__inv_1", "buffer", ("A",), "Y",
+                                   tuple(LOADS_INV_1), inverting=True),
+    "sky130_fd_sc_hd__buf_2": Cell("sky130_fd_sc_hd__buf_2", "buffer", ("A",), "X",
+                                   tuple(LOADS_DRIVE_2)),
 }
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
