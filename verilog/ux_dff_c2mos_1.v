@@ -15,16 +15,16 @@ module ux_dff_c2mos_1 (
 
     specify
         // cell_rise and cell_fall at CLK slew 0.0531329 ns and load 0.0034346 pF, entry [2][2]
-        (posedge CLK => (Q +: D)) = (0.3291236, 0.3448761);
+        (posedge CLK => (Q +: D)) = (0.4123846, 0.4014086);
 
         // setup_rising and hold_rising, the larger of rise_constraint and fall_constraint
         // at CLK slew 0.5 ns and D slew 0.5 ns, entry [1][1]
         // $setup and $hold take no negative limit, so both go in one $setuphold
-        $setuphold(posedge CLK, D, 0.233, -0.061);
+        $setuphold(posedge CLK, D, 0.326, -0.052);
 
         // min_pulse_width, rise_constraint high and fall_constraint low, at CLK slew 0.5 ns, entry [1]
-        $width(posedge CLK, 0.312);
-        $width(negedge CLK, 0.511);
+        $width(posedge CLK, 0.314);
+        $width(negedge CLK, 0.58);
     endspecify
 endmodule
 `endcelldefine

@@ -13,8 +13,8 @@ module ux_inv_1 (
     not (Y, A);
 
     specify
-        // cell_rise and cell_fall at A slew 0.0531329 ns and load 0.0034346 pF, entry [2][2]
-        (A -=> Y) = (0.05762098, 0.05296395);
+        // cell_rise and cell_fall at A slew 0.0531329 ns and load 0.0035653 pF, entry [2][2]
+        (A -=> Y) = (0.05831748, 0.05366616);
     endspecify
 endmodule
 `endcelldefine
