@@ -17,8 +17,9 @@ RAILS = ("VPWR", "VGND")
 
 # every cell of ours and the kit's of the same function, extracted rc beside the C-only
 # netlists of build/extracted
-CELLS = ("ux_dff_tg_1", "ux_dff_hard_1", "ux_sync2_1", "sky130_fd_sc_hd__dfxtp_1", "ux_clkbuf_4",
-         "sky130_fd_sc_hd__clkbuf_4")
+CELLS = ("ux_dff_tg_1", "ux_dff_hard_1", "ux_dff_c2mos_1", "ux_sync2_1", "sky130_fd_sc_hd__dfxtp_1",
+         "ux_clkbuf_4", "sky130_fd_sc_hd__clkbuf_4", "ux_inv_1", "sky130_fd_sc_hd__inv_1", "ux_buf_2",
+         "sky130_fd_sc_hd__buf_2")
 KIT = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
 RUN = "build/rails"
 CONFIG = f"{RUN}/rc.toml"

@@ -11,12 +11,12 @@ Magic in batch, streamed to GDS and signed off by `signoff`.
 | ux_clkbuf_4 | X = A, balanced clock buffer, drive 4 | built |
 | ux_dff_hard_1 | Q <= D, hardened slave loop | built |
 | ux_sync2_1 | Q <= D two edges later | built |
-| ux_dff_c2mos_1 | Q <= D, C2MOS master-slave | planned |
+| ux_dff_c2mos_1 | Q <= D, C2MOS master-slave | built |
 | ux_dff_hard_2 | Q <= D, hardened, drive 2 | planned |
 | ux_sync3_1 | Q <= D three edges later | planned |
 | ux_syncr2_1 | two-stage synchroniser with asynchronous RESET_B | planned |
-| ux_inv_1 | Y = !A | planned |
-| ux_buf_2 | X = A, drive 2 | planned |
+| ux_inv_1 | Y = !A | built |
+| ux_buf_2 | X = A, drive 2 | built |
 
 Every flop captures on the rising edge of CLK. Pin names follow sky130_fd_sc_hd.
 
