@@ -124,22 +124,33 @@ quicklook: cells
 	    signoff sim signoff/uxsyncflop.toml $$bench || exit 1; \
 	done
 
-# The kit's sky130_fd_sc_hd__dfxtp_1 through our characterisation, set against the kit's
-# own Liberty. It is left out of all and test for CI time.
-REFERENCE_CELL := sky130_fd_sc_hd__dfxtp_1
-REFERENCE_JOBS := delay setup_rise setup_fall hold_rise hold_fall
-reference_results := $(foreach corner,$(CORNERS),$(foreach job,$(REFERENCE_JOBS),\
-    build/charz/$(corner)/$(REFERENCE_CELL)/$(job).json))
+# The kit's dfxtp_1, inv_1 and buf_2 through our characterisation, set against the kit's
+# own Liberty. They are left out of all and test for CI time.
+REFERENCE_FLOPS := sky130_fd_sc_hd__dfxtp_1
+REFERENCE_BUFFERS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2
+REFERENCE_FLOP_JOBS := delay static setup_rise setup_fall hold_rise hold_fall
+REFERENCE_BUFFER_JOBS := delay static
+reference_results := \
+    $(foreach cell,$(REFERENCE_FLOPS),$(foreach corner,$(CORNERS),\
+        $(foreach job,$(REFERENCE_FLOP_JOBS),build/charz/$(corner)/$(cell)/$(job).json))) \
+    $(foreach cell,$(REFERENCE_BUFFERS),$(foreach corner,$(CORNERS),\
+        $(foreach job,$(REFERENCE_BUFFER_JOBS),build/charz/$(corner)/$(cell)/$(job).json)))
+REFERENCE_DOCS := $(patsubst sky130_fd_sc_hd__%,doc/reference_%.rst,\
+    $(REFERENCE_FLOPS) $(REFERENCE_BUFFERS))
 
-.PHONY: reference
+.PHONY: reference reference-docs
 reference: $(VENV)/.installed
-	$(MAKE) -j$(NPROC) doc/reference_dfxtp_1.rst
+	$(MAKE) -j$(NPROC) reference-docs
 
-# signoff takes the kit's own layout, so there is no GDS of ours behind it
-build/extracted/$(REFERENCE_CELL).spice:
-	signoff extract signoff/uxsyncflop.toml $(REFERENCE_CELL) > /dev/null
+reference-docs: $(REFERENCE_DOCS)
 
-doc/reference_dfxtp_1.rst: $(reference_results) uxsf/views/reference.py
+# signoff takes the kit's own layout, so there is no GDS of ours behind these
+reference_netlists := $(foreach cell,$(REFERENCE_FLOPS) $(REFERENCE_BUFFERS),\
+    build/extracted/$(cell).spice)
+$(reference_netlists): build/extracted/%.spice:
+	signoff extract signoff/uxsyncflop.toml $* -j 1 > /dev/null
+
+$(REFERENCE_DOCS) &: $(reference_results) uxsf/views/reference.py
 	$(PYTHON) -m uxsf.views.reference
 
 # VPWR and VGND resistance to every drain and source, on rc extractions of our cells

@@ -168,11 +168,11 @@ rows are taken over the absolute differences of every entry of the table.
      - -32.1
      - -9.6
    * - hold, D fall
-     - CLK 0.01 ns, D 1.5 ns (median of 9)
-     - -505.0
-     - -517.8
-     - +12.8
-     - +2.5
+     - CLK 0.01 ns, D 0.01 ns (median of 9)
+     - -35.0
+     - -46.8
+     - +11.8
+     - +25.3
 
 ss_100C_1v60
 ------------

@@ -163,3 +163,57 @@ def test_command_fails_without_writing(tmp_path, capsys):
                            "--out", str(out)]) == 1
     assert "no kit Liberty" in capsys.readouterr().err
     assert not out.exists()
+
+
+# the kit's inverter, whose document adds energy and capacitance
+
+INVERTER = "sky130_fd_sc_hd__inv_1"
+
+
+def test_inverter_picks_in_both_orders(tmp_path):
+    kit_tree(tmp_path)
+    rows = table_rows(reference.build((CORNER,), CASES / "charz", tmp_path, INVERTER))
+    # ours minus the kit's is +3, -8, +1, -2 ps in cell_rise and the opposite in cell_fall
+    assert ["delay rise", "0.01 ns, 3.57 fF (greatest of 4)", "31.0", "39.0", "-8.0",
+            "-20.5"] in rows
+    assert ["delay rise", "0.5 ns, 3.57 fF (median of 4)", "98.0", "100.0", "-2.0",
+            "-2.0"] in rows
+    assert ["delay fall", "0.01 ns, 3.57 fF (greatest of 4)", "33.0", "25.0", "+8.0",
+            "+32.0"] in rows
+    assert ["delay fall", "0.5 ns, 3.57 fF (median of 4)", "62.0", "60.0", "+2.0",
+            "+3.3"] in rows
+    assert ["energy rise plus fall", "0.01 ns, 3.57 fF", "6.80", "6.30", "+0.50",
+            "+7.9"] in rows
+    assert ["A capacitance fall", "one value", "2.42", "2.21", "+0.21", "+9.3"] in rows
+    assert not any(row[0].startswith("energy") and "greatest" in row[1] for row in rows)
+
+
+def test_inverter_without_its_rise_power(tmp_path):
+    text = SMALL.replace('rise_power ("power_outputs_1")', 'rise_energy ("power_outputs_1")')
+    with pytest.raises(ComparisonError, match="Y internal_power rise_power: 0 tables"):
+        reference.read_kit(kit_tree(tmp_path, text), INVERTER)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("fall_capacitance : 0.0022140000", "fall_capacitance : 0.00221x", "is not a number"),
+    ('"-0.0021000000, -0.0072000000"', '"-0.0021000000; -0.0072000000"',
+     "not a list of numbers"),
+])
+def test_garbled_inverter_liberty(tmp_path, old, new, match):
+    with pytest.raises(ComparisonError, match=match):
+        reference.read_kit(kit_tree(tmp_path, replaced(old, new)), INVERTER)
+
+
+def test_garbled_inverter_capacitance(tmp_path):
+    charz = charz_tree(tmp_path)
+    path = charz / CORNER / INVERTER / "static.json"
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(ComparisonError, match="static.json is not JSON"):
+        reference.read_ours(CORNER, charz, INVERTER)
+
+
+def test_pairs_fail_on_a_cell_missing_from_our_liberty(tmp_path, capsys):
+    kit_tree(tmp_path)
+    assert reference.main(["--pairs", "--liberty", str(CASES / "small.lib"), "--pdk-root",
+                           str(tmp_path), "--charz", str(CASES / "charz")]) == 1
+    assert "has no cell ux_inv_1" in capsys.readouterr().err

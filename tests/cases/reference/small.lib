@@ -1,6 +1,12 @@
 library ("small_tt_025C_1v80") {
     time_unit : "1ns";
     capacitive_load_unit (1.0000000000,"pf");
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
     lu_table_template ("constraint_2_0_1") {
         variable_1 : "related_pin_transition";
         index_1("1, 2");
@@ -117,6 +123,63 @@ library ("small_tt_025C_1v80") {
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__inv_1") {
+        area : 3.7536000000;
+        pin ("A") {
+            capacitance : 0.0023020000;
+            direction : "input";
+            fall_capacitance : 0.0022140000;
+            rise_capacitance : 0.0023900000;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.5000000000");
+                    index_2("0.0005000000, 0.0035653300");
+                    values("-0.0020000000, -0.0067000000", \
+                        "-0.0021000000, -0.0072000000");
+                }
+                related_pin : "A";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.5000000000");
+                    index_2("0.0005000000, 0.0035653300");
+                    values("0.0077000000, 0.0130000000", \
+                        "0.0078000000, 0.0126000000");
+                }
+            }
+            timing () {
+                cell_fall ("del_1_2_2") {
+                    index_1("0.0100000000, 0.5000000000");
+                    index_2("0.0005000000, 0.0035653300");
+                    values("0.0140000000, 0.0250000000", \
+                        "0.0430000000, 0.0600000000");
+                }
+                cell_rise ("del_1_2_2") {
+                    index_1("0.0100000000, 0.5000000000");
+                    index_2("0.0005000000, 0.0035653300");
+                    values("0.0200000000, 0.0390000000", \
+                        "0.0800000000, 0.1000000000");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.0100000000, 0.5000000000");
+                    index_2("0.0005000000, 0.0035653300");
+                    values("0.0078000000, 0.0214000000", \
+                        "0.0430000000, 0.0670000000");
+                }
+                related_pin : "A";
+                rise_transition ("del_1_2_2") {
+                    index_1("0.0100000000, 0.5000000000");
+                    index_2("0.0005000000, 0.0035653300");
+                    values("0.0145000000, 0.0395000000", \
+                        "0.0570000000, 0.0880000000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
             }
         }
     }
