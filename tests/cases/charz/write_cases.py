@@ -16,6 +16,7 @@ CELLS = {
     "ux_dff_tg_1": {"kind": "flop", "delay": 0.26, "resistance": 9.0, "loads": LOADS_DRIVE_1},
     "ux_dff_hard_1": {"kind": "flop", "delay": 0.28, "resistance": 9.5, "loads": LOADS_DRIVE_1},
     "ux_sync2_1": {"kind": "flop", "delay": 0.30, "resistance": 9.0, "loads": LOADS_DRIVE_1},
+    "ux_dff_c2mos_1": {"kind": "flop", "delay": 0.34, "resistance": 9.2, "loads": LOADS_DRIVE_1},
     "ux_clkbuf_4": {"kind": "buffer", "delay": 0.09, "resistance": 2.4, "loads": LOADS_DRIVE_4},
 }
 
