@@ -115,6 +115,43 @@ rail column, from y = 0.765 to 1.325, where it reaches the met1 tracks at y = 0.
 the diffusion and its p cuts from y = 1.585 up to leave room for it. The 0.60 um output
 nfets take two cuts in every column.
 
+ux_inv_1 and ux_buf_2
+---------------------
+
+ux_inv_1 (Y = !A, 3 sites) and ux_buf_2 (X = A, drive 2, 4 sites) are the combinational
+cells that a user places around a synchroniser. Both come from ``uxsf/cells/gates.py``
+and are sized for equal rise and fall, as ux_clkbuf_4 is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices (W in um, nfet / hvt pfet)
+     - Kit's cell of the same function
+   * - ux_inv_1
+     - 0.42 / two fingers of 0.68
+     - inv_1: 0.65 / 1.0
+   * - ux_buf_2
+     - 0.42 / 1.0, then two fingers of 0.42 / 1.0
+     - buf_2: 0.42 / 0.64, then two fingers of 0.65 / 1.0
+
+An hvt pfet carries about a third of an nfet's current per um, so the inverter's
+pull-up is about three times its pull-down. Two 0.68 um fingers put Y's rise a few
+percent late at tt and a few percent early at ss, where the hvt pfet gains on the nfet.
+The buffer's two stages have the same ratio. X rises through the first stage's fall and
+falls through its rise, so the two stages' late edges cancel where their delays are
+equal, near 20 fF at tt. Below that X falls late and above it X rises late, by up to
+about 15% and 22% at the ends of the table. A pfet finger taller than 1.0 um does not
+fit the p row.
+
+In ux_inv_1, Y is an li1 loop that joins the n drain and both p drains through a bar
+across the channel at y = 0.85. The VGND cut sits low and the VPWR cuts high, so the bar
+and A pass between them, and the cell uses no met1. In ux_buf_2, AB reaches the output
+gates' poly bar on met1 at y = 1.87, as in ux_clkbuf_4. The bar's contact sits 0.08 um
+from the right edge, so the generator draws its npc out to the edge along the kit's band
+(y = 0.975 to 1.345) with MASKHINTS_NPC, which keeps npc.2 clean against the kit's
+nand2_1 and dfxtp_1 in the abutment check.
+
 ux_dff_tg_1
 -----------
 
@@ -297,6 +334,76 @@ reach the met1 tracks at y = 1.19 and 1.53. CKB and CKP cross the D gate on met1
 y = 0.93 and 1.74, so no track between them keeps its spacing there, and D instead runs
 on li1 over the whole D gate, from y = 0.425 to 2.295, where the tracks at y = 0.51 and
 2.21 reach it. Q is drawn as in the flops.
+
+ux_dff_c2mos_1
+--------------
+
+A static C2MOS master-slave flop, rising edge, in 18 sites (8.28 um). Both latches take
+their input through a clocked inverter in place of the tg core's pass gate, and each
+holds with a clocked keeper as in the tg core. D drives the master's clocked inverter
+directly. Its data devices are the same 0.42 / 0.42 um gate pair as the tg core's D
+inverter, so the D pin sees one gate pair in both clock states and needs no inverter of
+its own. The master therefore holds the inverse of D as in the tg core, the slave takes
+M, S carries Q's level and the output inverter hangs on SB. The labelled nodes (M, MB,
+S, SB, CKB, CKP) have the levels of ux_dff_tg_1's, so the bench and the characterisation
+read both cells the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices (W in um, nfet / hvt pfet)
+   * - clock inverters CLK to CKB, CKB to CKP
+     - 0.42 / 0.64 each
+   * - master clocked inverter D to M
+     - stacks of 0.42 / 0.42, clocked by CKB (n) and CKP (p)
+   * - master inverter M to MB
+     - 0.42 / 0.42
+   * - master keeper MB to M
+     - stacks of 0.42, clocked by CKP (n) and CKB (p)
+   * - slave clocked inverter M to S
+     - stacks of 0.42 / 0.50, clocked by CKP (n) and CKB (p)
+   * - slave inverter S to SB
+     - 0.62 / 0.64
+   * - slave keeper SB to S
+     - stacks of 0.42, clocked by CKB (n) and CKP (p)
+   * - output SB to Q
+     - 0.65 / 1.0
+
+The master's clocked inverter and the slave's keeper are on while CLK is low, and the
+master's keeper and the slave's clocked inverter while CLK is high. Each of these pairs
+sits either side of one rail column, so the two split clock gates beside that rail carry
+the same nets. Their n halves are joined by a poly bar below the channel and their p
+halves by one above it, and each rail has one low and one high clock pad. Nothing
+crosses in poly, so stacked gates are 0.36 um apart where the tg core's crossed pair
+needs 0.42 um. Each clocked stack therefore has its clock device on the rail side and
+its data device at the output. We first drew the usual order, with the clock device at
+the output and the tg core's crossed pair around M and S. It needed 20 sites, because the
+crossed pair takes 0.84 um around each output column and D's pad must keep 0.21 um of
+poly space from the master's clock pads at y = 0.93 and 1.74, which cannot move further
+apart (licon.14 below, licon.9 with psdm.5a above).
+
+With the clock device at the rail, the node between the two devices of an off stack is
+left at the rail, and when the stack's data gate then opens, it shares its charge with
+the held M or S. ``tests/test_c2mos_charge.py`` opens each of the four kinds of node
+against the held level that it disturbs most, on the extracted netlist at tt. M moves by
+1 to 2 mV, because D's own edge couples the other way through the data device's overlap
+capacitance. S moves by 25 mV (held low) and 41 mV (held high), well clear of the
+threshold of the inverters that read it. Q does not move.
+
+The layout is four diffusion chains: the output inverter (Q at the left edge), S's and
+M's inverters, the latch strip, and the clock inverters (CLK at the right). M is drawn
+twice in the latch strip, at the master's clocked inverter and at its keeper, joined on
+met1. Each clock net has two met1 tracks, joined only through its own contact column in
+the clock strip, so CKB and CKP cross without an li1 jumper. CLK and D are li1 pins run
+from y = 1.105 to 1.615, and no met1 lies between y = 0.935 and 1.785 over them, so the
+tracks at y = 1.19 and 1.53 reach both.
+
+The slave's pull-ups set the balance. Q rises through the slave clocked inverter's two
+series pfets into S, whose load is S's inverter, and falls through SB's pull-up into the
+output gate. The series pfets are 0.50 um, the most that the rail's high clock pad
+allows beside their diffusion, and S's inverter takes a 0.64 um pfet so that its gate
+loads S less.
 
 Area beside the kit
 -------------------
@@ -994,6 +1101,23 @@ jinja2 template ``uxsf/templates/uxsyncflop.lib.j2``. ``make views`` copies the 
 ``lib/``, where it is committed and held to the rebuilt file by signoff's rebuilt check.
 Both corners of the specification are characterised: tt_025C_1v80 and ss_100C_1v60.
 
+The job results are committed in ``charz/CORNER/CELL/JOB.json``, as the Liberty is, with
+the key of their inputs. The key is the SHA-256 of eight hashes, each also stored in the
+result: the extracted netlist without its comment lines, the job's name, the corner, the
+grid of slews and loads, every source under ``uxsf/charz`` and ``uxsf/spice``, the model
+files that the corner's ``.lib`` section loads (followed through ``.include`` and
+``.lib``), the version line of the libngspice that the jobs load, and
+``requirements.txt``. ``make`` looks at every job. Where the committed key is the present
+one it copies the committed result into ``build/charz`` and runs nothing, and otherwise
+it runs the job and prints which input changed. ``make charz FRESH=1`` runs every job. A
+committed result that does not parse, lacks its key or a section, or whose key does not
+match its stored hashes stops the build. The Liberty is always written anew from the
+results. The rebuilt check of signoff holds the committed results equal to the ones in
+``build/charz``, so a change that alters a result fails CI until the new results are
+committed (``make views``), and signoff's arcs check re-simulates the Liberty against the
+netlist in every run. The key leaves out a personal ``.spiceinit``, the Python version
+and the libngspice build beyond its version line.
+
 A job is one table of one cell at one corner, and each job is its own make target
 (``build/charz/CORNER/CELL/JOB.json``), so ``make -j`` spreads the jobs over the cores.
 A job runs one ngspice session through libngspice (``uxsf/spice``). The session loads
@@ -1268,14 +1392,114 @@ slave in leakage (four times ux_dff_tg_1) and for the loop's gates in Q energy (
 against 22 to 23 fJ). ux_clkbuf_4 gives 127 / 144 ps against the kit's 123 / 135 ps, with
 2.18 fF on A against 2.11 fF.
 
+The C2MOS flop and the small cells beside the kit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m uxsf.views.reference --pairs`` sets each new cell beside the kit's cell of
+the same function at tt, in three columns: our Liberty (the fresh characterisation on
+fb8f09c's sources, committed in 8a037e6), the kit's own Liberty, and the kit's cell run
+through our characterisation on signoff's extraction of the kit's layout (``make
+reference`` on 31d9714, ``doc/reference_*.rst``). Every delay figure is entry [2][2]
+(53 ps input slew and the third load of the cell's series), and setup and hold are entry
+[1][1] (0.5 ns on CLK and D). Our ux_inv_1 and ux_buf_2 take the load series of the
+kit's inv_1 and buf_2, so the entries are the same loads. Energy is compared as the sum
+of rise and fall, because our Liberty takes the load's C·V² off the rise energy and the
+kit's does not (``doc/reference_inv_1.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - ux_dff_c2mos_1
+     - dfxtp_1, kit Liberty
+     - dfxtp_1, our deck
+   * - area
+     - 22.52 um² (18 sites)
+     - 20.02 um² (16 sites)
+     -
+   * - clock-to-Q rise / fall
+     - 412 / 401 ps
+     - 307 / 297 ps
+     - 312 / 319 ps
+   * - setup, D rise / fall
+     - 135 / 326 ps
+     - 84 / 200 ps
+     - 98 / 225 ps
+   * - hold, D rise / fall
+     - -63 / -52 ps
+     - -60 / -141 ps
+     - -63 / -142 ps
+   * - energy, rise plus fall
+     - 46.1 fJ
+     - 38.8 fJ
+     - 40.6 fJ
+   * - D capacitance
+     - 1.65 fF
+     - 1.68 fF
+     - 1.83 fF
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - ux_inv_1
+     - inv_1, kit Liberty
+     - inv_1, our deck
+     - ux_buf_2
+     - buf_2, kit Liberty
+     - buf_2, our deck
+   * - area
+     - 3.75 um²
+     - 3.75 um²
+     -
+     - 5.00 um²
+     - 5.00 um²
+     -
+   * - delay rise / fall
+     - 58 / 54 ps
+     - 57 / 41 ps
+     - 67 / 40 ps
+     - 97 / 112 ps
+     - 100 / 123 ps
+     - 100 / 136 ps
+   * - output slew rise / fall
+     - 42 / 37 ps
+     - 40 / 25 ps
+     - 53 / 26 ps
+     - 36 / 29 ps
+     - 34 / 28 ps
+     - 38 / 31 ps
+   * - energy, rise plus fall
+     - 7.1 fJ
+     - 5.4 fJ
+     - 6.0 fJ
+     - 27.1 fJ
+     - 26.3 fJ
+     - 28.8 fJ
+   * - A capacitance
+     - 2.76 fF
+     - 2.30 fF
+     - 2.42 fF
+     - 2.15 fF
+     - 1.73 fF
+     - 1.92 fF
+
+The C2MOS flop is about 100 ps slower from CLK to Q than dfxtp_1 and needs about 50 and
+125 ps more setup, because every path through a latch passes two hvt devices in series.
+Its hold and D capacitance meet their targets. The inverter's slower edge is within
+2 ps of the kit's, and the buffer is 3 and 10 ps faster than buf_2. Both give up the
+kit's fast falling edge for balance. Their input capacitance is higher than the kit's, because the extra hvt pfet width
+that balances the edges is also gate on A.
+
 Routed block
 ------------
 
 The block ``block/gray_ptr`` carries a 4-bit write pointer from clock wclk into clock
-rclk as a Gray code. A binary counter in wclk advances on winc, its Gray code is
-registered, each Gray bit crosses through its own ux_sync2_1, and the synchronised code is
-converted back to binary and registered in rclk. Our cells are instantiated by name in
-the RTL, and Yosys maps the counter and the XOR trees to kit cells.
+rclk as a Gray code. winc is registered, a binary counter in wclk advances on it, its
+Gray code is registered, each Gray bit crosses through its own ux_sync2_1, and the
+synchronised code is converted back to binary and registered in rclk. Our cells are
+instantiated by name in the RTL, every row cell at least once, and Yosys maps the rest
+of the counter and the XOR trees to kit cells.
 
 .. list-table::
    :header-rows: 1
@@ -1285,7 +1509,16 @@ the RTL, and Yosys maps the counter and the XOR trees to kit cells.
      - Function
    * - wclk_drv, rclk_drv
      - ux_clkbuf_4
-     - the whole clock tree of each domain, 8 clock pins each
+     - the whole clock tree of each domain
+   * - winc_reg
+     - ux_dff_c2mos_1
+     - winc registered in wclk
+   * - count0_inv
+     - ux_inv_1
+     - count[0]'s inverse, the counter's bit 0 toggle
+   * - wbin_drv0 to wbin_drv3
+     - ux_buf_2
+     - drivers of the wbin ports
    * - gray_reg0 to gray_reg3
      - ux_dff_tg_1
      - Gray register in wclk
@@ -1350,8 +1583,9 @@ pins, on ``make block`` with the cells of 93149c3 and of 3f8337f:
      - 0
 
 signoff's routed check passes: Magic and KLayout DRC are clean, and LVS matches the
-block. The figures below come from the flow in ``.ci/run`` on a fresh clone of
-4812f95, pinned to two cores.
+block. The figures below come from ``make block`` on 54fb904. Its pin access step found a
+point on each of the 115 standard-cell pins (664 generated, 356 valid via points and 19
+valid planar ones).
 
 .. list-table::
    :header-rows: 1
@@ -1359,28 +1593,18 @@ block. The figures below come from the flow in ``.ci/run`` on a fresh clone of
    * - Figure
      - Value
    * - Our cells
-     - 14 (4 ux_dff_tg_1, 4 ux_sync2_1, 4 ux_dff_hard_1, 2 ux_clkbuf_4), 427.9 um²
-   * - Kit logic cells
-     - 23 (4 dfrtp_1, 6 clkdlybuf4s50_1 on the ports, 11 XOR, XNOR, NAND, MUX, half
-       adder and inverter cells), 294.0 um²
-   * - Kit taps and fill
-     - 27 tapvpwrvgnd_1 (33.8 um²) and 187 fill cells
+     - 20: 4 ux_dff_tg_1, 4 ux_sync2_1, 4 ux_dff_hard_1, 1 ux_dff_c2mos_1, 2 ux_clkbuf_4,
+       4 ux_buf_2, 1 ux_inv_1
+   * - Standard cells, fill excluded
+     - 66 (28 of them taps), 750.7 um²
    * - Core area
-     - 46.46 x 43.52 um, 2021.9 um²
+     - 2212.1 um²
    * - Utilisation
-     - 37.4% (755.7 um² of cells, fill excluded)
-   * - Worst setup slack, wclk (5 ns)
-     - 2.90 ns (count[0] to the port wbin[0])
-   * - Worst setup slack, rclk (4 ns)
-     - 2.69 ns (bin_reg0 to the port rbin[0])
-   * - Worst hold slack, wclk
-     - 0.31 ns (count[3] to gray_reg3)
-   * - Worst hold slack, rclk
-     - 0.39 ns (gray_sync3 to bin_reg3)
-   * - Gray bits, max delay of 4 ns
-     - 3.59 ns of slack (gray_reg1 to gray_sync1)
-   * - Clock latency
-     - 0.14 ns on wclk and 0.15 ns on rclk, through one ux_clkbuf_4 each
+     - 33.9%
+   * - Worst setup slack, both clocks
+     - 2.69 ns
+   * - Worst hold slack, both clocks
+     - 0.46 ns
 
 Sign-off at this landing
 ------------------------

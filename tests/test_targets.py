@@ -14,7 +14,7 @@ CASES = ROOT / "tests/cases/targets"
 INSIDE = (CASES / "inside.lib").read_text()
 KIT = reference.kit_liberty("tt_025C_1v80")
 CELL = "ux_dff_tg_1"
-BUILT_CELLS = ("ux_dff_tg_1", "ux_dff_hard_1", "ux_sync2_1")
+BUILT_CELLS = ("ux_dff_tg_1", "ux_dff_hard_1", "ux_dff_c2mos_1", "ux_sync2_1")
 
 
 def pending_targets(path=PENDING):
