@@ -330,7 +330,7 @@ Fourth reading
 
 The fourth reading covered the plan after the library targets and the CI budget were
 added. Nothing was simulated for it. U1, U2 and U5 are built with the buffered-D core
-(issue 15), and U3 and U4 belong to the committed characterisation results (issue 17).
+(issue 15), and U3 and U4 with the committed characterisation results (issue 17).
 
 .. list-table::
    :header-rows: 1
@@ -375,15 +375,19 @@ added. Nothing was simulated for it. U1, U2 and U5 are built with the buffered-D
      - medium
      - The bisection stays, and the budget is met by committing each job's result with
        the key of its inputs.
-     - Not built yet (issue 17). Pending: plan:review:U3.
+     - Built in issue 17. ``tests/test_charz_key.py`` holds the key to each of its
+       inputs, runs a job whose committed key differs and stops on a garbled committed
+       result. A fresh characterisation on a fresh clone is compared byte for byte with
+       the committed results in doc/design.rst (CI time).
    * - U4
      - The budget allowed 45 CPU minutes for seven sequential cells where three take
        about 71, and ten cells on two cores pass CI's limit.
      - high
      - Characterisation results become committed views, and every landing projects
        characterisation, benches and arcs together.
-     - Not built yet (issue 17). doc/design.rst (CI time) gives the two-core time of
-       this landing. Pending: plan:review:U4 and plan:ci:two_core_time.
+     - Built in issue 17. doc/design.rst (CI time) gives CI on eight cores and pinned to
+       two, the fresh characterisation's time, and the ten-cell projection from the
+       per-cell sums of characterisation, benches and arcs.
    * - U5
      - Moving a kit-size output inverter from S to SB leaves sqrt(C_S C_SB) the same or
        larger, so a check on C_S alone reports a gain that is not there.

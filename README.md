@@ -31,9 +31,11 @@ make test
 
 `make` creates the Python venv in `.venv` with the pinned packages, then builds every
 cell into `build/mag`, `build/gds` and `build/lef` and runs Magic's full DRC on each.
-It then extracts each cell with `signoff extract`, characterises it at tt_025C_1v80 and
-ss_100C_1v60 with ngspice (one make job a table, cell and corner, run with
-`-j$(nproc)`), and writes the Liberty of each corner to `build/lib`.
+It then extracts each cell with `signoff extract`, takes the committed characterisation
+result of each table, cell and corner whose inputs are unchanged and runs ngspice for the
+others at tt_025C_1v80 and ss_100C_1v60 (one make job a table, cell and corner, run with
+`-j$(nproc)`; see Characterisation results below), and writes the Liberty of each corner
+to `build/lib`.
 Last, `make block` places and routes the block `block/gray_ptr` with
 OpenROAD-flow-scripts (from `FLOW_HOME`, default `/opt/orfs/flow`) on the sky130hd
 platform, with our cells beside the kit's. The flow works in `build/block/flow`, and the
@@ -48,8 +50,10 @@ database and GDS are copied to `build/block`, where `signoff run` reads them.
 flop and synchroniser, the kit's sky130_fd_sc_hd__dfxtp_1 and ux_clkbuf_4 through
 `signoff sim` at both corners and prints tau, tau_slave, T0, the rise and fall balance
 and the synchroniser's skew. `make reference` characterises the
-kit's dfxtp_1 with our own jobs and writes `doc/reference_dfxtp_1.rst`, which sets the
-results beside the kit's Liberty. Neither is part of `make` or `make test`.
+kit's dfxtp_1, inv_1 and buf_2 with our own jobs and writes `doc/reference_dfxtp_1.rst`,
+`doc/reference_inv_1.rst` and `doc/reference_buf_2.rst`, which set the results beside the
+kit's Liberty, and `python -m uxsf.views.reference --pairs` then prints ux_dff_c2mos_1,
+ux_inv_1 and ux_buf_2 beside the kit's cells. Neither is part of `make` or `make test`.
 `python -m uxsf.views.targets` prints the plan's library targets (hold, D capacitance,
 Q slew, setup plus clock-to-Q) of every flop and synchroniser from `lib/` beside the
 kit's dfxtp_1, and `python -m uxsf.meta.nodecap CELL NETLIST NODE...` gives the
@@ -59,7 +63,7 @@ cell of the same function, `python -m uxsf.views.access` runs OpenROAD's pin acc
 one placed instance of each cell and the kit's, a signal pin at a time, and prints the
 access points that it finds, `python -m uxsf.layout.cuts build/gds/CELL.gds` lists licon
 columns that hold fewer cuts than fit and rail sites without an mcon, and `make rails`
-extracts every cell and the kit's dfxtp_1 and clkbuf_4 with rc parasitics into
+extracts every cell and the kit's dfxtp_1, clkbuf_4, inv_1 and buf_2 with rc parasitics into
 `build/rails` and prints the resistance from VPWR and VGND to each drain and source.
 `make views` copies the rebuilt LEF into `lef/`, the characterisation results into
 `charz/` and the rebuilt Liberty into `lib/`, and regenerates the specify blocks of
