@@ -4,8 +4,8 @@ uxsyncflop design
 uxsyncflop cells drop into a sky130_fd_sc_hd row next to the kit's own cells. Each cell
 is written by a Python generator as Magic ``.mag`` text, checked by Magic in batch,
 streamed to GDS and judged by ``signoff run signoff/uxsyncflop.toml``. This page
-describes the cells as they are built now: ux_dff_tg_1, ux_clkbuf_4, ux_dff_hard_1 and
-ux_sync2_1.
+describes the cells as they are built now: ux_dff_tg_1, ux_clkbuf_4, ux_dff_hard_1,
+ux_sync2_1, ux_dff_c2mos_1, ux_inv_1 and ux_buf_2.
 
 Row template
 ------------
@@ -386,10 +386,11 @@ apart (licon.14 below, licon.9 with psdm.5a above).
 With the clock device at the rail, the node between the two devices of an off stack is
 left at the rail, and when the stack's data gate then opens, it shares its charge with
 the held M or S. ``tests/test_c2mos_charge.py`` opens each of the four kinds of node
-against the held level that it disturbs most, on the extracted netlist at tt. M moves by
-1 to 2 mV, because D's own edge couples the other way through the data device's overlap
-capacitance. S moves by 25 mV (held low) and 41 mV (held high), well clear of the
-threshold of the inverters that read it. Q does not move.
+against the held level that it disturbs most, on the extracted netlist at tt, and holds
+each step under a quarter of VDD. On the netlist of 81f5c65, M moved by 1 to 2 mV,
+because D's own edge couples the other way through the data device's overlap
+capacitance, and S by 25 mV (held low) and 42 mV (held high), well clear of the
+threshold of the inverters that read it. Q did not move.
 
 The layout is four diffusion chains: the output inverter (Q at the left edge), S's and
 M's inverters, the latch strip, and the clock inverters (CLK at the right). M is drawn
@@ -403,7 +404,10 @@ The slave's pull-ups set the balance. Q rises through the slave clocked inverter
 series pfets into S, whose load is S's inverter, and falls through SB's pull-up into the
 output gate. The series pfets are 0.50 um, the most that the rail's high clock pad
 allows beside their diffusion, and S's inverter takes a 0.64 um pfet so that its gate
-loads S less.
+loads S less. The bench gives clock-to-Q of 422 / 409 ps at tt (3.2% apart) and
+687 / 692 ps at ss (0.8%), and a master tau of 87.2 ps at tt against dfxtp_1's 67.9 ps,
+because M is two contact columns joined on met1 across the latch strip (CI run on
+81f5c65, Metastability bench).
 
 Area beside the kit
 -------------------
@@ -435,6 +439,18 @@ compared under Characterisation below.
      - 7
      - sky130_fd_sc_hd__clkbuf_4
      - 6
+   * - ux_dff_c2mos_1
+     - 18
+     - sky130_fd_sc_hd__dfxtp_1
+     - 16
+   * - ux_inv_1
+     - 3
+     - sky130_fd_sc_hd__inv_1
+     - 3
+   * - ux_buf_2
+     - 4
+     - sky130_fd_sc_hd__buf_2
+     - 4
 
 The buffered-D core added no sites. Before drawing it we counted its columns against
 the old layout of each cell, whose diffusion met the side edges 0.165 um (ux_dff_tg_1),
@@ -668,7 +684,7 @@ stage 1 drives only stage 2's pass gate.
 The bench (next section) takes the balance on the extracted netlist with 50 ps ramps
 (20% to 80%) on CLK, D and A, 50% thresholds, 5 fF on Q and 20 fF on X. ux_sync2_1 is
 read at stage 1's output Q1. The figures below come from ``signoff run`` in the CI run on
-9c4fd5c.
+81f5c65.
 
 .. list-table::
    :header-rows: 1
@@ -682,6 +698,9 @@ read at stage 1's output Q1. The figures below come from ``signoff run`` in the 
    * - ux_dff_hard_1 tcq rise / fall
      - 344.3 / 353.8 ps (2.7%)
      - 551.8 / 565.8 ps (2.5%)
+   * - ux_dff_c2mos_1 tcq rise / fall
+     - 422.0 / 408.7 ps (3.2%)
+     - 687.0 / 692.4 ps (0.79%)
    * - ux_sync2_1 tcq rise / fall at Q1
      - 327.6 / 329.1 ps (0.47%)
      - 535.0 / 521.9 ps (2.5%)
@@ -692,7 +711,7 @@ read at stage 1's output Q1. The figures below come from ``signoff run`` in the 
      - 159.1 / 167.0 ps (4.89%)
      - 246.8 / 236.1 ps (4.45%)
 
-All three cells now meet the 5% row at both corners. ux_dff_tg_1's clock-to-Q grew by
+All four flops meet the 5% row at both corners. ux_dff_tg_1's clock-to-Q grew by
 about 35 ps, because Q is now two stages from S where it was one, and in the hard cells
 the late fall of up to 60 ps is gone.
 
@@ -971,7 +990,7 @@ the same way at every decade, a clock that never reaches its rail, and a synchro
 whose stages cannot be told apart stop the bench with a non-zero exit. Each run's
 offsets, captures, clock-to-Q and isolation time go to ``meta.json`` in the run folder.
 
-The figures below come from ``signoff run`` in the CI run on 9c4fd5c.
+The figures below come from ``signoff run`` in the CI run on 81f5c65.
 
 .. list-table::
    :header-rows: 1
@@ -996,6 +1015,20 @@ The figures below come from ``signoff run`` in the CI run on 9c4fd5c.
      - 1.18e-10 s
      - 188.7 ps
      - 549.6 / 566.6 ps
+     - -
+   * - ux_dff_c2mos_1
+     - tt
+     - 87.23 ps
+     - 2.88e-09 s
+     - 74.5 ps
+     - 422.0 / 408.7 ps
+     - -
+   * - ux_dff_c2mos_1
+     - ss
+     - 262.9 ps
+     - 3.85e-10 s
+     - 186.1 ps
+     - 687.0 / 692.4 ps
      - -
    * - ux_dff_hard_1
      - tt
@@ -1041,7 +1074,8 @@ The figures below come from ``signoff run`` in the CI run on 9c4fd5c.
      - -
 
 tau_check was within 2.1% of tau for every cell at both corners (87.10 and 263.4 ps for
-ux_dff_tg_1, 82.95 and 232.3 ps for ux_dff_hard_1, 85.53 and 234.9 ps for ux_sync2_1),
+ux_dff_tg_1, 82.95 and 232.3 ps for ux_dff_hard_1, 87.83 and 263.0 ps for ux_dff_c2mos_1,
+85.53 and 234.9 ps for ux_sync2_1),
 and the fits' RMS residuals were 0.3 to 2.9% of tau. The fitted balance offsets are
 52.90 and 101.98 ps for ux_dff_tg_1, 48.55 and 91.51 ps for ux_dff_hard_1 and 53.22 and
 99.24 ps for stage 1 of ux_sync2_1, at tt and ss, against 43.48 and 90.59 ps for dfxtp_1.
@@ -1610,10 +1644,10 @@ Sign-off at this landing
 ------------------------
 
 ``signoff run`` passes lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
-arcs, rebuilt and routed for the four cells at both corners and the block gray_ptr.
+arcs, rebuilt and routed for the seven cells at both corners and the block gray_ptr.
 Of the specification rows, the benches meet the rise and fall balance and tau_agree
-of all three flops, tpd_mismatch_ux_clkbuf_4, the ss slave rows of both hard cells and
-the skew rows of ux_sync2_1 (CI run on 9c4fd5c). Only the tt slave rows of ux_dff_hard_1 and
+of all four flops, tpd_mismatch_ux_clkbuf_4, the ss slave rows of both hard cells and
+the skew rows of ux_sync2_1 (CI run on 81f5c65). Only the tt slave rows of ux_dff_hard_1 and
 ux_sync2_1 are measured and missed (Slave tau of the hard cells). These rows and
 those of cells not drawn yet are listed in ``signoff/pending`` with their values and the
 issue or build step that brings each. The arcs check re-simulates delays, slews,
@@ -1661,20 +1695,20 @@ Parts not built yet
 -------------------
 
 The stage budget of review case T4 is to be set from a timed bench of ux_sync3_1 at ss,
-which comes with that cell (issue 18). The tt slave-feedback fault entry waits for an
+which comes with that cell (issue 26). The tt slave-feedback fault entry waits for an
 intact ux_dff_hard_1 that meets its tt row, and the minimum inverter ahead of its output
-for a layout with room for it (review case U5). Characterisation results as committed
-views come with issue 17.
+for a layout with room for it (review case U5).
 
 CI time
 -------
 
-Characterisation and the benches take most of CI. The figures below come from
-``.ci/run`` on fresh clones of main with an empty HOME and nothing else running on the
-machine, one on all eight cores and one pinned to two (``taskset -c 0,1``). Both ended
-SIGNOFF OPEN, with only the rows of ``signoff/pending`` open, and pytest passed 579
-cases with its 7 listed misses. 7ebf7a8 differs from 9c4fd5c only in the design notes
-and ``signoff/pending``.
+The characterisation results are committed, so a CI run on an unchanged library runs no
+characterisation job, and most of CI is signoff's own checks and our benches. The
+figures below come from ``.ci/run`` on fresh clones of main with an empty HOME and
+nothing else running on the machine, one on all eight cores and one pinned to two
+(``taskset -c 0,1``). Both ended SIGNOFF OPEN, with only the rows of
+``signoff/pending`` open, and pytest passed 677 cases with its 10 listed misses.
+1f0fa15 differs from 81f5c65 only in the README and the design review.
 
 .. list-table::
    :header-rows: 1
@@ -1683,52 +1717,75 @@ and ``signoff/pending``.
      - ``make``
      - ``make test``
      - Whole ``.ci/run``
-   * - 9c4fd5c, eight cores
-     - 1007 s
-     - 994 s
-     - 33 min 22 s
-   * - 7ebf7a8, two cores
-     - 2743 s
-     - 1419 s
-     - 69 min 28 s
+   * - 81f5c65, eight cores
+     - 184 s
+     - 867 s
+     - 17 min 36 s
+   * - 1f0fa15, two cores
+     - 227 s
+     - 1974 s
+     - 36 min 46 s
 
-The two-core run is over the 60-minute limit, and plan:ci:two_core_time stays in
-``signoff/pending``. Each job and bench prints its own run time, and the sums below are
-of those, over both corners.
+``make`` now builds the cells, extracts them, copies the 68 committed results into
+``build/charz`` (about 1 CPU s a job), writes the Liberty and runs the block. A fresh
+characterisation of every job, ``make -j8 charz FRESH=1`` on a fresh clone of 81f5c65,
+took 839 s on eight cores and 5737 CPU s, and all 68 results were byte for byte the
+committed ones. The table gives the per-cell sums over both corners: the characterisation
+jobs' CPU time in that fresh run, the bench's run time as it prints it, and the run time of
+signoff's arcs simulations of the cell on eight cores, summed from the times of their log
+files. signoff starts many arcs runs at once, so these overlap and only give each
+cell's share of the check (271 s on eight cores, 1847 s on two).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Characterisation, 8 / 2 cores
+     - Characterisation, fresh
      - Bench, 8 / 2 cores
+     - Arcs, 8 cores
    * - ux_sync2_1
-     - 3782 / 3415 s
-     - 1428 / 1513 s
-   * - ux_dff_hard_1
-     - 893 / 890 s
-     - 263 / 277 s
+     - 3199 s
+     - 1474 / 1852 s
+     - 789 s
+   * - ux_dff_c2mos_1
+     - 855 s
+     - 240 / 372 s
+     - 301 s
    * - ux_dff_tg_1
-     - 775 / 772 s
-     - 245 / 306 s
+     - 788 s
+     - 227 / 308 s
+     - 461 s
+   * - ux_dff_hard_1
+     - 748 s
+     - 237 / 390 s
+     - 420 s
    * - ux_clkbuf_4
-     - 71 / 68 s
+     - 53 s
      - 2 / 2 s
+     - 431 s
+   * - ux_buf_2
+     - 48 s
+     - no bench
+     - 25 s
+   * - ux_inv_1
+     - 46 s
+     - no bench
+     - 142 s
    * - sky130_fd_sc_hd__dfxtp_1
-     - not characterised in CI
-     - 203 / 133 s
+     - not in CI
+     - 182 / 206 s
+     - not in CI
 
-On two cores ``make`` is the characterisation (5145 CPU seconds) and about three minutes
-of cells, extraction and the block. In ``make test`` signoff's arcs check took 1310 s,
-spec (the benches) 1212 s and logic 1048 s, side by side with each other and with
-pytest's 873 s. On eight cores the same checks took 199, 852 and 141 s beside pytest's
-597 s.
-
-For ten cells we count a flop as one unit of ``make test``, ux_sync2_1 on its rc netlist
-as five (its bench alone is five to six times a flop's), ux_sync3_1 as seven and a half,
-ux_syncr2_1 as six and a half and the three small cells as nothing, against seven
-units today. That gives 3.3 times today's ``make test``, about 78 minutes on two cores,
-and with the characterisation results committed (issue 17) and about five minutes of
-``make``, about 85 minutes for the whole run. The benches are about half of ``make
-test``, and committed brackets would take a bench from about 60 transients to about 14
-(review case V2), which would bring the run to about 55 minutes.
+On two cores ``make test`` is 33 minutes of signoff (spec, the benches, 1816 s and
+arcs 1847 s side by side, logic 776 s) beside pytest's 1264 s. For ten cells we add
+ux_dff_hard_2 as one more flop, ux_sync3_1 as 1.5 times ux_sync2_1 and ux_syncr2_1 as
+1.2 times its bench and 1.5 times its arcs (its clear arc, recovery and removal). Taking
+the eight-core bench times as CPU time, the three cells add about 4200 CPU s of benches
+to today's 2360. The arcs check takes at most 2170 CPU s (eight cores for 271 s), and by
+the shares above the three cells add about 2300. On two cores that is about 55 minutes
+more, so ten cells would take about 92 minutes. The benches' committed brackets (review
+case V2, issue 24) take a bench from about 60 transients to about 14, which would save
+about 4900 of the ten cells' 6600 CPU s of benches and bring the run to about 51 minutes
+on two cores. That is under the 60-minute
+limit here, but over the 20 minutes that would hold on a machine three times slower, so
+plan:ci:two_core_time stays open.
