@@ -26,6 +26,21 @@ def ngspice(folder, lines):
     return values
 
 
+# Liberty attributes as liberty-parser returns them
+
+def unquoted(value):
+    return str(value).strip().strip('"')
+
+
+def numbers(value, where, error=ValueError):
+    """A quoted list of numbers, given alone or as a one-item list; error names the test's own."""
+    text = value[0] if isinstance(value, list) and len(value) == 1 else value
+    try:
+        return [float(item) for item in unquoted(text).split(",")]
+    except ValueError:
+        raise error(f"{where} is not a list of numbers: {unquoted(text)!r}")
+
+
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
-from plain import ngspice, tt_header
+import plain
+from plain import ngspice, tt_header, unquoted
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "hold"
@@ -52,15 +53,8 @@ class HoldError(ValueError):
 
 # Liberty
 
-def unquoted(value):
-    return str(value).strip().strip('"')
-
-
 def numbers(text, where):
-    try:
-        return [float(item) for item in unquoted(text).split(",")]
-    except ValueError:
-        raise HoldError(f"{where} is not a list of numbers: {unquoted(text)!r}")
+    return plain.numbers(text, where, HoldError)
 
 
 def reported_hold(path, cell, table):

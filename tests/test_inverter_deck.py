@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
-from plain import ngspice, tt_header
+import plain
+from plain import ngspice, tt_header, unquoted
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ux_inv_1"
@@ -34,16 +35,8 @@ class DeckError(ValueError):
 
 # Liberty
 
-def unquoted(value):
-    return str(value).strip().strip('"')
-
-
 def numbers(value, where):
-    text = value[0] if isinstance(value, list) and len(value) == 1 else value
-    try:
-        return [float(item) for item in unquoted(text).split(",")]
-    except ValueError:
-        raise DeckError(f"{where} is not a list of numbers: {unquoted(text)!r}")
+    return plain.numbers(value, where, DeckError)
 
 
 def reported(path, table, entry=ENTRY):
