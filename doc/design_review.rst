@@ -305,12 +305,12 @@ part, built in issue 10.
        master's bracket, cost counted in simulated time and devices, and the stage
        budget set from a timed ux_sync3_1 bench at ss.
      - Built in part in issues 9 and 10. With the slave's bisection, a flop's bench is
-       54 to 60 transients and 238 to 269 ns of simulated time at a corner, and
-       ux_clkbuf_4's is two. ux_sync2_1's bench is 56 transients on its RC netlist and
-       took 609 s at tt and 553 s at ss in the CI run on e403394, six times a flop's.
+       58 to 60 transients and 255 to 273 ns of simulated time at a corner, and
+       ux_clkbuf_4's is two. ux_sync2_1's bench is 60 transients on its RC netlist and
+       took 737 s at both corners in the CI run on 81f5c65, six times a flop's.
        doc/design.rst (CI time) gives the benches' run times on eight cores and pinned
        to two. The stage budget from a timed ux_sync3_1 bench at ss waits for that cell
-       (issue 18). Pending: plan:review:T4.
+       (issue 26). Pending: plan:review:T4.
    * - T5
      - A slave-feedback patch that leaves SB's gates floating in both netlists passes
        lvs but can leave ngspice with a singular operating point, so the run is void
