@@ -404,10 +404,11 @@ The slave's pull-ups set the balance. Q rises through the slave clocked inverter
 series pfets into S, whose load is S's inverter, and falls through SB's pull-up into the
 output gate. The series pfets are 0.50 um, the most that the rail's high clock pad
 allows beside their diffusion, and S's inverter takes a 0.64 um pfet so that its gate
-loads S less. The bench gives clock-to-Q of 422 / 409 ps at tt (3.2% apart) and
-687 / 692 ps at ss (0.8%), and a master tau of 87.2 ps at tt against dfxtp_1's 67.9 ps,
-because M is two contact columns joined on met1 across the latch strip (CI run on
-81f5c65, Metastability bench).
+loads S less. The bench gives clock-to-Q of 422 / 409 ps at tt (3.2% apart) and a
+master tau of 87.2 ps at tt against dfxtp_1's 67.9 ps, because M is two contact columns
+joined on met1 across the latch strip (CI run on 81f5c65, Metastability bench). At ss
+the bench's D is not settled for this cell, and its settled clock-to-Q there is the ss
+Liberty's (Rise and fall balance).
 
 Area beside the kit
 -------------------
@@ -683,8 +684,13 @@ stage 1 drives only stage 2's pass gate.
 
 The bench (next section) takes the balance on the extracted netlist with 50 ps ramps
 (20% to 80%) on CLK, D and A, 50% thresholds, 5 fF on Q and 20 fF on X. ux_sync2_1 is
-read at stage 1's output Q1. The figures below come from ``signoff run`` in the CI run on
-81f5c65.
+read at stage 1's output Q1. D leads CLK by 583 ps. At ss that is within about 80 ps of
+ux_dff_c2mos_1's setup time for a falling D (506 ps at 50 ps slews), so its ss figures
+include setup push-out and are not the settled clock-to-Q. The ss Liberty gives the
+settled values, with the fall earlier than the rise: 676 / 662 ps (2.0%), read
+bilinearly between its entries at CLK slew 50 ps and 5 fF
+(``lib/uxsyncflop__ss_100C_1v60.lib`` as committed in 8a037e6). The figures below come
+from ``signoff run`` in the CI run on 81f5c65.
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +706,7 @@ read at stage 1's output Q1. The figures below come from ``signoff run`` in the 
      - 551.8 / 565.8 ps (2.5%)
    * - ux_dff_c2mos_1 tcq rise / fall
      - 422.0 / 408.7 ps (3.2%)
-     - 687.0 / 692.4 ps (0.79%)
+     - 687.0 / 692.4 ps (0.79%), D not settled
    * - ux_sync2_1 tcq rise / fall at Q1
      - 327.6 / 329.1 ps (0.47%)
      - 535.0 / 521.9 ps (2.5%)
@@ -1028,7 +1034,7 @@ The figures below come from ``signoff run`` in the CI run on 81f5c65.
      - 262.9 ps
      - 3.85e-10 s
      - 186.1 ps
-     - 687.0 / 692.4 ps
+     - 687.0 / 692.4 ps, D not settled
      - -
    * - ux_dff_hard_1
      - tt
@@ -1291,6 +1297,10 @@ supply mesh holds resistors of up to 5.7e11 ohm, KLU's Newton iteration had not 
 after ngspice's 100 steps, ngspice fell back to gmin stepping, which drops the nodesets,
 and every copy came out with Q at the inverse of CLK. The check on Q caught it.
 
+The operating points keep ngspice's default gmin (1e-12 S across every junction). At tt
+that current is most of the figure for cells whose only devices are hvt pfets and svt
+nfets, so the Liberty overstates their leakage several times over.
+
 Timing and energy beside the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1356,7 +1366,8 @@ and is left out here.
      - 43.5 fJ
      - 77.1 fJ
      - 39.8 fJ
-   * - leakage, mean of the states
+   * - leakage, mean of the states (ours include ngspice's gmin current, under
+       Capacitance and leakage, and the kit's do not)
      - 0.06 nW
      - 0.24 nW
      - 0.49 nW
@@ -1422,7 +1433,8 @@ Set against our own run of dfxtp_1 on the same jobs (setup 98 / 225 ps and clock
 both D edges, so the miss is not our characteriser's. The two flops now take 7 to 17% more clock-to-Q
 than the kit's Liberty gives dfxtp_1 (5 to 9% more than our own run of it), with the
 kit's hold and D load and a balance within 3.4% at both corners on the bench. The hard cells pay for their lvt
-slave in leakage (four times ux_dff_tg_1) and for the loop's gates in Q energy (29 to 31
+slave in leakage (four times ux_dff_tg_1 in the Liberty, and more without the gmin
+current) and for the loop's gates in Q energy (29 to 31
 against 22 to 23 fJ). ux_clkbuf_4 gives 127 / 144 ps against the kit's 123 / 135 ps, with
 2.18 fF on A against 2.11 fF.
 

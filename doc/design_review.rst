@@ -399,3 +399,22 @@ added. Nothing was simulated for it. U1, U2 and U5 are built with the buffered-D
        doc/design.rst (Slave tau of the hard cells) gives them with the bench's
        tau_slave. sqrt(C_S C_SB) of ux_dff_hard_1 grew from 6.37 to 6.69 fF, as the case
        predicts, and only ux_sync2_1 has the minimum inverter. Pending: plan:review:U5.
+
+Found in the documents
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The balance bench's D leads CLK by 583 ps, within 80 ps of ux_dff_c2mos_1's ss
+       setup, and leakage holds ngspice's default gmin current.
+     - low
+     - The documents say both.
+     - doc/design.rst, Rise and fall balance and Capacitance and leakage.
