@@ -416,5 +416,5 @@ Found in the documents
      - The balance bench's D leads CLK by 583 ps, within 80 ps of ux_dff_c2mos_1's ss
        setup, and leakage holds ngspice's default gmin current.
      - low
-     - The documents say both.
-     - doc/design.rst, Rise and fall balance and Capacitance and leakage.
+     - doc/design.rst says both.
+     - Rise and fall balance, Capacitance and leakage; runs in d7c9226's message.
