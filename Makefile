@@ -82,6 +82,7 @@ build/block/6_final.odb build/block/6_final.gds &: $(BLOCK_VIEWS) $(wildcard blo
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) \
 	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(NUM_CORES)
 	$(PYTHON) -m uxsf.block signoff/uxsyncflop.toml $(BLOCK_RESULTS)/6_final.odb
+	$(PYTHON) -m uxsf.kitdrc $(BLOCK_RESULTS)/6_final.gds --run build/block/kitdrc
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 venv: $(VENV)/.installed

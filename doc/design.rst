@@ -78,6 +78,16 @@ DRC line it cannot read and any DRC error. It then writes ``build/gds/CELL.gds``
 ``build/lef/CELL.lef``. The committed LEF in ``lef/`` is copied from there by
 ``make views`` and must equal the rebuilt one.
 
+Last, ``uxsf/kitdrc.py`` runs the front-end rules of the kit's KLayout deck
+``sky130A.lydrc`` on the GDS, from a copy of the deck in the run folder with that group
+switched on and the back-end and grid groups off, and the build fails on any item, on a
+KLayout error and on a report that it cannot read or that lacks poly.7. ``make block``
+runs the same rules on the routed GDS. They hold poly.7 (diffusion 0.25 um past a gate),
+which neither of the other checks makes for our pull-ups: signoff's drc runs the kit's
+``sky130A_mr.drc``, which does not code poly.7, and Magic's poly.7 rules in the kit's
+``sky130A.tech`` name neither the hvt pfets (``scpfethvt``, ``pfethvt``) nor the lvt
+nfets (``nfetlvt``).
+
 Characterisation and LVS use the netlist that ``signoff extract`` writes from the GDS.
 The CDL files in ``cells/`` are written by hand and list devices by their full kit
 names.
@@ -279,7 +289,7 @@ The plan hangs the output stage of a hardened cell on the slave through a minimu
 inverter, so that the kit-size gate loads neither S nor SB. ux_dff_hard_1 has five
 inverters outside its latches (CLK, CKB, D, the minimum one and the output), and a rail
 column serves at most two, so one of them would need a diffusion chain of its own. That
-arrangement needs 10.69 um of columns against the 9.85 um that 22 sites leave inside
+arrangement needs 10.715 um of columns against the 9.85 um that 22 sites leave inside
 the edge spacing, so the output inverter hangs on SB directly, as in ux_dff_tg_1, and
 the minimum inverter is listed as missed (Slave tau of the hard cells).
 
@@ -677,7 +687,11 @@ ux_dff_tg_1 the slave inverter drives the 1.65 um output gate, and its 0.42 um h
 pfet made Q fall 17% late (bench on ef66e9b, tt and ss). It is now 0.62 / 0.80 um. In
 ux_dff_hard_1 the loop's strong inverter drives SB, but S still rises from MB through
 the pass gate, and Q rose 4.5% late at tt and 7.7% at ss. Its master inverter's pfet is
-now 0.53 um, widened only over the MB column so that b4's MB contact keeps its space.
+now 0.53 um. Its wider diffusion steps down into the channel and runs 0.25 um past the
+gate on both sides (poly.7), and on the rail side it keeps 0.235 um from b4's MB contact
+(licon.9 with psdm.5a, as Magic checks it). So the gate sits 0.15 um right of its column
+b6, where its M contact stays, and MB's column b7 sits 0.025 um further out than in the tg
+core (``flop.master_offset``).
 Both sizes came from bench runs on copies of the extracted netlists with device widths
 changed (not kept), and were then drawn. ux_sync2_1 needed no change, because its
 stage 1 drives only stage 2's pass gate.

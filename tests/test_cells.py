@@ -18,9 +18,10 @@ CELLS = {
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_cell_builds_clean(tmp_path, name):
     width, pins = CELLS[name]
-    built, errors = build_cell(name, build=tmp_path)
+    built, errors, items = build_cell(name, build=tmp_path)
     assert built == name
     assert errors == [], [f"{e.why} at {e.box}" for e in errors]
+    assert items == [], items
 
     gds = tmp_path / "gds" / f"{name}.gds"
     assert gds.stat().st_size > 0

@@ -1,11 +1,12 @@
-"""Build every cell: .mag text, full DRC in a tapped row, GDS and LEF."""
+"""Build every cell: .mag text, full DRC in a tapped row, GDS and LEF, and the kit's
+KLayout front-end rules on the GDS."""
 
 import argparse
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from uxsf import magic, template
+from uxsf import kitdrc, magic, template
 from uxsf.cells import GENERATORS
 from uxsf.mag import render
 
@@ -20,9 +21,10 @@ def build_cell(name, build=BUILD):
 
     run_dir = build / "run" / name
     errors = magic.drc_in_row(mag_path, cell.width, run_dir / "drc")
-    magic.write_views(mag_path, build / "gds" / f"{name}.gds", build / "lef" / f"{name}.lef",
-                      run_dir / "views")
-    return name, errors
+    gds = build / "gds" / f"{name}.gds"
+    magic.write_views(mag_path, gds, build / "lef" / f"{name}.lef", run_dir / "views")
+    items = kitdrc.run(gds, run_dir / "kitdrc")
+    return name, errors, items
 
 
 def main(argv=None):
@@ -38,7 +40,7 @@ def main(argv=None):
 
     failed = False
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        for name, errors in pool.map(build_cell, names):
+        for name, errors, items in pool.map(build_cell, names):
             if errors:
                 failed = True
                 grouped = magic.group_errors(errors)
@@ -46,8 +48,14 @@ def main(argv=None):
                 for error in grouped:
                     where = " ".join(f"{v * template.MAG_UNIT_UM:.3f}" for v in error.box)
                     print(f"  {error.why} at {where} um in the tapped row")
-            else:
-                print(f"{name}: DRC clean, GDS and LEF written")
+            if items:
+                failed = True
+                print(f"{name}: {len(items)} items in the kit's KLayout front-end rules")
+                for line in kitdrc.summary(items):
+                    print(f"  {line}")
+            if not errors and not items:
+                print(f"{name}: DRC clean in Magic and the kit's KLayout front-end rules, "
+                      "GDS and LEF written")
     return 1 if failed else 0
 
 

@@ -113,6 +113,8 @@ RULES = {
     "polycont_poly_enclosure": 0.05,
     "polycont_poly_enclosure_end": 0.08,
     "polycont_diff_space": 0.19,
+    # licon.9 with psdm.5a, as Magic checks a polycont against p diffusion
+    "polycont_pdiff_space": 0.235,
     "li_width": 0.17,
     "li_space": 0.17,
     "li_licon_enclosure_end": 0.08,

@@ -15,12 +15,12 @@ module ux_dff_hard_1 (
 
     specify
         // cell_rise and cell_fall at CLK slew 0.0531329 ns and load 0.0034346 pF, entry [2][2]
-        (posedge CLK => (Q +: D)) = (0.3345153, 0.3479717);
+        (posedge CLK => (Q +: D)) = (0.3352057, 0.3481348);
 
         // setup_rising and hold_rising, the larger of rise_constraint and fall_constraint
         // at CLK slew 0.5 ns and D slew 0.5 ns, entry [1][1]
         // $setup and $hold take no negative limit, so both go in one $setuphold
-        $setuphold(posedge CLK, D, 0.233, -0.052);
+        $setuphold(posedge CLK, D, 0.232, -0.051);
 
         // min_pulse_width, rise_constraint high and fall_constraint low, at CLK slew 0.5 ns, entry [1]
         $width(posedge CLK, 0.327);

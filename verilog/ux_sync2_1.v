@@ -20,15 +20,15 @@ module ux_sync2_1 (
 
     specify
         // cell_rise and cell_fall at CLK slew 0.0531329 ns and load 0.0034346 pF, entry [2][2]
-        (posedge CLK => (Q +: D)) = (0.4182811, 0.427271);
+        (posedge CLK => (Q +: D)) = (0.4186221, 0.4282635);
 
         // setup_rising and hold_rising, the larger of rise_constraint and fall_constraint
         // at CLK slew 0.5 ns and D slew 0.5 ns, entry [1][1]
         // $setup and $hold take no negative limit, so both go in one $setuphold
-        $setuphold(posedge CLK, D, 0.261, -0.062);
+        $setuphold(posedge CLK, D, 0.261, -0.061);
 
         // min_pulse_width, rise_constraint high and fall_constraint low, at CLK slew 0.5 ns, entry [1]
-        $width(posedge CLK, 0.312);
+        $width(posedge CLK, 0.313);
         $width(negedge CLK, 0.508);
     endspecify
 endmodule

@@ -73,7 +73,6 @@ WIDE_P = {
 WIDE_N = {"b13": 0.62}
 # a widened diffusion reaches this far either side of its gate
 WIDE_REACH = 0.325
-MB_CLEAR = 0.175
 
 # Hard loop island: lvt nfets in the lvt band, svt pfets low in the p region
 LOOP_N = template.LVT_BAND_Y
@@ -110,7 +109,35 @@ def reach(steps):
 
 
 def core_steps(slave):
-    return LATCH + (HARD_LOOP if slave == "hard" else TG_LOOP)
+    """The core's steps, with MB's column b7 moved out past a master gate that moved right."""
+    gap = R["poly_width"] / 2 + R["licon_gate_space"] + R["licon"] / 2
+    b7 = on_grid(master_offset(slave) + gap)
+    latch = [(key, max(step, b7) if key == "b7" else step) for key, step in LATCH]
+    return latch + (HARD_LOOP if slave == "hard" else TG_LOOP)
+
+
+def on_grid(value):
+    """Round up to Magic's grid."""
+    unit = template.MAG_UNIT_UM
+    return round(math.ceil(value / unit - 1e-6) * unit, 3)
+
+
+def master_offset(slave):
+    """How far right of column b6 the master inverter's gate sits; its M contact stays there.
+
+    Only a widened master pfet moves. Its diffusion steps down into the channel, and the
+    step must lie the diffusion extension past the gate towards b5 (poly.7) and keep the
+    polycont space from b4's MB contact (licon.9 with psdm.5a, corner to corner).
+    """
+    if "b6" not in WIDE_P[slave]:
+        return 0.0
+    half_cut = R["licon"] / 2
+    rise = (P_HIGH - WIDE_P[slave]["b6"]) - (CKP_Y + half_cut)
+    space = R["polycont_pdiff_space"]
+    run = math.sqrt(space ** 2 - rise ** 2) if rise < space else 0.0
+    step = dict(LATCH)["b5"] + dict(LATCH)["b6"]
+    gate = on_grid(half_cut + run + R["diff_extension"] + R["poly_width"] / 2)
+    return round(max(0.0, gate - step), 3)
 
 
 def core_span(slave):
@@ -248,18 +275,16 @@ def core(cell, x0, slave, names, neighbour):
         for gate in ("b1", "b3", "b4", "b6", "b8", "b10"):
             if row is platch and gate in WIDE_P[slave]:
                 # b6 and b8 share the widened diffusion over b7, so no notch is left
-                if gate == "b6":
-                    # the widened part stops short of b5 to keep clear of b4's MB contact
-                    widen(row, col[gate], WIDE_P[slave][gate], device, col["b8"] - col[gate],
-                          MB_CLEAR)
-                else:
-                    widen(row, col[gate], WIDE_P[slave][gate], device)
+                x = gate_x(col, slave, gate)
+                right = col["b8"] - x if gate == "b6" else WIDE_REACH
+                widen(row, x, WIDE_P[slave][gate], device, right)
             else:
-                row.device(col[gate], device)
+                row.device(gate_x(col, slave, gate), device)
 
     # full gates, n to p
-    for gate in ("b4", "b6"):
-        layout.gate_poly(cell, col[gate], nlatch.y0 - 0.13, platch.y1 + 0.13)
+    master = gate_x(col, slave, "b6")
+    for x in (col["b4"], master):
+        layout.gate_poly(cell, x, nlatch.y0 - 0.13, platch.y1 + 0.13)
 
     # rail
     nlatch.contacts(col["b5"], li_to=0.0)
@@ -274,8 +299,10 @@ def core(cell, x0, slave, names, neighbour):
     for straight, contact, crossed in (("b1", "b2", "b3"), ("b10", "b9", "b8")):
         clock_pair(cell, col[straight], col[contact], col[crossed], nlatch, platch)
 
-    # M: contact column b2 to the master inverter gate b6
+    # M: contact column b2 to the master inverter gate, whose contact stays on column b6
     layout.poly_contact(cell, col["b6"], INNER_Y)
+    if master != col["b6"]:
+        fill_to_pad(cell, master, col["b6"], INNER_Y)
     layout.mcon(cell, col["b2"], MID_Y)
     layout.mcon(cell, col["b6"], MID_Y)
     layout.met1_path(cell, [(col["b2"], MID_Y), (col["b6"], MID_Y)])
@@ -329,6 +356,11 @@ def clock_pair(cell, xs, xc, xx, nrow, prow, ckb_pad=(CKB_Y, "y"), ckp_pad=(CKP_
     layout.poly_contact(cell, xx, CROSS_Y)
     layout.li(cell, xx - 0.085, CKB_Y - 0.085, xx + 0.085, CROSS_Y + 0.085)
     layout.mcon(cell, xx, CKB_Y)
+
+
+def gate_x(col, slave, gate):
+    """x of a latch gate: its column's, but for the master inverter's master_offset right."""
+    return round(col[gate] + (master_offset(slave) if gate == "b6" else 0.0), 3)
 
 
 def widen(row, x, width, device, right=WIDE_REACH, left=WIDE_REACH):

@@ -30,7 +30,8 @@ make test
 ```
 
 `make` creates the Python venv in `.venv` with the pinned packages, then builds every
-cell into `build/mag`, `build/gds` and `build/lef` and runs Magic's full DRC on each.
+cell into `build/mag`, `build/gds` and `build/lef` and runs Magic's full DRC on each,
+then the front-end rules of the kit's KLayout deck `sky130A.lydrc` on each GDS.
 It then extracts each cell with `signoff extract`, takes the committed characterisation
 result of each table, cell and corner whose inputs are unchanged and runs ngspice for the
 others at tt_025C_1v80 and ss_100C_1v60 (one make job a table, cell and corner, run with
@@ -39,8 +40,9 @@ to `build/lib`.
 Last, `make block` places and routes the block `block/gray_ptr` with
 OpenROAD-flow-scripts (from `FLOW_HOME`, default `/opt/orfs/flow`) on the sky130hd
 platform, with our cells beside the kit's. The flow works in `build/block/flow`, and the
-step fails unless the routed database holds every row cell of the library. The routed
-database and GDS are copied to `build/block`, where `signoff run` reads them.
+step fails unless the routed database holds every row cell of the library and the routed
+GDS is clean in the same front-end rules of `sky130A.lydrc`. The routed database and GDS
+are copied to `build/block`, where `signoff run` reads them.
 `make test` runs pytest and `signoff run signoff/uxsyncflop.toml` side by side on what
 `make` built, and does not rebuild it. It fails if either fails. The output of
 `signoff run` is also written to `build/signoff.log`, and pytest's output goes to
@@ -155,6 +157,7 @@ The Makefile creates the venv with `python3`. Set `PYTHON3` to use another inter
 | uxsf/template.py | row template, layer table and device rules |
 | uxsf/mag.py | `.mag` writer |
 | uxsf/magic.py | Magic batch driver (DRC, GDS, extraction, LEF) |
+| uxsf/kitdrc.py | the front-end rules of the kit's KLayout deck `sky130A.lydrc` on a GDS, poly.7 among them, which `sky130A_mr.drc`, the deck of signoff's drc, does not code |
 | uxsf/layout/ | placement primitives: devices, islands, gates, contacts, routes |
 | uxsf/cells/ | generators: the flop pieces (clock pair, core, slave loops), the synchroniser, the buffer |
 | uxsf/spice/ | ngspice session through libngspice |
