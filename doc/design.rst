@@ -250,7 +250,7 @@ We took two fingers because, with one finger each, a schematic estimate did not 
 the 25 ps slave row at tt, while two fingers did, with little margin. A third lvt
 finger bought nothing in the same estimate, because the output inverter's gate, the
 pass pfet's drain and the wiring dominate the capacitance of S. On the extracted netlist
-the metastability bench gives 30.2 ps at tt, over the row, and 57.3 ps at ss, under it
+the metastability bench gives 31.4 ps at tt, over the row, and 56.4 ps at ss, under it
 (Slave tau of the hard cells).
 
 The loop sits in an island of its own between the latch and the back inverters. Its
@@ -416,7 +416,7 @@ output gate. The series pfets are 0.50 um, the most that the rail's high clock p
 allows beside their diffusion, and S's inverter takes a 0.64 um pfet so that its gate
 loads S less. The bench gives clock-to-Q of 422 / 409 ps at tt (3.2% apart) and a
 master tau of 87.2 ps at tt against dfxtp_1's 67.9 ps, because M is two contact columns
-joined on met1 across the latch strip (CI run on 81f5c65, Metastability bench). At ss
+joined on met1 across the latch strip (CI run on bbf2ca3, Metastability bench). At ss
 the bench's D is not settled for this cell, and its settled clock-to-Q there is the ss
 Liberty's (Rise and fall balance).
 
@@ -555,7 +555,8 @@ pin access on one placed instance of a cell with one signal pin on a net, and pr
 points that the router generated and found valid (all of them via points). Its counts
 fell on some pins where ours rose (ux_dff_tg_1's CLK from 7 to 5 valid points) and rose
 on others (ux_sync2_1's D from 1 to 3), and every pin of ours keeps at least three. The
-figures below are from runs on the LEF built from 93149c3 and from 3f8337f.
+figures below are from runs on the LEF built from 93149c3 and on the committed LEF of
+bbf2ca3.
 
 .. list-table:: Access points that OpenROAD generated / found valid
    :header-rows: 1
@@ -576,7 +577,7 @@ figures below are from runs on the LEF built from 93149c3 and from 3f8337f.
      - 6 / 6
    * - ux_dff_hard_1
      - 5 / 5
-     - 3 / 3
+     - 5 / 5
      - 10 / 7
      - 5 / 5
      - 3 / 3
@@ -646,12 +647,12 @@ ngspice run of the same resistors.
      - 283 / 269
    * - ux_dff_hard_1
      - 758 / 693
-     - 695 / 412
+     - 747 / 412
      - 317 / 272
-     - 290 / 268
+     - 310 / 273
    * - ux_sync2_1
      - 759 / 695
-     - 730 / 443
+     - 746 / 443
      - 325 / 274
      - 325 / 271
    * - sky130_fd_sc_hd__dfxtp_1
@@ -670,13 +671,18 @@ ngspice run of the same resistors.
      - 265 / 251
      -
 
-The figures come from ``make rails`` on the builds of 93149c3 and 3f8337f. In the hard
+The figures come from ``make rails`` on the builds of 93149c3 and bbf2ca3. In the hard
 cells the island's pfets went from one cut for two fingers (757 ohm) to two, which takes
-the median down by 250 to 280 ohm. The worst VPWR path of each cell now runs through a
+the median down by 250 to 280 ohm. The worst VPWR path of each cell runs through a
 rail column of 0.42 um diffusion, which fits one cut: the slave inverter's pull-up in
-ux_dff_tg_1 (0.80 um wide, on a 0.42 um rail column), the master feedback's pfet in
-ux_dff_hard_1 and the minimum inverter between the stages of ux_sync2_1. dfxtp_1's
-worst, 675 ohm, is a 0.42 um pfet too.
+ux_dff_tg_1 (0.80 um wide, on a 0.42 um rail column), and in both hard cells the master
+inverter's 0.53 um pfet. Its gate sits 0.15 um right of its column (Rise and fall
+balance), so 0.22 um of source diffusion lies between the gate and the cuts of the
+shared rail column b5, where there was 0.07 um. ``make rails`` on the build of a9d6ca5,
+before that move, gave 695 ohm for ux_dff_hard_1's worst VPWR (the master feedback's
+pfet), 290 ohm for its worst VGND (now the master inverter's nfet, 310 ohm) and 730 ohm
+for ux_sync2_1's worst VPWR (the minimum inverter between the stages). dfxtp_1's worst,
+675 ohm, is a 0.42 um pfet too.
 
 Rise and fall balance
 ---------------------
@@ -704,7 +710,7 @@ include setup push-out and are not the settled clock-to-Q. The ss Liberty gives 
 settled values, with the fall earlier than the rise: 676 / 662 ps (2.0%), read
 bilinearly between its entries at CLK slew 50 ps and 5 fF
 (``lib/uxsyncflop__ss_100C_1v60.lib`` as committed in 8a037e6). The figures below come
-from ``signoff run`` in the CI run on 81f5c65.
+from ``signoff run`` in the CI run on bbf2ca3.
 
 .. list-table::
    :header-rows: 1
@@ -716,14 +722,14 @@ from ``signoff run`` in the CI run on 81f5c65.
      - 339.5 / 351.3 ps (3.4%)
      - 549.6 / 566.6 ps (3.0%)
    * - ux_dff_hard_1 tcq rise / fall
-     - 344.3 / 353.8 ps (2.7%)
-     - 551.8 / 565.8 ps (2.5%)
+     - 345.0 / 354.0 ps (2.6%)
+     - 552.7 / 566.1 ps (2.4%)
    * - ux_dff_c2mos_1 tcq rise / fall
      - 422.0 / 408.7 ps (3.2%)
      - 687.0 / 692.4 ps (0.79%), D not settled
    * - ux_sync2_1 tcq rise / fall at Q1
-     - 327.6 / 329.1 ps (0.47%)
-     - 535.0 / 521.9 ps (2.5%)
+     - 328.6 / 329.4 ps (0.25%)
+     - 536.3 / 522.3 ps (2.6%)
    * - sky130_fd_sc_hd__dfxtp_1 tcq rise / fall
      - 322.4 / 324.7 ps (0.7%)
      - 523.0 / 537.3 ps (2.7%)
@@ -747,7 +753,7 @@ Slave tau of the hard cells
 ---------------------------
 
 The bench (Metastability bench, Slave tau) measures the slave of every flop on the
-extracted netlist. In the CI run on 9c4fd5c both hard cells meet their ss row of 60 ps and
+extracted netlist. In the CI run on bbf2ca3 both hard cells meet their ss row of 60 ps and
 miss their tt row of 25 ps. The last column is the CI run on 8ca5fcc, before the loop
 island was rewired for its contacts (Contacts and rail resistance):
 
@@ -759,12 +765,12 @@ island was rewired for its contacts (Contacts and rail resistance):
      - tau_slave, ss
      - 8ca5fcc, tt / ss
    * - ux_dff_hard_1
-     - 30.2 ps
-     - 57.3 ps
+     - 31.4 ps
+     - 56.4 ps
      - 30.8 / 55.3 ps
    * - ux_sync2_1, stage 1
-     - 30.9 ps
-     - 54.3 ps
+     - 30.5 ps
+     - 54.5 ps
      - 31.2 / 56.4 ps
    * - ux_dff_tg_1
      - 72.2 ps
@@ -1010,7 +1016,7 @@ the same way at every decade, a clock that never reaches its rail, and a synchro
 whose stages cannot be told apart stop the bench with a non-zero exit. Each run's
 offsets, captures, clock-to-Q and isolation time go to ``meta.json`` in the run folder.
 
-The figures below come from ``signoff run`` in the CI run on 81f5c65.
+The figures below come from ``signoff run`` in the CI run on bbf2ca3.
 
 .. list-table::
    :header-rows: 1
@@ -1052,31 +1058,31 @@ The figures below come from ``signoff run`` in the CI run on 81f5c65.
      - -
    * - ux_dff_hard_1
      - tt
-     - 83.99 ps
-     - 4.58e-10 s
-     - 30.2 ps
-     - 344.3 / 353.8 ps
+     - 83.62 ps
+     - 4.51e-10 s
+     - 31.4 ps
+     - 345.0 / 354.0 ps
      - -
    * - ux_dff_hard_1
      - ss
-     - 232.2 ps
-     - 9.65e-11 s
-     - 57.3 ps
-     - 551.8 / 565.8 ps
+     - 228.9 ps
+     - 9.41e-11 s
+     - 56.4 ps
+     - 552.7 / 566.1 ps
      - -
    * - ux_sync2_1, stage 1
      - tt
-     - 86.95 ps
-     - 4.20e-10 s
-     - 30.9 ps
-     - 327.6 / 329.1 ps
+     - 86.11 ps
+     - 4.25e-10 s
+     - 30.5 ps
+     - 328.6 / 329.4 ps
      - 1.15 ps
    * - ux_sync2_1, stage 1
      - ss
-     - 235.1 ps
-     - 1.10e-10 s
-     - 54.3 ps
-     - 535.0 / 521.9 ps
+     - 232.4 ps
+     - 1.05e-10 s
+     - 54.5 ps
+     - 536.3 / 522.3 ps
      - 1.14 ps
    * - sky130_fd_sc_hd__dfxtp_1
      - tt
@@ -1094,11 +1100,11 @@ The figures below come from ``signoff run`` in the CI run on 81f5c65.
      - -
 
 tau_check was within 2.1% of tau for every cell at both corners (87.10 and 263.4 ps for
-ux_dff_tg_1, 82.95 and 232.3 ps for ux_dff_hard_1, 87.83 and 263.0 ps for ux_dff_c2mos_1,
-85.53 and 234.9 ps for ux_sync2_1),
-and the fits' RMS residuals were 0.3 to 2.9% of tau. The fitted balance offsets are
-52.90 and 101.98 ps for ux_dff_tg_1, 48.55 and 91.51 ps for ux_dff_hard_1 and 53.22 and
-99.24 ps for stage 1 of ux_sync2_1, at tt and ss, against 43.48 and 90.59 ps for dfxtp_1.
+ux_dff_tg_1, 82.61 and 228.5 ps for ux_dff_hard_1, 87.83 and 263.0 ps for ux_dff_c2mos_1,
+84.72 and 232.1 ps for ux_sync2_1),
+and the fits' RMS residuals were 0.4 to 2.9% of tau. The fitted balance offsets are
+52.90 and 101.98 ps for ux_dff_tg_1, 48.07 and 90.66 ps for ux_dff_hard_1 and 52.71 and
+98.28 ps for stage 1 of ux_sync2_1, at tt and ss, against 43.48 and 90.59 ps for dfxtp_1.
 The figures of dfxtp_1 agree with the plan's probe of the same method (about 70 ps at tt
 and 168 ps at ss).
 
@@ -1108,8 +1114,8 @@ from 58 to 80 ps at tt and from 158 to 247 ps at ss (CI run on e403394), the bal
 lay with D 25 ps after CLK, and a probe showed the hung master's own growth slowing from
 a 63 ps to a 91 ps time constant over 0.9 ns. With D behind an inverter the balance
 moved to D about 50 ps before CLK, as in dfxtp_1, and the fits now hold. We have not
-traced which part of the change straightened the curve. tau is still 24 to 32% over the
-kit's at tt and 42 to 63% at ss, and over the stretch rows of 60 and 145 ps, which stay
+traced which part of the change straightened the curve. tau is still 23 to 31% over the
+kit's at tt and 41 to 63% at ss, and over the stretch rows of 60 and 145 ps, which stay
 in ``signoff/pending``.
 
 ``tests/test_meta.py`` holds the bench's tests. The fit returns tau within 2% on
@@ -1319,7 +1325,7 @@ Timing and energy beside the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table compares our tt Liberty (``lib/uxsyncflop__tt_025C_1v80.lib`` as committed in
-baf4903 and rebuilt by the CI run on 9c4fd5c) with the kit's own tt
+bbf2ca3) with the kit's own tt
 Liberty for sky130_fd_sc_hd__dfxtp_1. Both use the same index series at tt, so every
 figure is the same table entry: CLK slew 53 ps and load 3.4 fF, entry [2][2], and CLK
 and D slew 0.5 ns for setup and hold, entry [1][1]. D capacitance is given with CLK low
@@ -1338,7 +1344,7 @@ and is left out here.
    * - clock-to-Q rise / fall
      - 329 / 345 ps
      - 335 / 348 ps
-     - 418 / 427 ps
+     - 419 / 428 ps
      - 307 / 297 ps
    * - Q slew rise / fall
      - 56 / 36 ps
@@ -1347,18 +1353,18 @@ and is left out here.
      - 47 / 30 ps
    * - setup, D rise / fall
      - 115 / 233 ps
-     - 101 / 233 ps
-     - 119 / 261 ps
+     - 99 / 232 ps
+     - 117 / 261 ps
      - 84 / 200 ps
    * - setup plus clock-to-Q, D rise / fall
      - 444 / 578 ps
-     - 436 / 581 ps
+     - 434 / 580 ps
      - (not a figure of a synchroniser)
      - 391 / 497 ps
    * - hold, D rise / fall
      - -61 / -119 ps
-     - -52 / -114 ps
-     - -62 / -136 ps
+     - -51 / -114 ps
+     - -61 / -135 ps
      - -60 / -141 ps
    * - D capacitance, CLK low / CLK high
      - 1.59 / 1.59 fF
@@ -1378,7 +1384,7 @@ and is left out here.
    * - CLK energy, rise plus fall
      - 41.3 fJ
      - 43.5 fJ
-     - 77.1 fJ
+     - 77.2 fJ
      - 39.8 fJ
    * - leakage, mean of the states (ours include ngspice's gmin current, under
        Capacitance and leakage, and the kit's do not)
@@ -1409,16 +1415,16 @@ misses listed in ``signoff/pending`` as ``plan:target:*`` rows:
    * - Q slew rise and fall (1.2 times the kit's, 57.0 / 36.5 ps)
      - met
      - met
-     - missed, 64.3 / 43.7 ps
+     - missed, 64.2 / 43.7 ps
    * - setup plus clock-to-Q (the kit's, 390.8 / 496.9 ps)
      - missed, 444.1 / 577.9 ps
-     - missed, 435.5 / 581.0 ps
+     - missed, 434.2 / 580.1 ps
      - not a synchroniser figure
 
 The D inverter did what the kit's does. D sees 1.59 fF of the flops in both clock states
 where it saw 5.09 fF with CLK low before the inverter, and 1.90 fF of ux_sync2_1, whose D
 pin runs on li1 over the whole D gate (Pin access). A D edge after CLK meets the closing
-pass gate only after the inverter's delay, so hold stays below zero, within 8 ps of the
+pass gate only after the inverter's delay, so hold stays below zero, within 9 ps of the
 kit's on D rise and 22 to 27 ps above it on D fall. The same delay lengthens setup by 30
 to 50 ps. ``tests/test_hold.py`` brackets the Liberty's hold of
 ux_dff_tg_1 with a plain ngspice deck 15 ps either side of it, for both D edges. The
@@ -1643,9 +1649,10 @@ pins, on ``make block`` with the cells of 93149c3 and of 3f8337f:
      - 0
 
 signoff's routed check passes: Magic and KLayout DRC are clean, and LVS matches the
-block. The figures below come from ``make block`` on 54fb904. Its pin access step found a
-point on each of the 115 standard-cell pins (664 generated, 356 valid via points and 19
-valid planar ones).
+block. ``make block`` also runs the kit's ``sky130A.lydrc`` front-end rules on the routed
+GDS (How a cell is generated), which find no item. The figures below come from
+``make block`` on bbf2ca3. Its pin access step found a point on each of the 115
+standard-cell pins (666 generated, 358 valid via points and 19 valid planar ones).
 
 .. list-table::
    :header-rows: 1
@@ -1673,7 +1680,7 @@ Sign-off at this landing
 arcs, rebuilt and routed for the seven cells at both corners and the block gray_ptr.
 Of the specification rows, the benches meet the rise and fall balance and tau_agree
 of all four flops, tpd_mismatch_ux_clkbuf_4, the ss slave rows of both hard cells and
-the skew rows of ux_sync2_1 (CI run on 81f5c65). Only the tt slave rows of ux_dff_hard_1 and
+the skew rows of ux_sync2_1 (CI run on bbf2ca3). Only the tt slave rows of ux_dff_hard_1 and
 ux_sync2_1 are measured and missed (Slave tau of the hard cells). These rows and
 those of cells not drawn yet are listed in ``signoff/pending`` with their values and the
 issue or build step that brings each. The arcs check re-simulates delays, slews,
@@ -1707,8 +1714,8 @@ misses its tt row, and it stays in ``signoff/pending``.
      - lvs:ux_sync2_1, D on the clock pair's CLK gates and CLK on the D inverter's gate
    * - slave feedback of ux_dff_hard_1 cut (slave_feedback_cut_tt and _ss)
      - ``tests/faults/slave_feedback_cut.patch`` on the generator and the CDL
-     - spec:tau_slave_ss_ux_dff_hard_1 (1001 ps with the fault, 57.3 ps without it);
-       the tt entry is not caught yet, 30.2 ps without the fault against the 25 ps row
+     - spec:tau_slave_ss_ux_dff_hard_1 (1001 ps with the fault, 56.4 ps without it);
+       the tt entry is not caught yet, 31.4 ps without the fault against the 25 ps row
 
 The patch splits the latch diffusion between the S contacts and the clocked feedback
 gate, so the drains of MN8 and MP8 sit on nets of their own (FBN and FBP in the

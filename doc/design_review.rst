@@ -418,3 +418,22 @@ Found in the documents
      - low
      - doc/design.rst says both.
      - Rise and fall balance, Capacitance and leakage; runs in d7c9226's message.
+
+Found in the layout
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The hard cores' 0.53 um master pfet had diffusion 0.10 um past its gate (poly.7),
+       which Magic and signoff's deck do not check.
+     - high
+     - Gate moved 0.15 um; the kit's sky130A.lydrc front-end rules run in the build.
+     - tests/test_kitdrc.py, make block; CI run on bbf2ca3.

@@ -69,3 +69,30 @@ def test_cuts_along_a_column_at_their_limits(height, enclosure, count):
     assert len(centres) == count
     assert centres[0] - 0.085 >= 1.0 + enclosure - 1e-9
     assert centres[-1] + 0.085 <= 1.0 + height - enclosure + 1e-9
+
+
+def _master_step_clearance(offset):
+    """Distance from b4's MB polycont to the corner of the widened master diffusion."""
+    b4_to_gate = dict(flop.LATCH)["b5"] + dict(flop.LATCH)["b6"] + offset
+    step_x = b4_to_gate - 0.075 - 0.25
+    dx = step_x - 0.085
+    dy = (flop.P_HIGH - flop.WIDE_P["hard"]["b6"]) - (flop.CKP_Y + 0.085)
+    return (max(dx, 0.0) ** 2 + dy ** 2) ** 0.5
+
+
+def test_master_gate_moves_only_in_the_hard_core():
+    # by hand: the step lies 0.325 um left of the gate and must clear the MB cut's corner
+    # (0.13 um below it) by 0.235 um, so 0.085 + 0.196 + 0.325 = 0.606 um from b4, on the
+    # grid 0.61 um, against the columns' 0.46 um
+    assert flop.master_offset("hard") == 0.15
+    assert flop.master_offset("tg") == 0.0
+    assert _master_step_clearance(0.15) >= 0.235
+    assert _master_step_clearance(0.145) < 0.235
+
+
+def test_mb_column_keeps_its_contact_space_from_a_moved_master_gate():
+    steps = {"tg": dict(flop.core_steps("tg")), "hard": dict(flop.core_steps("hard"))}
+    assert steps["tg"]["b7"] == 0.34
+    # gate edge 0.075, licon space 0.055 and half a cut 0.085 past the moved gate
+    assert steps["hard"]["b7"] == 0.365
+    assert round(steps["hard"]["b7"] - flop.master_offset("hard") - 0.075 - 0.085, 3) == 0.055

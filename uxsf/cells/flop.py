@@ -135,9 +135,10 @@ def master_offset(slave):
     rise = (P_HIGH - WIDE_P[slave]["b6"]) - (CKP_Y + half_cut)
     space = R["polycont_pdiff_space"]
     run = math.sqrt(space ** 2 - rise ** 2) if rise < space else 0.0
-    step = dict(LATCH)["b5"] + dict(LATCH)["b6"]
+    # the gate's least distance from b4, against the columns' distance
     gate = on_grid(half_cut + run + R["diff_extension"] + R["poly_width"] / 2)
-    return round(max(0.0, gate - step), 3)
+    columns_apart = dict(LATCH)["b5"] + dict(LATCH)["b6"]
+    return round(max(0.0, gate - columns_apart), 3)
 
 
 def core_span(slave):
