@@ -71,6 +71,12 @@ def test_missing_deck_fails(tmp_path, monkeypatch):
         kitdrc.deck_path()
 
 
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kitdrc.KitDrcError, match="PDK_ROOT is not set"):
+        kitdrc.deck_path()
+
+
 def test_klayout_that_fails_or_writes_no_report_fails(tmp_path, fake_magic):
     gds = nfet(tmp_path / "at.gds", 0.25, 0.25)
     failing = fake_magic("echo broken; exit 1\n", name="klayout_fails")

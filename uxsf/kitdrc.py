@@ -12,7 +12,6 @@ that cannot be read or lacks a category of REQUIRED.
 """
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -20,6 +19,8 @@ import sys
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
+
+from uxsf import magic
 
 DECK = Path("sky130A") / "libs.tech" / "klayout" / "drc" / "sky130A.lydrc"
 SWITCHES = {"FEOL": "true", "BEOL": "false", "OFFGRID": "false"}
@@ -42,10 +43,11 @@ class Item:
 
 
 def deck_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitDrcError("PDK_ROOT is not set")
-    path = Path(root) / DECK
+    try:
+        root = magic.pdk_root()
+    except magic.MagicError as error:
+        raise KitDrcError(str(error)) from None
+    path = root / DECK
     if not path.is_file():
         raise KitDrcError(f"no KLayout deck at {path}")
     return path
